@@ -1,0 +1,127 @@
+import math
+import tomllib
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+
+# CMIM AND POLY RESISTOR LIMITS OF THE KIT'S PCELLS
+MIM_SIDE_MIN_UM = 1.14
+MIM_MAX_PF = 8.0
+MIM_PF_PER_UM2 = 1.5e-3
+MIM_PF_PER_UM = 40e-6
+RES_SIDE_MIN_UM = 0.5
+NX_RANGE = (1, 10)
+
+BYPASS_MIN_PF = 2.2
+
+
+class DesignError(ValueError):
+    pass
+
+
+def _number(table, section, key, low=None, high=None, low_open=False):
+    name = f"{section}.{key}"
+    if key not in table:
+        raise DesignError(f"{name}: missing key")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DesignError(f"{name}: {value!r} is not a number")
+    if not math.isfinite(value):
+        raise DesignError(f"{name}: {value!r} is not a finite number")
+    if low is not None and (value < low or (low_open and value == low)):
+        bound = f"above {low}" if low_open else f"at least {low}"
+        raise DesignError(f"{name}: {value} out of range, must be {bound}")
+    if high is not None and value > high:
+        raise DesignError(f"{name}: {value} out of range, must be at most {high}")
+    return float(value)
+
+
+def _count(table, section, key, low=1, high=None):
+    name = f"{section}.{key}"
+    if key not in table:
+        raise DesignError(f"{name}: missing key")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise DesignError(f"{name}: {value!r} is not a whole number")
+    if value < low or (high is not None and value > high):
+        span = f"{low} to {high}" if high is not None else f"at least {low}"
+        raise DesignError(f"{name}: {value} out of range, must be {span}")
+    return value
+
+
+def _section(data, name):
+    if name not in data:
+        raise DesignError(f"{name}: missing section")
+    if not isinstance(data[name], dict):
+        raise DesignError(f"{name}: must be a table")
+    return data[name]
+
+
+def mim_pf(w_um, l_um):
+    return MIM_PF_PER_UM2 * w_um * l_um + MIM_PF_PER_UM * 2 * (w_um + l_um)
+
+
+def _mim(table, section):
+    w = _number(table, section, "mim_w_um", MIM_SIDE_MIN_UM)
+    l = _number(table, section, "mim_l_um", MIM_SIDE_MIN_UM)
+    if mim_pf(w, l) > MIM_MAX_PF:
+        raise DesignError(f"{section}.mim_w_um, {section}.mim_l_um: {mim_pf(w, l):.2f} pF is above "
+                          f"the {MIM_MAX_PF} pF of one cmim")
+    return w, l
+
+
+def check(data):
+    if "kit" not in data:
+        raise DesignError("kit: missing key")
+    if data["kit"] != KIT:
+        raise DesignError(f"kit: {data['kit']!r} is not supported, only {KIT!r}")
+    if not isinstance(data.get("cell"), str) or not data.get("cell"):
+        raise DesignError("cell: missing key or not a name")
+
+    design = _section(data, "design")
+    core = _section(data, "core")
+    bypass = _section(data, "bypass")
+    block = _section(data, "dc_block")
+    ballast = _section(data, "ballast")
+
+    out = {"kit": data["kit"], "cell": data["cell"]}
+    out["f0_hz"] = _number(design, "design", "f0_hz", 0, low_open=True)
+    out["r_load_ohm"] = _number(design, "design", "r_load_ohm", 0, low_open=True)
+    out["b_ch_rl"] = _number(design, "design", "b_ch_rl", 0, 1, low_open=True)
+    out["vcc_v"] = _number(design, "design", "vcc_v", 0, low_open=True)
+    out["p_peak_dbm"] = _number(design, "design", "p_peak_dbm")
+    out["bench_q"] = _number(design, "design", "bench_q", 0, low_open=True)
+
+    out["q1_devices"] = _count(core, "core", "q1_devices")
+    out["q2_devices"] = _count(core, "core", "q2_devices")
+    out["nx"] = _count(core, "core", "nx", *NX_RANGE)
+    if out["q2_devices"] > out["q1_devices"]:
+        raise DesignError(f"core.q2_devices: {out['q2_devices']} out of range, "
+                          f"the cascode device must not be larger than core.q1_devices ({out['q1_devices']})")
+
+    out["bypass_w_um"], out["bypass_l_um"] = _mim(bypass, "bypass")
+    if mim_pf(out["bypass_w_um"], out["bypass_l_um"]) < BYPASS_MIN_PF:
+        raise DesignError(f"bypass.mim_w_um, bypass.mim_l_um: {mim_pf(out['bypass_w_um'], out['bypass_l_um']):.3f} pF "
+                          f"is below the {BYPASS_MIN_PF} pF that keeps the bypass under 3 ohm at the bcs corner")
+    out["damping_w_um"] = _number(bypass, "bypass", "damping_w_um", RES_SIDE_MIN_UM)
+    out["damping_l_um"] = _number(bypass, "bypass", "damping_l_um", RES_SIDE_MIN_UM)
+    out["block_w_um"], out["block_l_um"] = _mim(block, "dc_block")
+    out["ballast_w_um"] = _number(ballast, "ballast", "rppd_w_um", RES_SIDE_MIN_UM)
+    out["ballast_l_um"] = _number(ballast, "ballast", "rppd_l_um", RES_SIDE_MIN_UM)
+    return out
+
+
+def load(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DesignError(f"{path}: can't be read ({error.strerror})") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: not valid TOML ({error})") from None
+    try:
+        return check(data)
+    except DesignError as error:
+        raise DesignError(f"{path}: {error}") from None

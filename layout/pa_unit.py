@@ -1,0 +1,321 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from anole import design  # noqa: E402
+
+GRID = 0.005
+
+LAYER = {
+    "Activ": (1, 0), "pSD": (14, 0), "Cont": (6, 0), "Metal1": (8, 0),
+    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
+    "NBL": (26, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+
+# cut layer between metal k and k+1: size, least spacing inside an array, enclosure below and above
+CUTS = {
+    "Metal1": ("Via1", 0.19, 0.29, 0.06, 0.06),
+    "Metal2": ("Via2", 0.19, 0.29, 0.06, 0.06),
+    "Metal3": ("Via3", 0.19, 0.29, 0.06, 0.06),
+    "Metal4": ("Via4", 0.19, 0.29, 0.06, 0.06),
+    "Metal5": ("TopVia1", 0.42, 0.48, 0.10, 0.42),
+    "TopMetal1": ("TopVia2", 0.90, 1.06, 0.50, 0.50),
+}
+
+# RING AND SPACING CHOICES
+RING_WIDTH = 1.0
+RING_CLEAR = 0.8        # device pSD to the ring's Activ
+COLUMN_GAP = 3.2        # nBuLay to nBuLay between the Q1 and Q2 columns, different nets
+BUS_WIDTH = 1.3
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 6)
+
+
+def box(x1, y1, x2, y2):
+    return db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+
+
+class Canvas:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.index = {name: layout.layer(*pair) for name, pair in LAYER.items()}
+
+    def rect(self, layer, shape):
+        self.cell.shapes(self.index[layer]).insert(shape)
+
+    def label(self, layer, text, x, y):
+        number, _ = LAYER[layer]
+        self.cell.shapes(self.layout.layer(number, 25)).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+    def cuts(self, layer, area, size, space, margin):
+        pitch = size + space
+        width = area.width() - 2 * margin + 1e-6
+        height = area.height() - 2 * margin + 1e-6
+        columns = int((width - size) // pitch) + 1 if width >= size else 0
+        rows = int((height - size) // pitch) + 1 if height >= size else 0
+        if columns < 1 or rows < 1:
+            raise ValueError(f"no room for {layer} in {area}")
+        x0 = area.left + (area.width() - (columns - 1) * pitch - size) / 2
+        y0 = area.bottom + (area.height() - (rows - 1) * pitch - size) / 2
+        for i in range(columns):
+            for j in range(rows):
+                x = snap(x0 + i * pitch)
+                y = snap(y0 + j * pitch)
+                self.rect(layer, db.DBox(x, y, snap(x + size), snap(y + size)))
+        return columns * rows
+
+    def stack(self, area, bottom, top):
+        """Metal on every level from bottom to top over area, with full via arrays between."""
+        first, last = METALS.index(bottom), METALS.index(top)
+        for metal in METALS[first:last + 1]:
+            self.rect(metal, area)
+        for metal in METALS[first:last]:
+            cut, size, space, below, above = CUTS[metal]
+            self.cuts(cut, area, size, space, max(below, above))
+
+
+class Device:
+    """One PCell with the boxes of its strips, in the PCell's own coordinates."""
+
+    def __init__(self, layout, name, params):
+        self.cell = layout.create_cell(name, "SG13_dev", params)
+        self.layout = layout
+
+    def merged(self, layer):
+        region = db.Region(self.cell.begin_shapes_rec(self.layout.layer(*LAYER[layer]))).merged()
+        return [polygon.bbox().to_dtype(self.layout.dbu) for polygon in region.each()]
+
+    def bbox(self, layer=None):
+        if layer is None:
+            return self.cell.dbbox()
+        return db.Region(self.cell.begin_shapes_rec(self.layout.layer(*LAYER[layer]))).bbox().to_dtype(self.layout.dbu)
+
+
+def npn_strips(device):
+    """Emitter plate on Metal2, base and collector strips on Metal1."""
+    emitter = device.bbox("Metal2")
+    long_strips = [b for b in device.merged("Metal1") if b.width() > 0.8 * emitter.width()]
+    base = min(long_strips, key=lambda b: b.center().y)
+    collector = max(long_strips, key=lambda b: b.center().y)
+    if not base.top < emitter.bottom < emitter.top < collector.bottom:
+        raise RuntimeError("npn13G2 PCell strips are not where the generator expects them")
+    return emitter, base, collector
+
+
+def draw(params, gds_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    top = layout.create_cell(params["cell"])
+    canvas = Canvas(layout, top)
+
+    npn = Device(layout, "npn13G2", {"Nx": params["nx"]})
+    emitter, base, collector = npn_strips(npn)
+    psd = npn.bbox("pSD")
+    nbl = npn.bbox("NBL")
+    rows = params["q1_devices"]
+    row_pitch = snap(psd.height())
+
+    # HBT COLUMNS
+    # Q1 sits at x = 0, Q2 to its right with a PWell gap between the buried layers.
+    x2 = snap(nbl.right + COLUMN_GAP - nbl.left)
+    q1_at = [(0.0, snap(i * row_pitch)) for i in range(rows)]
+    q2_at = [(x2, snap(i * row_pitch)) for i in range(params["q2_devices"])]
+    for x, y in q1_at + q2_at:
+        top.insert(db.DCellInstArray(npn.cell.cell_index(), db.DTrans(db.DVector(x, y))))
+
+    y_low = q1_at[0][1]
+    y_high = q1_at[-1][1]
+
+    # Q1 BASE BUS
+    b1_left = snap(psd.left + 0.45)
+    b1_right = b1_left + BUS_WIDTH
+    b1_bus = box(b1_left, y_low + base.bottom, b1_right, y_high + collector.top)
+    canvas.rect("Metal1", b1_bus)
+    canvas.stack(b1_bus, "Metal1", "Metal2")
+    for x, y in q1_at:
+        canvas.rect("Metal1", box(b1_right - 0.1, y + base.bottom, base.left + 0.1, y + base.top))
+
+    # Q1 EMITTERS TO GROUND
+    gnd_plate = box(emitter.left, y_low + psd.bottom - RING_CLEAR - RING_WIDTH, emitter.right,
+                    y_high + psd.top + RING_CLEAR + RING_WIDTH)
+    canvas.rect("Metal3", gnd_plate)
+    for x, y in q1_at:
+        plate = emitter.moved(db.DVector(x, y))
+        canvas.cuts("Via2", plate, 0.19, 0.29, 0.06)
+
+    # Q1 COLLECTORS AND Q2 EMITTERS
+    mid_left = snap(emitter.right + 0.33)
+    mid_bus = box(mid_left, y_low + emitter.bottom, mid_left + 1.4, y_high + collector.top)
+    canvas.rect("Metal2", mid_bus)
+    for x, y in q1_at:
+        strap = box(collector.left, y + collector.bottom, mid_bus.right, y + collector.top)
+        canvas.rect("Metal2", strap)
+        canvas.cuts("Via1", box(collector.left, y + collector.bottom, collector.right, y + collector.top),
+                    0.19, 0.29, 0.06)
+    for x, y in q2_at:
+        canvas.rect("Metal2", box(mid_left, y + emitter.bottom, x + emitter.left + 0.2, y + emitter.top))
+
+    # Q2 BASE BUS
+    b2_right = snap(x2 + base.left - 0.625)
+    b2_bus = box(b2_right - BUS_WIDTH, y_low + base.bottom - 2.6, b2_right, q2_at[-1][1] + base.top)
+    canvas.rect("Metal1", b2_bus)
+    for x, y in q2_at:
+        canvas.rect("Metal1", box(b2_right - 0.1, y + base.bottom, x + base.left + 0.1, y + base.top))
+
+    # RING
+    ring_in = box(min(b1_left - RING_CLEAR, psd.left - RING_CLEAR), y_low + psd.bottom - RING_CLEAR,
+                  x2 + psd.right + RING_CLEAR, max(y_high, q2_at[-1][1]) + psd.top + RING_CLEAR)
+    ring_out = ring_in.enlarged(db.DVector(RING_WIDTH, RING_WIDTH))
+    ring = db.Region(ring_out.to_itype(layout.dbu)) - db.Region(ring_in.to_itype(layout.dbu))
+    for layer, grow in (("Activ", 0.0), ("Metal1", 0.0), ("pSD", 0.1)):
+        top.shapes(canvas.index[layer]).insert(ring.sized(int(grow / layout.dbu)))
+    for side in (box(ring_out.left, ring_out.bottom, ring_out.right, ring_in.bottom),
+                 box(ring_out.left, ring_in.top, ring_out.right, ring_out.top),
+                 box(ring_out.left, ring_in.bottom + 0.4, ring_in.left, ring_in.top - 0.4),
+                 box(ring_in.right, ring_in.bottom + 0.4, ring_out.right, ring_in.top - 0.4)):
+        canvas.cuts("Cont", side, 0.16, 0.20, 0.1)
+    for edge in (box(gnd_plate.left, ring_out.bottom, gnd_plate.right, ring_in.bottom),
+                 box(gnd_plate.left, ring_in.top, gnd_plate.right, ring_out.top)):
+        canvas.stack(edge, "Metal1", "Metal3")
+
+    # Q2 COLLECTORS TO RF_OUT
+    out_bus = box(ring_out.right + 0.6, y_low + collector.bottom - 2.0, ring_out.right + 4.6,
+                  q2_at[-1][1] + collector.top + 2.0)
+    for x, y in q2_at:
+        canvas.rect("Metal2", box(x + collector.left, y + collector.bottom, out_bus.right, y + collector.top))
+        canvas.cuts("Via1", box(x + collector.left, y + collector.bottom, x + collector.right, y + collector.top),
+                    0.19, 0.29, 0.06)
+    canvas.stack(out_bus, "Metal2", "TopMetal2")
+    canvas.label("TopMetal2", "RF_OUT", out_bus.center().x, out_bus.center().y)
+
+    # Q2 BASE DOWN THROUGH THE RING
+    b2_foot = box(b2_bus.left, b2_bus.bottom, b2_bus.right, b2_bus.bottom + 1.0)
+    canvas.stack(b2_foot, "Metal1", "Metal3")
+    b2_drop = box(b2_bus.left, b2_bus.bottom, b2_bus.right, ring_out.bottom - 2.0)
+    canvas.rect("Metal3", b2_drop)
+
+    # DAMPING RESISTOR AND CASCODE BASE BYPASS
+    rsil = Device(layout, "rsil", {"w": f"{params['damping_w_um']}u", "l": f"{params['damping_l_um']}u"})
+    rsil_m1 = sorted(rsil.merged("Metal1"), key=lambda b: b.center().y)
+    rsil_x = snap(b2_drop.center().x - rsil.bbox().width() / 2)
+    rsil_y = snap(b2_drop.bottom - 1.5 - rsil.bbox().top)
+    top.insert(db.DCellInstArray(rsil.cell.cell_index(), db.DTrans(db.DVector(rsil_x, rsil_y))))
+    rsil_top = rsil_m1[-1].moved(db.DVector(rsil_x, rsil_y))
+    rsil_bottom = rsil_m1[0].moved(db.DVector(rsil_x, rsil_y))
+    canvas.cuts("Via1", rsil_top, 0.19, 0.29, 0.035)
+    canvas.cuts("Via1", rsil_bottom, 0.19, 0.29, 0.035)
+    top_pad = box(rsil_top.left, rsil_top.bottom, rsil_top.right, b2_drop.bottom + 0.1)
+    canvas.rect("Metal2", top_pad)
+    canvas.rect("Metal3", box(b2_drop.left, top_pad.bottom + 0.5, b2_drop.right, b2_drop.bottom))
+    canvas.cuts("Via2", box(top_pad.left, rsil_top.top + 0.3, top_pad.right, top_pad.top), 0.19, 0.29, 0.06)
+    canvas.rect("Metal3", box(top_pad.left, rsil_top.top + 0.3, top_pad.right, top_pad.top))
+    canvas.label("Metal3", "VB2", b2_drop.center().x, ring_out.bottom - 1.0)
+
+    x_island = box(rsil_bottom.left, rsil_bottom.bottom - 4.0, rsil_bottom.right, rsil_bottom.top)
+    canvas.rect("Metal2", x_island)
+    canvas.stack(box(x_island.left, x_island.bottom, x_island.right, rsil_bottom.bottom - 0.5), "Metal2", "Metal5")
+
+    bypass = Device(layout, "cmim", {"w": f"{params['bypass_w_um']}u", "l": f"{params['bypass_l_um']}u"})
+    mim = bypass.bbox("Metal5")
+    bypass_x = snap(emitter.left + 0.6 - mim.left)
+    bypass_y = snap(x_island.bottom - 2.5 - mim.top)
+    top.insert(db.DCellInstArray(bypass.cell.cell_index(), db.DTrans(db.DVector(bypass_x, bypass_y))))
+    plate = bypass.bbox("TopMetal1").moved(db.DVector(bypass_x, bypass_y))
+    bottom_plate = mim.moved(db.DVector(bypass_x, bypass_y))
+    if not plate.left < x_island.left and x_island.right < plate.right:
+        raise RuntimeError("the bypass top plate does not reach under the damping resistor")
+    tm1_up = box(x_island.left, plate.top - 1.0, x_island.right, x_island.top - 0.3)
+    canvas.rect("TopMetal1", tm1_up)
+    canvas.cuts("TopVia1", box(x_island.left, x_island.bottom, x_island.right, rsil_bottom.bottom - 0.5),
+                0.42, 0.48, 0.42)
+
+    # GROUND TAB OF THE BYPASS
+    tab = box(bottom_plate.left, bottom_plate.top - 1.0, gnd_plate.right, ring_out.bottom - 0.4)
+    if tab.right > x_island.left - 1.0:
+        raise RuntimeError("ground tab runs into the damping node")
+    canvas.rect("Metal5", tab)
+    gnd_join = box(gnd_plate.left, bottom_plate.top + 0.6, gnd_plate.right, ring_out.bottom - 0.4)
+    canvas.rect("Metal3", box(gnd_plate.left, gnd_join.bottom, gnd_plate.right, gnd_plate.bottom))
+    canvas.stack(gnd_join, "Metal3", "Metal5")
+    canvas.label("Metal3", "GND", gnd_plate.center().x, gnd_plate.center().y)
+
+    # Q1 BASE: BALLAST AND DC BLOCK
+    b1_drop = box(b1_left, b1_bus.top, b1_right, ring_out.bottom - 2.0)
+    canvas.rect("Metal3", b1_drop)
+    ballast = Device(layout, "rppd", {"w": f"{params['ballast_w_um']}u", "l": f"{params['ballast_l_um']}u"})
+    ballast_m1 = sorted(ballast.merged("Metal1"), key=lambda b: b.center().y)
+    ballast_x = snap(b1_drop.center().x - ballast.bbox().width() / 2)
+    ballast_y = snap(b1_drop.bottom - 1.5 - ballast.bbox().top)
+    top.insert(db.DCellInstArray(ballast.cell.cell_index(), db.DTrans(db.DVector(ballast_x, ballast_y))))
+    ballast_top = ballast_m1[-1].moved(db.DVector(ballast_x, ballast_y))
+    ballast_bottom = ballast_m1[0].moved(db.DVector(ballast_x, ballast_y))
+    canvas.cuts("Via1", ballast_top, 0.19, 0.29, 0.035)
+    b1_pad = box(min(ballast_top.left, b1_left), ballast_top.bottom, max(ballast_top.right, b1_right),
+                 b1_drop.bottom + 0.1)
+    canvas.rect("Metal2", b1_pad)
+    canvas.rect("Metal3", box(b1_pad.left, ballast_top.top + 0.3, b1_pad.right, b1_drop.bottom))
+    canvas.cuts("Via2", box(b1_pad.left, ballast_top.top + 0.3, b1_pad.right, b1_pad.top), 0.19, 0.29, 0.06)
+    canvas.cuts("Via1", ballast_bottom, 0.19, 0.29, 0.035)
+    vb1_pad = box(ballast_bottom.left, ballast_bottom.top, ballast_bottom.right, ballast_bottom.bottom - 2.0)
+    canvas.rect("Metal2", vb1_pad)
+    canvas.label("Metal2", "VB1", vb1_pad.center().x, vb1_pad.bottom + 0.5)
+
+    block = Device(layout, "cmim", {"w": f"{params['block_w_um']}u", "l": f"{params['block_l_um']}u"})
+    block_m5 = block.bbox("Metal5")
+    block_x = snap(ring_out.left - 3.0 - block_m5.right)
+    block_y = snap((ring_out.top + ring_out.bottom) / 2 - block_m5.center().y)
+    top.insert(db.DCellInstArray(block.cell.cell_index(), db.DTrans(db.DVector(block_x, block_y))))
+    block_m5 = block_m5.moved(db.DVector(block_x, block_y))
+    block_plate = block.bbox("TopMetal1").moved(db.DVector(block_x, block_y))
+    arm = box(block_m5.right - 1.0, block_m5.center().y - 4.0, b1_right, block_m5.center().y + 4.0)
+    canvas.rect("Metal5", arm)
+    landing = box(b1_left, arm.bottom, b1_right, arm.top)
+    canvas.stack(landing, "Metal2", "Metal5")
+    feed = box(block_plate.left - 6.0, block_plate.center().y - 4.0, block_plate.left + 1.0,
+               block_plate.center().y + 4.0)
+    canvas.rect("TopMetal1", feed)
+    canvas.label("TopMetal1", "RF_IN", feed.left + 2.0, feed.center().y)
+
+    layout.write(str(gds_path))
+    return layout
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Draw the pa_unit core")
+    parser.add_argument("--design", default=str(ROOT / "cells" / "pa_unit.toml"))
+    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "pa_unit.gds"))
+    args = parser.parse_args(argv)
+    try:
+        params = design.load(args.design)
+    except design.DesignError as error:
+        sys.exit(f"layout: {error}")
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    draw(params, out)
+    print(f"layout: wrote {out}")
+
+
+def load_kit():
+    tech = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
+    if not tech.is_dir():
+        sys.exit(f"layout: the ihp-sg13g2 KLayout library is not at {tech} (set PDK_ROOT)")
+    sys.path += [str(tech), str(tech / "pycell4klayout-api" / "source" / "python")]
+    import sg13g2_pycell_lib  # noqa: F401
+
+
+load_kit()
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,73 @@
+import re
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from anole import design, netlist
+from conftest import DESIGN, ROOT, edited, instances
+from test_netlist import write_design
+
+GENERATOR = ROOT / "layout" / "pa_unit.py"
+PCELLS = {"npn13G2": "npn13G2", "cmim": "cap_cmim", "rsil": "rsil", "rppd": "rppd"}
+EMWIND = (33, 0)
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    gds = tmp_path_factory.mktemp("layout") / "pa_unit.gds"
+    subprocess.run([sys.executable, str(GENERATOR), "--design", str(DESIGN), "--out", str(gds)], check=True,
+                   capture_output=True)
+    layout = db.Layout()
+    layout.read(str(gds))
+    return layout
+
+
+def test_every_port_is_labelled_on_metal_in_the_top_cell(drawn):
+    top = drawn.top_cell()
+    text = netlist.render(design.load(DESIGN), "pa_unit.toml")
+    ports = re.search(r"^\.subckt \S+ (.*)$", text, re.M).group(1).split()
+    found = {}
+    for index in drawn.layer_indexes():
+        info = drawn.get_info(index)
+        if info.datatype != 25:
+            continue
+        metal = db.Region(top.begin_shapes_rec(drawn.layer(info.layer, 0)))
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                point = shape.text.trans.disp
+                probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+                assert not (probe & metal).is_empty(), f"{shape.text.string} is not on metal"
+                found[shape.text.string] = info.layer
+    assert sorted(found) == sorted(ports)
+
+
+def test_device_count_equals_the_netlist(drawn):
+    params = design.load(DESIGN)
+    text = netlist.render(params, "pa_unit.toml")
+    drawn_counts = {}
+    for instance in drawn.top_cell().each_inst():
+        base = instance.cell.name.split("$")[0]
+        model = PCELLS.get(base)
+        if model:
+            drawn_counts[model] = drawn_counts.get(model, 0) + 1
+    assert drawn_counts == instances(text)
+    emitters = db.Region(drawn.top_cell().begin_shapes_rec(drawn.layer(*EMWIND))).merged().count()
+    assert emitters == params["nx"] * (params["q1_devices"] + params["q2_devices"])
+
+
+@pytest.mark.parametrize("case, key", [
+    ({"set": {"kit": "nokit"}}, "kit"),
+    ({"set": {"core.q1_devices": 0}}, "core.q1_devices"),
+    ({"set": {"ballast.rppd_w_um": "wide"}}, "ballast.rppd_w_um"),
+    ({"drop": "bypass.mim_l_um"}, "bypass.mim_l_um"),
+])
+def test_generator_stops_with_the_key(tmp_path, case, key):
+    write_design(tmp_path, edited(case))
+    gds = tmp_path / "out.gds"
+    result = subprocess.run([sys.executable, str(GENERATOR), "--design", str(tmp_path / "cells" / "pa_unit.toml"),
+                             "--out", str(gds)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert key in result.stderr
+    assert not gds.exists()

@@ -1,0 +1,53 @@
+import re
+import tomllib
+
+import pytest
+
+from anole import cli, design, netlist
+from conftest import DESIGN, edited, instances
+
+
+def test_default_netlist():
+    params = design.load(DESIGN)
+    text = netlist.render(params, "pa_unit.toml")
+    assert re.search(r"^\.subckt pa_unit RF_IN RF_OUT VB1 VB2 GND$", text, re.M)
+    assert instances(text) == {"npn13G2": 12, "cap_cmim": 2, "rsil": 1, "rppd": 1}
+    assert text.count("Nx=8") == 12
+    assert "w=39e-6 l=39e-6" in text
+
+
+def test_counts_follow_the_design():
+    params = design.check(edited({"set": {"core.q1_devices": 3, "core.q2_devices": 2, "core.nx": 4}}))
+    counts = instances(netlist.render(params, "test"))
+    assert counts["npn13G2"] == 5
+
+
+def write_design(root, data):
+    lines = []
+    for key, value in data.items():
+        if not isinstance(value, dict):
+            lines.append(f"{key} = {value!r}".replace("'", '"'))
+    for section, table in data.items():
+        if isinstance(table, dict):
+            lines.append(f"[{section}]")
+            lines += [f"{key} = {value!r}".replace("'", '"') for key, value in table.items()]
+    (root / "cells").mkdir(parents=True, exist_ok=True)
+    (root / "cells" / "pa_unit.toml").write_text("\n".join(lines) + "\n")
+
+
+def test_writer_round_trip(tmp_path):
+    write_design(tmp_path, tomllib.loads(DESIGN.read_text()))
+    assert design.load(tmp_path / "cells" / "pa_unit.toml") == design.load(DESIGN)
+
+
+@pytest.mark.parametrize("case, key", [
+    ({"set": {"kit": "nokit"}}, "kit"),
+    ({"drop": "core.q2_devices"}, "core.q2_devices"),
+    ({"set": {"core.nx": "eight"}}, "core.nx"),
+])
+def test_build_stops_with_the_key(tmp_path, capsys, case, key):
+    write_design(tmp_path, edited(case))
+    assert cli.main(["build", "pa_unit", "--root", str(tmp_path)]) == 1
+    message = capsys.readouterr().err
+    assert key in message
+    assert not (tmp_path / "build" / "gds").exists()
