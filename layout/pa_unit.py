@@ -174,6 +174,14 @@ def draw(params, gds_path):
     for x, y in q2_at:
         canvas.rect("Metal1", box(b2_right - 0.1, y + base.bottom, x + base.left + 0.1, y + base.top))
 
+    # Metal3 strap over the bus, stitched between the Metal2 crossings of the mid node, to keep the
+    # bypass path short in resistance and inductance
+    b2_strap = box(mid_bus.right + 0.5, b2_bus.bottom, b2_right, b2_bus.top)
+    canvas.rect("Metal3", b2_strap)
+    for (_, lower), (_, upper) in zip(q2_at, q2_at[1:]):
+        canvas.stack(box(b2_bus.left, lower + emitter.top + 0.35, b2_bus.right, upper + emitter.bottom - 0.35),
+                     "Metal1", "Metal3")
+
     # RING
     ring_in = box(min(b1_left - RING_CLEAR, psd.left - RING_CLEAR), y_low + psd.bottom - RING_CLEAR,
                   x2 + psd.right + RING_CLEAR, max(y_high, q2_at[-1][1]) + psd.top + RING_CLEAR)
@@ -203,7 +211,7 @@ def draw(params, gds_path):
     # Q2 BASE DOWN THROUGH THE RING
     b2_foot = box(b2_bus.left, b2_bus.bottom, b2_bus.right, b2_bus.bottom + 1.0)
     canvas.stack(b2_foot, "Metal1", "Metal3")
-    b2_drop = box(b2_bus.left, b2_bus.bottom, b2_bus.right, ring_out.bottom - 2.0)
+    b2_drop = box(b2_strap.left, b2_bus.bottom, b2_strap.right, ring_out.bottom - 2.0)
     canvas.rect("Metal3", b2_drop)
 
     # DAMPING RESISTOR AND CASCODE BASE BYPASS

@@ -71,3 +71,16 @@ def test_generator_stops_with_the_key(tmp_path, case, key):
     assert result.returncode != 0
     assert key in result.stderr
     assert not gds.exists()
+
+
+def test_counts_follow_a_smaller_design(tmp_path):
+    case = {"set": {"core.q1_devices": 3, "core.q2_devices": 2, "core.nx": 4}}
+    write_design(tmp_path, edited(case))
+    gds = tmp_path / "small.gds"
+    subprocess.run([sys.executable, str(GENERATOR), "--design", str(tmp_path / "cells" / "pa_unit.toml"),
+                    "--out", str(gds)], check=True, capture_output=True)
+    layout = db.Layout()
+    layout.read(str(gds))
+    npn = sum(1 for instance in layout.top_cell().each_inst() if instance.cell.name.startswith("npn13G2"))
+    emitters = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*EMWIND))).merged().count()
+    assert (npn, emitters) == (5, 20)
