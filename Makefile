@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 CELLS := pa_unit
 
-.PHONY: all views test pytest signoff clean
+.PHONY: all views test pytest signoff review clean
 
 all: views
 
@@ -28,6 +28,20 @@ pytest: views
 
 signoff: views
 	signoff run signoff/pa_unit.toml
+
+# Short runs behind the second review's cases, one folder each under build/review
+REVIEW_RUNS := follower_headroom:typical follower_headroom:slow_hot follower_headroom:leaky_hot sleep_decay:typical sleep_decay:leaky_hot
+SPICEINIT := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+
+review: views
+	for run in $(REVIEW_RUNS); do \
+	  deck=$${run%%:*}; corner=$${run##*:}; dir=build/review/$$deck-$$corner; \
+	  rm -rf $$dir; mkdir -p $$dir; cp $(SPICEINIT) $$dir/; \
+	  ln -s $(CURDIR)/build $$dir/build; \
+	  ln -s $(CURDIR)/benches/review/$$corner.inc $$dir/corner.inc; \
+	  (cd $$dir && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/review/$$deck.sp > run.out 2>&1) || exit 1; \
+	  echo "$$deck at $$corner"; grep -E '^[a-z0-9_]+ = ' $$dir/run.out || exit 1; \
+	done
 
 clean:
 	rm -rf build
