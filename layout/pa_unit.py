@@ -113,6 +113,22 @@ def npn_strips(device):
     return emitter, base, collector
 
 
+def hang(canvas, device, drop):
+    # Places a poly resistor under a Metal3 drop, joins its upper contact to the drop and returns the lower one.
+    strips = sorted(device.merged("Metal1"), key=lambda b: b.center().y)
+    shift = db.DVector(snap(drop.center().x - device.bbox().width() / 2), snap(drop.bottom - 1.5 - device.bbox().top))
+    canvas.cell.insert(db.DCellInstArray(device.cell.cell_index(), db.DTrans(shift)))
+    upper, lower = strips[-1].moved(shift), strips[0].moved(shift)
+    canvas.cuts("Via1", upper, 0.19, 0.29, 0.035)
+    canvas.cuts("Via1", lower, 0.19, 0.29, 0.035)
+    pad = box(min(upper.left, drop.left), upper.bottom, max(upper.right, drop.right), drop.bottom + 0.1)
+    canvas.rect("Metal2", pad)
+    join = box(pad.left, upper.top + 0.3, pad.right, drop.bottom)
+    canvas.rect("Metal3", join)
+    canvas.cuts("Via2", box(pad.left, join.bottom, pad.right, pad.top), 0.19, 0.29, 0.06)
+    return lower
+
+
 def draw(params, gds_path):
     layout = db.Layout()
     layout.dbu = 0.001
@@ -216,19 +232,7 @@ def draw(params, gds_path):
 
     # DAMPING RESISTOR AND CASCODE BASE BYPASS
     rsil = Device(layout, "rsil", {"w": f"{params['damping_w_um']}u", "l": f"{params['damping_l_um']}u"})
-    rsil_m1 = sorted(rsil.merged("Metal1"), key=lambda b: b.center().y)
-    rsil_x = snap(b2_drop.center().x - rsil.bbox().width() / 2)
-    rsil_y = snap(b2_drop.bottom - 1.5 - rsil.bbox().top)
-    top.insert(db.DCellInstArray(rsil.cell.cell_index(), db.DTrans(db.DVector(rsil_x, rsil_y))))
-    rsil_top = rsil_m1[-1].moved(db.DVector(rsil_x, rsil_y))
-    rsil_bottom = rsil_m1[0].moved(db.DVector(rsil_x, rsil_y))
-    canvas.cuts("Via1", rsil_top, 0.19, 0.29, 0.035)
-    canvas.cuts("Via1", rsil_bottom, 0.19, 0.29, 0.035)
-    top_pad = box(rsil_top.left, rsil_top.bottom, rsil_top.right, b2_drop.bottom + 0.1)
-    canvas.rect("Metal2", top_pad)
-    canvas.rect("Metal3", box(b2_drop.left, top_pad.bottom + 0.5, b2_drop.right, b2_drop.bottom))
-    canvas.cuts("Via2", box(top_pad.left, rsil_top.top + 0.3, top_pad.right, top_pad.top), 0.19, 0.29, 0.06)
-    canvas.rect("Metal3", box(top_pad.left, rsil_top.top + 0.3, top_pad.right, top_pad.top))
+    rsil_bottom = hang(canvas, rsil, b2_drop)
     canvas.label("Metal3", "VB2", b2_drop.center().x, ring_out.bottom - 1.0)
 
     x_island = box(rsil_bottom.left, rsil_bottom.bottom - 4.0, rsil_bottom.right, rsil_bottom.top)
@@ -263,19 +267,7 @@ def draw(params, gds_path):
     b1_drop = box(b1_left, b1_bus.top, b1_right, ring_out.bottom - 2.0)
     canvas.rect("Metal3", b1_drop)
     ballast = Device(layout, "rppd", {"w": f"{params['ballast_w_um']}u", "l": f"{params['ballast_l_um']}u"})
-    ballast_m1 = sorted(ballast.merged("Metal1"), key=lambda b: b.center().y)
-    ballast_x = snap(b1_drop.center().x - ballast.bbox().width() / 2)
-    ballast_y = snap(b1_drop.bottom - 1.5 - ballast.bbox().top)
-    top.insert(db.DCellInstArray(ballast.cell.cell_index(), db.DTrans(db.DVector(ballast_x, ballast_y))))
-    ballast_top = ballast_m1[-1].moved(db.DVector(ballast_x, ballast_y))
-    ballast_bottom = ballast_m1[0].moved(db.DVector(ballast_x, ballast_y))
-    canvas.cuts("Via1", ballast_top, 0.19, 0.29, 0.035)
-    b1_pad = box(min(ballast_top.left, b1_left), ballast_top.bottom, max(ballast_top.right, b1_right),
-                 b1_drop.bottom + 0.1)
-    canvas.rect("Metal2", b1_pad)
-    canvas.rect("Metal3", box(b1_pad.left, ballast_top.top + 0.3, b1_pad.right, b1_drop.bottom))
-    canvas.cuts("Via2", box(b1_pad.left, ballast_top.top + 0.3, b1_pad.right, b1_pad.top), 0.19, 0.29, 0.06)
-    canvas.cuts("Via1", ballast_bottom, 0.19, 0.29, 0.035)
+    ballast_bottom = hang(canvas, ballast, b1_drop)
     vb1_pad = box(ballast_bottom.left, ballast_bottom.top, ballast_bottom.right, ballast_bottom.bottom - 2.0)
     canvas.rect("Metal2", vb1_pad)
     canvas.label("Metal2", "VB1", vb1_pad.center().x, vb1_pad.bottom + 0.5)
