@@ -246,7 +246,7 @@ def draw(params, gds_path):
     top.insert(db.DCellInstArray(bypass.cell.cell_index(), db.DTrans(db.DVector(bypass_x, bypass_y))))
     plate = bypass.bbox("TopMetal1").moved(db.DVector(bypass_x, bypass_y))
     bottom_plate = mim.moved(db.DVector(bypass_x, bypass_y))
-    if not plate.left < x_island.left and x_island.right < plate.right:
+    if not (plate.left < x_island.left and x_island.right < plate.right):
         raise RuntimeError("the bypass top plate does not reach under the damping resistor")
     tm1_up = box(x_island.left, plate.top - 1.0, x_island.right, x_island.top - 0.3)
     canvas.rect("TopMetal1", tm1_up)
@@ -299,11 +299,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         params = design.load(args.design)
-    except design.DesignError as error:
+        out = Path(args.out)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        draw(params, out)
+    except (design.DesignError, RuntimeError, ValueError) as error:
         sys.exit(f"layout: {error}")
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    draw(params, out)
     print(f"layout: wrote {out}")
 
 
