@@ -39,3 +39,31 @@ def test_garbled_file_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(design.DesignError, match="can't be read"):
         design.load(tmp_path / "absent.toml")
+
+
+def simulate_mim(tmp_path, section, w_um, l_um):
+    import os
+    import re
+    import shutil
+    import subprocess
+    from conftest import CASES
+
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
+    shutil.copy(os.path.join(kit, ".spiceinit"), tmp_path / ".spiceinit")
+    deck = (CASES / "mim_capacitance.sp").read_text().replace("SECTION", section)
+    deck = deck.replace("w=39e-6 l=39e-6", f"w={w_um}e-6 l={l_um}e-6")
+    (tmp_path / "mim.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "mim.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            env={**os.environ, "PDK": "ihp-sg13g2"}, timeout=60)
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
+    assert result.returncode == 0 and {"c_pf", "x_ohm"} <= figures.keys(), result.stdout + result.stderr
+    return float(figures["c_pf"]), float(figures["x_ohm"])
+
+
+def test_mim_estimate_against_the_kit_model(tmp_path):
+    params = design.load(DESIGN)
+    w, l = params["bypass_w_um"], params["bypass_l_um"]
+    typical, _ = simulate_mim(tmp_path, "cap_typ", w, l)
+    assert math.isclose(design.mim_pf(w, l), typical, rel_tol=0.01)
+    _, reactance = simulate_mim(tmp_path, "cap_bcs", w, l)
+    assert reactance < 3.0
