@@ -30,6 +30,8 @@ CUTS = {
     "TopMetal1": ("TopVia2", 0.90, 1.06, 0.50, 0.50),
 }
 
+CONT = (0.16, 0.20)     # size, least spacing in an array of more than four by four
+
 # RING AND SPACING CHOICES
 RING_WIDTH = 1.0
 RING_CLEAR = 0.8        # device pSD to the ring's Activ
@@ -75,14 +77,17 @@ class Canvas:
                 self.rect(layer, db.DBox(x, y, snap(x + size), snap(y + size)))
         return columns * rows
 
+    def via(self, below, area, margin=None):
+        cut, size, space, enclose_below, enclose_above = CUTS[below]
+        return self.cuts(cut, area, size, space, max(enclose_below, enclose_above) if margin is None else margin)
+
     def stack(self, area, bottom, top):
-        """Metal on every level from bottom to top over area, with full via arrays between."""
+        # metal on every level from bottom to top over area, with full via arrays between
         first, last = METALS.index(bottom), METALS.index(top)
         for metal in METALS[first:last + 1]:
             self.rect(metal, area)
         for metal in METALS[first:last]:
-            cut, size, space, below, above = CUTS[metal]
-            self.cuts(cut, area, size, space, max(below, above))
+            self.via(metal, area)
 
 
 class Device:
@@ -119,13 +124,13 @@ def hang(canvas, device, drop):
     shift = db.DVector(snap(drop.center().x - device.bbox().width() / 2), snap(drop.bottom - 1.5 - device.bbox().top))
     canvas.cell.insert(db.DCellInstArray(device.cell.cell_index(), db.DTrans(shift)))
     upper, lower = strips[-1].moved(shift), strips[0].moved(shift)
-    canvas.cuts("Via1", upper, 0.19, 0.29, 0.035)
-    canvas.cuts("Via1", lower, 0.19, 0.29, 0.035)
+    canvas.via("Metal1", upper, 0.035)
+    canvas.via("Metal1", lower, 0.035)
     pad = box(min(upper.left, drop.left), upper.bottom, max(upper.right, drop.right), drop.bottom + 0.1)
     canvas.rect("Metal2", pad)
     join = box(pad.left, upper.top + 0.3, pad.right, drop.bottom)
     canvas.rect("Metal3", join)
-    canvas.cuts("Via2", box(pad.left, join.bottom, pad.right, pad.top), 0.19, 0.29, 0.06)
+    canvas.via("Metal2", box(pad.left, join.bottom, pad.right, pad.top))
     return lower
 
 
@@ -169,7 +174,7 @@ def draw(params, gds_path):
     canvas.rect("Metal3", gnd_plate)
     for x, y in q1_at:
         plate = emitter.moved(db.DVector(x, y))
-        canvas.cuts("Via2", plate, 0.19, 0.29, 0.06)
+        canvas.via("Metal2", plate)
 
     # Q1 COLLECTORS AND Q2 EMITTERS
     mid_left = snap(emitter.right + 0.33)
@@ -178,8 +183,7 @@ def draw(params, gds_path):
     for x, y in q1_at:
         strap = box(collector.left, y + collector.bottom, mid_bus.right, y + collector.top)
         canvas.rect("Metal2", strap)
-        canvas.cuts("Via1", box(collector.left, y + collector.bottom, collector.right, y + collector.top),
-                    0.19, 0.29, 0.06)
+        canvas.via("Metal1", box(collector.left, y + collector.bottom, collector.right, y + collector.top))
     for x, y in q2_at:
         canvas.rect("Metal2", box(mid_left, y + emitter.bottom, x + emitter.left + 0.2, y + emitter.top))
 
@@ -209,7 +213,7 @@ def draw(params, gds_path):
                  box(ring_out.left, ring_in.top, ring_out.right, ring_out.top),
                  box(ring_out.left, ring_in.bottom + 0.4, ring_in.left, ring_in.top - 0.4),
                  box(ring_in.right, ring_in.bottom + 0.4, ring_out.right, ring_in.top - 0.4)):
-        canvas.cuts("Cont", side, 0.16, 0.20, 0.1)
+        canvas.cuts("Cont", side, *CONT, 0.1)
     for edge in (box(gnd_plate.left, ring_out.bottom, gnd_plate.right, ring_in.bottom),
                  box(gnd_plate.left, ring_in.top, gnd_plate.right, ring_out.top)):
         canvas.stack(edge, "Metal1", "Metal3")
@@ -219,8 +223,7 @@ def draw(params, gds_path):
                   q2_at[-1][1] + collector.top + 2.0)
     for x, y in q2_at:
         canvas.rect("Metal2", box(x + collector.left, y + collector.bottom, out_bus.right, y + collector.top))
-        canvas.cuts("Via1", box(x + collector.left, y + collector.bottom, x + collector.right, y + collector.top),
-                    0.19, 0.29, 0.06)
+        canvas.via("Metal1", box(x + collector.left, y + collector.bottom, x + collector.right, y + collector.top))
     canvas.stack(out_bus, "Metal2", "TopMetal2")
     canvas.label("TopMetal2", "RF_OUT", out_bus.center().x, out_bus.center().y)
 
@@ -250,8 +253,7 @@ def draw(params, gds_path):
         raise RuntimeError("the bypass top plate does not reach under the damping resistor")
     tm1_up = box(x_island.left, plate.top - 1.0, x_island.right, x_island.top - 0.3)
     canvas.rect("TopMetal1", tm1_up)
-    canvas.cuts("TopVia1", box(x_island.left, x_island.bottom, x_island.right, rsil_bottom.bottom - 0.5),
-                0.42, 0.48, 0.42)
+    canvas.via("Metal5", box(x_island.left, x_island.bottom, x_island.right, rsil_bottom.bottom - 0.5))
 
     # GROUND TAB OF THE BYPASS
     tab = box(bottom_plate.left, bottom_plate.top - 1.0, gnd_plate.right, ring_out.bottom - 0.4)

@@ -1,9 +1,13 @@
 import math
+import os
+import re
+import shutil
+import subprocess
 
 import pytest
 
 from anole import design
-from conftest import DESIGN, edited, limit_cases
+from conftest import CASES, DESIGN, edited, limit_cases
 
 
 def test_default_design_loads():
@@ -41,17 +45,12 @@ def test_missing_file_fails(tmp_path):
         design.load(tmp_path / "absent.toml")
 
 
-def simulate_mim(tmp_path, section, w_um, l_um):
-    import os
-    import re
-    import shutil
-    import subprocess
-    from conftest import CASES
-
+def simulate_mim(tmp_path, section, w_um, l_um, f0_hz):
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
     shutil.copy(os.path.join(kit, ".spiceinit"), tmp_path / ".spiceinit")
-    deck = (CASES / "mim_capacitance.sp").read_text().replace("SECTION", section)
-    deck = deck.replace("w=39e-6 l=39e-6", f"w={w_um}e-6 l={l_um}e-6")
+    deck = (CASES / "mim_capacitance.sp").read_text()
+    for key, value in (("SECTION", section), ("WIDTH", f"{w_um}e-6"), ("LENGTH", f"{l_um}e-6"), ("F0", f"{f0_hz:g}")):
+        deck = deck.replace(key, value)
     (tmp_path / "mim.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "mim.sp"], cwd=tmp_path, capture_output=True, text=True,
                             env={**os.environ, "PDK": "ihp-sg13g2"}, timeout=60)
@@ -62,8 +61,8 @@ def simulate_mim(tmp_path, section, w_um, l_um):
 
 def test_mim_estimate_against_the_kit_model(tmp_path):
     params = design.load(DESIGN)
-    w, l = params["bypass_w_um"], params["bypass_l_um"]
-    typical, _ = simulate_mim(tmp_path, "cap_typ", w, l)
-    assert math.isclose(design.mim_pf(w, l), typical, rel_tol=0.01)
-    _, reactance = simulate_mim(tmp_path, "cap_bcs", w, l)
+    size = params["bypass_w_um"], params["bypass_l_um"], params["f0_hz"]
+    typical, _ = simulate_mim(tmp_path, "cap_typ", *size)
+    assert math.isclose(design.mim_pf(*size[:2]), typical, rel_tol=0.01)
+    _, reactance = simulate_mim(tmp_path, "cap_bcs", *size)
     assert reactance < 3.0

@@ -14,14 +14,27 @@ PCELLS = {"npn13G2": "npn13G2", "cmim": "cap_cmim", "rsil": "rsil", "rppd": "rpp
 EMWIND = (33, 0)
 
 
-@pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    gds = tmp_path_factory.mktemp("layout") / "pa_unit.gds"
-    subprocess.run([sys.executable, str(GENERATOR), "--design", str(DESIGN), "--out", str(gds)], check=True,
+def draw(design_path, gds):
+    subprocess.run([sys.executable, str(GENERATOR), "--design", str(design_path), "--out", str(gds)], check=True,
                    capture_output=True)
     layout = db.Layout()
     layout.read(str(gds))
     return layout
+
+
+def drawn_counts(layout):
+    counts = {}
+    for instance in layout.top_cell().each_inst():
+        model = PCELLS.get(instance.cell.name.split("$")[0])
+        if model:
+            counts[model] = counts.get(model, 0) + 1
+    emitters = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*EMWIND))).merged().count()
+    return counts, emitters
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    return draw(DESIGN, tmp_path_factory.mktemp("layout") / "pa_unit.gds")
 
 
 def test_every_port_is_labelled_on_metal_in_the_top_cell(drawn):
@@ -46,14 +59,8 @@ def test_every_port_is_labelled_on_metal_in_the_top_cell(drawn):
 def test_device_count_equals_the_netlist(drawn):
     params = design.load(DESIGN)
     text = netlist.render(params, "pa_unit.toml")
-    drawn_counts = {}
-    for instance in drawn.top_cell().each_inst():
-        base = instance.cell.name.split("$")[0]
-        model = PCELLS.get(base)
-        if model:
-            drawn_counts[model] = drawn_counts.get(model, 0) + 1
-    assert drawn_counts == instances(text)
-    emitters = db.Region(drawn.top_cell().begin_shapes_rec(drawn.layer(*EMWIND))).merged().count()
+    counts, emitters = drawn_counts(drawn)
+    assert counts == instances(text)
     assert emitters == params["nx"] * (params["q1_devices"] + params["q2_devices"])
 
 
@@ -74,13 +81,6 @@ def test_generator_stops_with_the_key(tmp_path, case, key):
 
 
 def test_counts_follow_a_smaller_design(tmp_path):
-    case = {"set": {"core.q1_devices": 3, "core.q2_devices": 2, "core.nx": 4}}
-    write_design(tmp_path, edited(case))
-    gds = tmp_path / "small.gds"
-    subprocess.run([sys.executable, str(GENERATOR), "--design", str(tmp_path / "cells" / "pa_unit.toml"),
-                    "--out", str(gds)], check=True, capture_output=True)
-    layout = db.Layout()
-    layout.read(str(gds))
-    npn = sum(1 for instance in layout.top_cell().each_inst() if instance.cell.name.startswith("npn13G2"))
-    emitters = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*EMWIND))).merged().count()
-    assert (npn, emitters) == (5, 20)
+    write_design(tmp_path, edited({"set": {"core.q1_devices": 3, "core.q2_devices": 2, "core.nx": 4}}))
+    counts, emitters = drawn_counts(draw(tmp_path / "cells" / "pa_unit.toml", tmp_path / "small.gds"))
+    assert (counts["npn13G2"], emitters) == (5, 20)
