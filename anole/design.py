@@ -14,6 +14,14 @@ NX_RANGE = (1, 10)
 
 BYPASS_MIN_PF = 2.2
 
+# PHYSICAL RANGES OF THE DESIGN AND BENCH INPUTS
+F0_RANGE_HZ = (1e9, 200e9)
+VCC_MAX_V = 5.0
+POWER_RANGE_DBM = (-30.0, 40.0)
+LOAD_MAX_MS = 1000.0
+CURRENT_MAX_MA = 200.0
+LOAD_NAMES = ("peak_y1", "peak_y2", "backoff")
+
 
 class DesignError(ValueError):
     pass
@@ -47,6 +55,30 @@ def _count(table, section, key, low=1, high=None):
         span = f"{low} to {high}" if high is not None else f"at least {low}"
         raise DesignError(f"{name}: {value} out of range, must be {span}")
     return value
+
+
+def _numbers(table, section, key, low=None, high=None, length=None, least=1, increasing=False):
+    name = f"{section}.{key}"
+    if key not in table:
+        raise DesignError(f"{name}: missing key")
+    values = table[key]
+    if not isinstance(values, list):
+        raise DesignError(f"{name}: {values!r} is not a list of numbers")
+    if length is not None and len(values) != length:
+        raise DesignError(f"{name}: holds {len(values)} numbers, must hold {length}")
+    if len(values) < least:
+        raise DesignError(f"{name}: holds {len(values)} numbers, must hold at least {least}")
+    checked = [_number({key: value}, section, key, low, high) for value in values]
+    if increasing and any(b <= a for a, b in zip(checked, checked[1:])):
+        raise DesignError(f"{name}: must rise from one value to the next")
+    return checked
+
+
+def _admittance(table, section, key):
+    real, imag = _numbers(table, section, key, -LOAD_MAX_MS, LOAD_MAX_MS, length=2)
+    if real <= 0:
+        raise DesignError(f"{section}.{key}: real part {real} mS out of range, must be above 0")
+    return complex(real, imag) * 1e-3
 
 
 def _section(data, name):
@@ -83,14 +115,18 @@ def check(data):
     bypass = _section(data, "bypass")
     block = _section(data, "dc_block")
     ballast = _section(data, "ballast")
+    bias = _section(data, "bias")
+    loads = _section(data, "loads")
+    bench = _section(data, "bench")
+    stability = _section(data, "stability")
 
     out = {"kit": data["kit"], "cell": data["cell"]}
-    out["f0_hz"] = _number(design, "design", "f0_hz", 0, low_open=True)
-    out["r_load_ohm"] = _number(design, "design", "r_load_ohm", 0, low_open=True)
+    out["f0_hz"] = _number(design, "design", "f0_hz", *F0_RANGE_HZ)
+    out["r_load_ohm"] = _number(design, "design", "r_load_ohm", 0, 1000, low_open=True)
     out["b_ch_rl"] = _number(design, "design", "b_ch_rl", 0, 1, low_open=True)
-    out["vcc_v"] = _number(design, "design", "vcc_v", 0, low_open=True)
-    out["p_peak_dbm"] = _number(design, "design", "p_peak_dbm")
-    out["bench_q"] = _number(design, "design", "bench_q", 0, low_open=True)
+    out["vcc_v"] = _number(design, "design", "vcc_v", 0, VCC_MAX_V, low_open=True)
+    out["p_peak_dbm"] = _number(design, "design", "p_peak_dbm", *POWER_RANGE_DBM)
+    out["bench_q"] = _number(design, "design", "bench_q", 1, 1000)
 
     out["q1_devices"] = _count(core, "core", "q1_devices")
     out["q2_devices"] = _count(core, "core", "q2_devices")
@@ -108,6 +144,23 @@ def check(data):
     out["block_w_um"], out["block_l_um"] = _mim(block, "dc_block")
     out["ballast_w_um"] = _number(ballast, "ballast", "rppd_w_um", RES_SIDE_MIN_UM)
     out["ballast_l_um"] = _number(ballast, "ballast", "rppd_l_um", RES_SIDE_MIN_UM)
+
+    out["q1_quiescent_ma"] = _number(bias, "bias", "q1_quiescent_ma", 0, CURRENT_MAX_MA, low_open=True)
+    out["vb2_v"] = _number(bias, "bias", "vb2_v", 0, out["vcc_v"], low_open=True)
+
+    out["loads"] = {name: _admittance(loads, "loads", f"{name}_ms") for name in LOAD_NAMES}
+
+    out["source_ohm"] = _number(bench, "bench", "source_ohm", 0, 1000, low_open=True)
+    out["trap_ohm"] = _number(bench, "bench", "trap_ohm", 0, 50, low_open=True)
+    out["block_ohm"] = _number(bench, "bench", "block_ohm", 0, 50, low_open=True)
+    out["choke_ohm"] = _number(bench, "bench", "choke_ohm", 50, 1e5)
+    out["staircase_dbm"] = _numbers(bench, "bench", "staircase_dbm", *POWER_RANGE_DBM, least=3, increasing=True)
+    out["settle_ns"] = _number(bench, "bench", "settle_ns", 0, 100, low_open=True)
+    out["window_periods"] = _count(bench, "bench", "window_periods", 2, 100)
+    out["points_per_period"] = _count(bench, "bench", "points_per_period", 16, 400)
+
+    out["drive_currents_ma"] = _numbers(stability, "stability", "drive_currents_ma", 0, CURRENT_MAX_MA,
+                                        increasing=True)
     return out
 
 
