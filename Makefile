@@ -13,8 +13,11 @@ $(BIN)/anole: pyproject.toml
 	$(BIN)/pip install --quiet -e '.[test]'
 	touch $@
 
+# The bench networks are sized on the extracted cell, so extraction comes before them.
 views: $(BIN)/anole
 	for cell in $(CELLS); do $(BIN)/anole build $$cell || exit 1; done
+	for cell in $(CELLS); do signoff extract signoff/$$cell.toml >/dev/null || exit 1; done
+	for cell in $(CELLS); do $(BIN)/anole benches $$cell || exit 1; done
 
 # Both steps run even when the first fails, so a run always shows the sign-off verdict.
 test: views

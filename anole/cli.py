@@ -3,7 +3,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from anole import design, netlist
+from anole import benchnet, design, netlist, spice
 
 
 def build(args):
@@ -20,6 +20,26 @@ def build(args):
         raise design.DesignError(f"{args.cell}: the layout generator failed")
 
 
+def benches(args):
+    root = Path(args.root).resolve()
+    source = root / "cells" / f"{args.cell}.toml"
+    extracted = root / "build" / "extracted" / f"{args.cell}.spice"
+    netlist_path = Path(args.netlist).resolve() if args.netlist else extracted
+    out_dir = root / "build" / args.cell
+    report = benchnet.write(source, netlist_path, out_dir)
+    print(f"anole: {args.cell} at typical from {netlist_path.relative_to(root) if netlist_path.is_relative_to(root) else netlist_path}: "
+          f"output {report['y_out_ms'][0]:.2f} {report['y_out_ms'][1]:+.2f}j mS, "
+          f"input {report['z_in_ohm'][0]:.2f} {report['z_in_ohm'][1]:+.2f}j ohm, VB1 {report['vb1_v']:.4f} V")
+    for name, load in report["loads"].items():
+        print(f"anole:   {name:8s} pin target {load['target_ms'][0]:7.2f} {load['target_ms'][1]:+7.2f}j mS, "
+              f"R {load['r_load_ohm']:6.2f} ohm, tuned by {load['kind']}")
+    match = report["match"]
+    print(f"anole:   match {match['series']['kind']} in series, {match['shunt']['kind']} in shunt at the "
+          f"{match['shunt_at']} side, loss {report['match_loss_db']:.2f} dB, "
+          f"gain {min(report['gain_db'].values()):.2f} dB into the peak-power loads")
+    print(f"anole: wrote {(out_dir / 'bench.inc').relative_to(root)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="anole", description="Outphasing PA unit cell sizing tool")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -27,10 +47,15 @@ def main(argv=None):
     command.add_argument("cell")
     command.add_argument("--root", default=".", help="project root (default: the current folder)")
     command.set_defaults(run=build)
+    command = commands.add_parser("benches", help="size the bench networks and the input match of a cell")
+    command.add_argument("cell")
+    command.add_argument("--root", default=".", help="project root (default: the current folder)")
+    command.add_argument("--netlist", help="netlist to characterise (default: build/extracted/CELL.spice)")
+    command.set_defaults(run=benches)
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except design.DesignError as error:
+    except (design.DesignError, benchnet.BenchError, spice.SpiceError) as error:
         print(f"anole: {error}", file=sys.stderr)
         return 1
     return 0

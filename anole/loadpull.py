@@ -1,0 +1,303 @@
+import argparse
+import csv
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+LOADS = ("peak_y1", "peak_y2", "backoff")
+PEAK_LOADS = ("peak_y1", "peak_y2")
+SETUP_COLUMNS = ("f0", "rs", "periods")
+COLUMNS = ("src", "drive", "vout", "iout", "ifeed", "vcc", "vb1", "vb2", "ib1", "ib2", "b1")
+STEP_COLUMNS = ("p_avs_dbm", "p_out_dbm", "gain_db", "compression_db", "eta_pct", "phase_deg", "ifeed_ma",
+                "vcb_peak_v", "b1_v", "ib1_ua", "ib2_ua")
+
+LEVEL_TOLERANCE = 1e-6     # relative, for a constant drive level
+POINTS_PER_PERIOD = 128    # uniform grid of each window
+RAMP_PERIODS_MAX = 2.0     # longest change of drive between two steps
+MIN_STEPS = 3
+
+
+class LoadpullError(ValueError):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise LoadpullError(message)
+
+
+# TABLES
+
+def read_table(path, names):
+    """Returns the scale column and the named columns of one wrdata table."""
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise LoadpullError(f"{path.name} can't be read in {path.parent} ({error.strerror})") from None
+    rows = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
+    if not rows:
+        raise LoadpullError(f"{path.name} is empty")
+
+    # The scale column is taken by position, because ngspice sometimes heads it with a vector's name.
+    header = rows[0][1]
+    for name in names:
+        count = header[1:].count(name)
+        if count != 1:
+            raise LoadpullError(f"{path.name}: column {name} {'is missing' if count == 0 else f'appears {count} times'}")
+
+    body = rows[1:]
+    if not body:
+        raise LoadpullError(f"{path.name} has a header but no data")
+    for number, fields in body:
+        if len(fields) != len(header):
+            raise LoadpullError(f"{path.name} line {number}: {len(fields)} fields, the header has {len(header)}")
+    try:
+        data = np.array([fields for _, fields in body], dtype=float)
+    except ValueError:
+        number, bad = next((number, field) for number, fields in body for field in fields if not _is_number(field))
+        raise LoadpullError(f"{path.name} line {number}: {bad!r} is not a number") from None
+    spoilt = np.argwhere(~np.isfinite(data))
+    if len(spoilt):
+        row, column = spoilt[0]
+        raise LoadpullError(f"{path.name} line {body[row][0]}: {header[column]} = {data[row, column]} is not finite")
+    return data[:, 0], {name: data[:, header.index(name, 1)] for name in names}
+
+
+def _is_number(field):
+    try:
+        float(field)
+    except ValueError:
+        return False
+    return True
+
+
+def read_setup(folder):
+    path = folder / "loadpull_setup.txt"
+    _, table = read_table(path, SETUP_COLUMNS)
+    if len(table["f0"]) != 1:
+        raise LoadpullError(f"{path.name}: {len(table['f0'])} data rows, expected one")
+    f0, rs, periods = (float(table[name][0]) for name in SETUP_COLUMNS)
+    if f0 <= 0 or rs <= 0:
+        raise LoadpullError(f"{path.name}: f0 = {f0:g} and rs = {rs:g} must both be positive")
+    if periods < 1 or periods != round(periods):
+        raise LoadpullError(f"{path.name}: periods = {periods:g} is not a whole number of at least 1")
+    return f0, rs, int(periods)
+
+
+# STEPS OF THE STAIRCASE
+
+def find_steps(load, time, drive, period, periods):
+    """Returns (first, last) sample indices of every constant drive level that lasts a period or more."""
+    runs = []
+    first = 0
+    for index in range(1, len(drive)):
+        if abs(drive[index] - drive[first]) > LEVEL_TOLERANCE * abs(drive[first]):
+            runs.append((first, index - 1))
+            first = index
+    runs.append((first, len(drive) - 1))
+
+    # Runs shorter than a period are samples of the ramps between levels. The slack covers the
+    # nine significant digits of wrdata's time column over a long run.
+    slack = 1e-3 * period
+    steps = [(first, last) for first, last in runs if time[last] - time[first] >= period - slack]
+    if len(steps) < MIN_STEPS:
+        raise LoadpullError(f"{load}: {len(steps)} drive steps, at least {MIN_STEPS} are needed")
+
+    # A table that ends while the drive changes comes from a run that stopped early.
+    tail = time[-1] - time[steps[-1][1]]
+    if tail > 0:
+        raise LoadpullError(f"{load}: the drive still changes in the last {tail / period:.3g} periods of the table, "
+                            f"after step {len(steps) - 1}")
+
+    for number, (first, last) in enumerate(steps):
+        level = drive[first]
+        if level <= 0:
+            raise LoadpullError(f"{load}: step {number} has a drive of {level:g} V")
+        if number:
+            before_first, before_last = steps[number - 1]
+            if level <= drive[before_first]:
+                raise LoadpullError(f"{load}: step {number} does not raise the drive ({level:g} V after "
+                                    f"{drive[before_first]:g} V)")
+            gap = time[first] - time[before_last]
+            if gap > RAMP_PERIODS_MAX * period + slack:
+                raise LoadpullError(f"{load}: the drive changes for {gap / period:.3g} periods before step "
+                                    f"{number}, at most {RAMP_PERIODS_MAX:g} are allowed between two steps")
+        length = time[last] - time[first]
+        if length < (periods + 1) * period - slack:
+            raise LoadpullError(f"{load}: step {number} holds its drive for {length / period:.4g} periods, "
+                                f"short window (needs {periods} + 1)")
+    return steps
+
+
+def measure(time, table, last, f0, periods, rs):
+    """Returns the figures of one step from the last `periods` periods before sample `last`."""
+    end = time[last]
+    window = periods / f0
+    count = periods * POINTS_PER_PERIOD
+    grid = end - window + np.arange(count) * (window / count)
+    wave = {name: np.interp(grid, time, values) for name, values in table.items()}
+    rotor = np.exp(-2j * np.pi * f0 * grid)
+    phasor = {name: 2 * np.mean(wave[name] * rotor) for name in ("src", "vout", "iout")}
+
+    inside = (time >= end - window) & (time <= end)
+    drive = table["drive"][last]
+    return {
+        "drive": drive,
+        "p_avs": drive ** 2 / (8 * rs),
+        "p_out": 0.5 * np.real(phasor["vout"] * np.conj(phasor["iout"])),
+        "p_dc": np.mean(wave["vcc"] * wave["ifeed"]),
+        "phase": np.angle(phasor["vout"] * np.conj(phasor["src"])),
+        "vcb_peak": np.max(table["vout"][inside] - table["vb2"][inside]),
+        **{name: np.mean(wave[name]) for name in ("b1", "ib1", "ib2", "ifeed")},
+    }
+
+
+def sweep(load, folder, f0, rs, periods):
+    """Returns the per-step curve of one load point, one array per column of STEP_COLUMNS."""
+    time, table = read_table(folder / f"loadpull_{load}.txt", COLUMNS)
+    if np.any(np.diff(time) < 0):
+        raise LoadpullError(f"loadpull_{load}.txt: time runs backwards")
+    steps = find_steps(load, time, table["drive"], 1 / f0, periods)
+    found = [measure(time, table, last, f0, periods, rs) for _, last in steps]
+
+    # A swapped current sign shows up here as negative power.
+    for number, step in enumerate(found):
+        for key, name in (("p_out", "P_out"), ("p_dc", "P_dc")):
+            if step[key] <= 0:
+                raise LoadpullError(f"{load}: {name} = {step[key]:.4g} W at step {number} "
+                                    f"(drive {step['drive']:.4g} V), it must be positive")
+
+    column = {key: np.array([step[key] for step in found]) for key in found[0]}
+    gain = 10 * np.log10(column["p_out"] / column["p_avs"])
+    return {
+        "p_avs_dbm": 10 * np.log10(column["p_avs"] / 1e-3),
+        "p_out_dbm": 10 * np.log10(column["p_out"] / 1e-3),
+        "gain_db": gain,
+        "compression_db": np.maximum.accumulate(gain) - gain,
+        "eta_pct": 100 * column["p_out"] / column["p_dc"],
+        "phase_deg": np.degrees(np.unwrap(column["phase"])),
+        "ifeed_ma": 1e3 * column["ifeed"],
+        "vcb_peak_v": column["vcb_peak"],
+        "b1_v": column["b1"],
+        "ib1_ua": 1e6 * column["ib1"],
+        "ib2_ua": 1e6 * column["ib2"],
+    }
+
+
+def write_steps(path, curve):
+    try:
+        with path.open("w", newline="") as stream:
+            writer = csv.writer(stream)
+            writer.writerow(("step",) + STEP_COLUMNS)
+            for number in range(len(curve["gain_db"])):
+                writer.writerow([number] + [f"{curve[key][number]:.6g}" for key in STEP_COLUMNS])
+    except OSError as error:
+        raise LoadpullError(f"{path} can't be written ({error.strerror})") from None
+
+
+# COMPRESSION
+
+def crossing(load, curve, level):
+    """Returns the first step at or past `level` dB of compression and the curve interpolated there."""
+    compression = curve["compression_db"]
+    past = np.flatnonzero(compression >= level)
+    if not len(past):
+        raise LoadpullError(f"{load}: the sweep compresses by {compression.max():.3f} dB at most, "
+                            f"never by {level:g} dB")
+    step = past[0]
+    fraction = (level - compression[step - 1]) / (compression[step] - compression[step - 1])
+    point = {key: values[step - 1] + fraction * (values[step] - values[step - 1]) for key, values in curve.items()}
+    return step, point
+
+
+def summary(load, curve):
+    step_1db, at_1db = crossing(load, curve, 1.0)
+    step_3db, at_3db = crossing(load, curve, 3.0)
+
+    # Maxima run over the steps below the crossing and the interpolated point itself.
+    def largest(values, step, point):
+        return max(np.max(values[:step]), point)
+
+    phase = curve["phase_deg"]
+    return {
+        "gain_ss": curve["gain_db"][0],
+        "op1db": at_1db["p_out_dbm"],
+        "psat": at_3db["p_out_dbm"],
+        "eta_max": largest(curve["eta_pct"], step_3db, at_3db["eta_pct"]),
+        "am_pm": largest(np.abs(phase - phase[0]), step_1db, abs(at_1db["phase_deg"] - phase[0])),
+        "vcb_peak": largest(curve["vcb_peak_v"], step_3db, at_3db["vcb_peak_v"]),
+        "droop_b1": 1e3 * (curve["b1_v"][0] - at_3db["b1_v"]),
+        "ib1_p3db": at_3db["ib1_ua"],
+        "ib2_p3db": at_3db["ib2_ua"],
+        "idc_p3db": at_3db["ifeed_ma"],
+        "idc_max": np.max(curve["ifeed_ma"]),
+    }
+
+
+def figures(folder):
+    f0, rs, periods = read_setup(folder)
+    result = {}
+    for load in LOADS:
+        curve = sweep(load, folder, f0, rs, periods)
+        write_steps(folder / f"loadpull_{load}_steps.csv", curve)
+        result[load] = summary(load, curve)
+
+    def peak(key, pick):
+        return pick(result[load][key] for load in PEAK_LOADS)
+
+    def every(key, pick):
+        return pick(result[load][key] for load in LOADS)
+
+    found = {
+        "op1db_dbm": peak("op1db", min),
+        "eta_peak_pct": peak("eta_max", min),
+        "eta_backoff_pct": result["backoff"]["eta_max"],
+        "psat_dbm": peak("psat", min),
+        "am_pm_deg": peak("am_pm", max),
+        "vcb_peak_v": every("vcb_peak", max),
+        "droop_b1_mv": peak("droop_b1", max),
+        "ib1_p3db_ua": every("ib1_p3db", max),
+        "ib2_p3db_max_ua": every("ib2_p3db", max),
+        "ib2_p3db_min_ua": every("ib2_p3db", min),
+        "idc_max_ma": every("idc_max", max),
+    }
+    for load in LOADS:
+        value = result[load]
+        found.update({
+            f"gain_ss_{load}_db": value["gain_ss"],
+            f"op1db_{load}_dbm": value["op1db"],
+            f"psat_{load}_dbm": value["psat"],
+            f"eta_max_{load}_pct": value["eta_max"],
+            f"am_pm_{load}_deg": value["am_pm"],
+            f"vcb_peak_{load}_v": value["vcb_peak"],
+            f"droop_b1_{load}_mv": value["droop_b1"],
+            f"idc_p3db_{load}_ma": value["idc_p3db"],
+        })
+    return found
+
+
+def main(argv=None):
+    parser = Parser(prog="python -m anole.loadpull", description="Figures of the load-pull bench")
+    parser.add_argument("--dir", help="run folder of the bench (default: $SIGNOFF_DIR)")
+    try:
+        args = parser.parse_args(argv)
+        folder = args.dir or os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise LoadpullError("no run folder, give --dir or set SIGNOFF_DIR")
+        folder = Path(folder)
+        if not folder.is_dir():
+            raise LoadpullError(f"run folder {folder} does not exist")
+        found = figures(folder)
+    except LoadpullError as error:
+        print(f"loadpull: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

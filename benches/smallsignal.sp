@@ -1,0 +1,103 @@
+pa_unit small-signal gain into the peak-power loads and stability factor
+* The bench networks and the input match come from anole (make views).
+.include $ROOT/build/pa_unit/bench.inc
+
+* SUPPLIES AND IDEAL BIAS
+* Q1's base current comes from VDD, as it will through the base follower, so VB1 hangs from the VDD rail.
+VCC supply 0 {vcc}
+VDD control 0 {vdd}
+VB2 base2 0 {vb2}
+VB1 control base1 {vdd - vb1}
+VB1P control base1p {vdd - vb1}
+
+* GAIN: SOURCE, MATCH, CELL AND LOAD NETWORK
+VSRC emf 0 dc 0 ac 1
+RSRC emf source {source_ohm}
+XMATCH source rfin input_match
+XPA rfin rfout base1 base2 0 pa_unit
+VOUT rfout pin 0
+XTRAP pin traps
+VFEED supply feed 0
+LFEED feed pin {l_feed}
+RFEED feed pin {r_feed}
+CTUNE pin 0 {c_tune}
+RTUNE pin 0 {r_tune}
+CBLOCK pin block {c_block}
+RBLOCK block load {r_block}
+RLOAD load 0 {r_load}
+
+* STABILITY: A SECOND CELL BETWEEN 50 OHM PORTS, WITH A BIAS TEE AT RF_OUT
+VP1 port1 0 dc 0 ac 0 portnum 1 z0 50
+XPB port1 rfoutp base1p base2 0 pa_unit
+VFEEDP supply feedp 0
+LTEE feedp rfoutp 1u
+RTEE feedp rfoutp {30 * omega0 * 1u}
+CTEE rfoutp tee 1n
+RTEEC tee port2 {1 / (30 * omega0 * 1n)}
+VP2 port2 0 dc 0 ac 0 portnum 2 z0 50
+
+.control
+set num_threads=1
+
+* QUIESCENT POINTS OF BOTH CELLS
+dc vb1 0.72 -0.12 -0.5m
+let collector = i(vfeed)
+let drop = v(control) - v(base1)
+meas dc vb1_q find v(base1) when collector=iq_target
+meas dc drop1 find drop when collector=iq_target
+set bias1 = $&vb1_q
+set drop1 = $&drop1
+dc vb1p 0.72 -0.12 -0.5m
+let collector = i(vfeedp)
+let drop = v(control) - v(base1p)
+meas dc drop1p find drop when collector=iq_target
+set drop1p = $&drop1p
+alterparam vb1 = $bias1
+echo "vb1_v = $bias1"
+
+* TRANSDUCER GAIN INTO BOTH PEAK-POWER LOADS
+alterparam l_feed = $&l_feed_peak_y1
+alterparam r_feed = $&r_feed_peak_y1
+alterparam c_tune = $&c_tune_peak_y1
+alterparam r_tune = $&r_tune_peak_y1
+alterparam r_load = $&r_load_peak_y1
+reset
+alter vb1p dc = $drop1p
+ac lin 1 $&f0 $&f0
+let pout = 0.5 * (real(v(pin)) * real(i(vout)) + imag(v(pin)) * imag(i(vout)))
+let gain_y1 = 10 * log10(pout * 8 * rs)
+echo "gain_peak_y1_db = $&gain_y1"
+set gain1 = $&gain_y1
+
+alterparam l_feed = $&l_feed_peak_y2
+alterparam r_feed = $&r_feed_peak_y2
+alterparam c_tune = $&c_tune_peak_y2
+alterparam r_tune = $&r_tune_peak_y2
+alterparam r_load = $&r_load_peak_y2
+reset
+alter vb1p dc = $drop1p
+ac lin 1 $&f0 $&f0
+let pout = 0.5 * (real(v(pin)) * real(i(vout)) + imag(v(pin)) * imag(i(vout)))
+let gain_y2 = 10 * log10(pout * 8 * rs)
+echo "gain_peak_y2_db = $&gain_y2"
+
+let gain = $gain1
+if gain_y2 < gain
+  let gain = gain_y2
+end
+echo "gain_db = $&gain"
+
+* EDWARDS-SINSKY MU FROM 1 GHZ TO 100 GHZ
+op
+let iq_ma = i(vfeedp) * 1e3
+echo "iq_stability_ma = $&iq_ma"
+sp lin 100 1e9 100e9
+let delta = S_1_1 * S_2_2 - S_1_2 * S_2_1
+let s11c = real(S_1_1) - j(imag(S_1_1))
+let mu = (1 - mag(S_1_1)^2) / (mag(S_2_2 - delta * s11c) + mag(S_1_2 * S_2_1))
+let mu_min = vecmin(mu)
+meas sp mu_f0 find mu at=$&f0
+echo "mu_min = $&mu_min"
+echo "mu_f0 = $&mu_f0"
+.endc
+.end

@@ -1,0 +1,202 @@
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from anole import benchnet, cli, design, spice
+from conftest import DESIGN, ROOT
+
+BENCH_INC = ROOT / "build" / "pa_unit" / "bench.inc"
+BENCH_JSON = ROOT / "build" / "pa_unit" / "bench.json"
+EXTRACTED = ROOT / "build" / "extracted" / "pa_unit.spice"
+SCHEMATIC = ROOT / "build" / "pa_unit" / "pa_unit.spice"
+
+# A cascode-like two-port at f0, in S, for the tests that need no simulator
+CELL = {"y11": complex(0.022, 0.044), "y12": complex(0.00025, -0.00016), "y21": complex(0.11, -0.105),
+        "y22": complex(-0.0006, 0.026)}
+
+
+@pytest.fixture(scope="module")
+def params():
+    return design.load(DESIGN)
+
+
+def built(path):
+    if not path.is_file():
+        pytest.fail(f"{path.relative_to(ROOT)} is missing; run make views first")
+    return path
+
+
+# LOAD NETWORK
+
+def test_every_load_meets_its_target_and_shorts_the_harmonics(params):
+    result = benchnet.design_benches(params, CELL)
+    for name, network in result["networks"].items():
+        y_pin = benchnet.network_admittance(network, params["f0_hz"])
+        assert abs(y_pin - network["target"]) < 1e-6 * abs(network["target"]), name
+        for harmonic in (2, 3):
+            z_pin = 1 / benchnet.network_admittance(network, harmonic * params["f0_hz"])
+            assert abs(z_pin) < 1.1 * params["trap_ohm"], (name, harmonic)
+
+
+def test_capacitive_target_is_tuned_by_a_capacitor_beside_the_choke(params):
+    network = benchnet.load_network("test", complex(0.02, 0.03), params)
+    assert network["kind"] == "C" and network["c_tune"] > 0
+    assert math.isclose(2 * math.pi * params["f0_hz"] * network["l_feed"], params["choke_ohm"])
+    assert abs(benchnet.network_admittance(network, params["f0_hz"]) - complex(0.02, 0.03)) < 1e-8
+
+
+def test_inductive_target_feeds_through_the_tuning_inductor(params):
+    network = benchnet.load_network("test", complex(0.02, -0.03), params)
+    assert network["kind"] == "L" and network["c_tune"] == 0
+    assert abs(benchnet.network_admittance(network, params["f0_hz"]) - complex(0.02, -0.03)) < 1e-8
+
+
+@pytest.mark.parametrize("target, message", [
+    (complex(0.0, -0.02), "no positive real part"),
+    (complex(-0.001, 0.01), "no positive real part"),
+    (complex(0.0005, -0.06), "below the loss"),
+    (complex(0.3, 0.0), "above what"),
+])
+def test_unreachable_targets_fail(params, target, message):
+    with pytest.raises(benchnet.BenchError, match=message):
+        benchnet.load_network("test", target, params)
+
+
+def test_conductance_just_past_the_tuning_loss(params):
+    # The tuning element also cancels the traps, and alone it loses |B|/Q of what it cancels.
+    omega = 2 * math.pi * params["f0_hz"]
+    traps = [benchnet.trap(params["f0_hz"], n, params["trap_ohm"], params["bench_q"]) for n in (2, 3)]
+    y_traps = sum(1 / (t["r"] + 1j * omega * t["l"] + 1 / (1j * omega * t["c"])) for t in traps)
+    rest = complex(0, -0.06)
+    loss = abs(rest.imag) / params["bench_q"]
+    with pytest.raises(benchnet.BenchError, match="below the loss"):
+        benchnet.load_network("test", y_traps + complex(0.99 * loss, rest.imag), params)
+    target = y_traps + complex(1.2 * loss, rest.imag)
+    network = benchnet.load_network("test", target, params)
+    assert abs(benchnet.network_admittance(network, params["f0_hz"]) - target) < 1e-8
+
+
+def test_networks_alone_present_their_targets_in_ngspice(params, tmp_path):
+    report = json.loads(built(BENCH_JSON).read_text())
+    deck = f"network admittance at the pin\n.include {built(BENCH_INC)}\n"
+    for name in design.LOAD_NAMES:
+        deck += (f"I{name} 0 pin_{name} dc 0 ac 1\nXT{name} pin_{name} traps\n"
+                 f"LF{name} 0 pin_{name} {{l_feed_{name}}}\nRF{name} 0 pin_{name} {{r_feed_{name}}}\n"
+                 f"CT{name} pin_{name} 0 {{c_tune_{name}}}\nRT{name} pin_{name} 0 {{r_tune_{name}}}\n"
+                 f"CB{name} pin_{name} b_{name} {{c_block}}\nRB{name} b_{name} l_{name} {{r_block}}\n"
+                 f"RL{name} l_{name} 0 {{r_load_{name}}}\n")
+    deck += f".control\nac lin 1 {params['f0_hz']} {params['f0_hz']}\n"
+    for name in design.LOAD_NAMES:
+        deck += (f"let g = real(1 / v(pin_{name})) * 1e3\nlet b = imag(1 / v(pin_{name})) * 1e3\n"
+                 f'echo "g_{name} = $&g"\necho "b_{name} = $&b"\n')
+    found = spice.run(deck + ".endc\n.end\n", tmp_path)
+    for name in design.LOAD_NAMES:
+        target = complex(*report["loads"][name]["target_ms"])
+        measured = complex(*spice.need(found, [f"g_{name}", f"b_{name}"]))
+        assert abs(measured - target) < 0.01 * abs(target), (name, measured, target)
+
+
+# INPUT MATCH
+
+@pytest.mark.parametrize("z_in", [complex(8.7, -17.9), complex(3.3, -19.1), complex(120, 40), complex(20, 15)])
+def test_match_shows_the_source_its_own_resistance(z_in):
+    match = benchnet.input_match(z_in, 50.0, 30.0)
+    assert match["shunt_at"] == ("source" if z_in.real < 50 else "cell")
+    assert abs(benchnet.match_looking_in(match, z_in, 50.0) - 50.0) < 1e-6
+
+
+def test_match_of_an_input_with_no_real_part_fails():
+    with pytest.raises(benchnet.BenchError, match="no positive real part"):
+        benchnet.input_match(complex(-1.0, -10.0), 50.0, 30.0)
+
+
+def test_match_loss_grows_as_q_falls():
+    z_in = complex(8.7, -17.9)
+    gains = [benchnet.match_available_gain(benchnet.input_match(z_in, 50.0, q), 50.0) for q in (1e6, 30, 10)]
+    assert gains[0] == pytest.approx(1.0, abs=1e-4)
+    assert 1 > gains[0] > gains[1] > gains[2] > 0
+
+
+def source_and_cell_deck(params, netlist, load="peak_y1"):
+    return spice.header("typical") + f""".include {netlist}
+.include {built(BENCH_INC)}
+VCC supply 0 {{vcc}}
+VB2 base2 0 {{vb2}}
+VB1 base1 0 {{vb1}}
+VSRC emf 0 dc 0 ac 1
+RSRC emf source {{source_ohm}}
+XMATCH source rfin input_match
+XPA rfin rfout base1 base2 0 pa_unit
+VOUT rfout pin 0
+XTRAP pin traps
+VFEED supply feed 0
+LFEED feed pin {{l_feed_{load}}}
+RFEED feed pin {{r_feed_{load}}}
+CTUNE pin 0 {{c_tune_{load}}}
+RTUNE pin 0 {{r_tune_{load}}}
+CBLOCK pin block {{c_block}}
+RBLOCK block load {{r_block}}
+RLOAD load 0 {{r_load_{load}}}
+.control
+ac lin 1 {params['f0_hz']} {params['f0_hz']}
+let zs = v(source) / (-i(vsrc))
+let gamma = (zs - {params['source_ohm']}) / (zs + {params['source_ohm']})
+let return_loss = -20 * log10(mag(gamma))
+let pout = 0.5 * (real(v(pin)) * real(i(vout)) + imag(v(pin)) * imag(i(vout)))
+let gain = 10 * log10(pout * 8 * {params['source_ohm']})
+echo "return_loss_db = $&return_loss"
+echo "gain_db = $&gain"
+.endc
+.end
+"""
+
+
+def run_source_and_cell(params, netlist, folder):
+    return spice.run("match into the core\n" + source_and_cell_deck(params, netlist), folder)
+
+
+def test_match_return_loss_into_the_extracted_core(params, tmp_path):
+    found = run_source_and_cell(params, built(EXTRACTED), tmp_path)
+    assert found["return_loss_db"] > 20
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: miss:benchnet:match_into_schematic in signoff/pending")
+def test_match_return_loss_into_the_schematic_core(params, tmp_path):
+    # The match is designed on the extracted core, whose input wiring the schematic lacks.
+    found = run_source_and_cell(params, built(SCHEMATIC), tmp_path)
+    assert found["return_loss_db"] > 20, f"{found['return_loss_db']:.1f} dB"
+
+
+def test_gain_prediction_against_a_direct_ac_run(params, tmp_path):
+    report = json.loads(built(BENCH_JSON).read_text())
+    found = run_source_and_cell(params, built(EXTRACTED), tmp_path)
+    assert found["gain_db"] == pytest.approx(report["gain_db"]["peak_y1"], abs=0.05)
+
+
+# TWO-PORT RUN
+
+def test_two_port_with_a_missing_figure_fails(params, monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: {"y11_re": 0.02, "iq_ma": 7.6, "vb1_v": 0.8})
+    with pytest.raises(spice.SpiceError, match="no figure"):
+        benchnet.measure_two_port(params, EXTRACTED, tmp_path)
+
+
+def test_two_port_at_the_wrong_current_fails(params, monkeypatch, tmp_path):
+    figures = {f"y{i}{j}_{part}": 0.01 for i in (1, 2) for j in (1, 2) for part in ("re", "im")}
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: {**figures, "iq_ma": 7.0, "vb1_v": 0.8})
+    with pytest.raises(benchnet.BenchError, match="quiescent current"):
+        benchnet.measure_two_port(params, EXTRACTED, tmp_path)
+
+
+def test_garbled_simulator_line_fails():
+    with pytest.raises(spice.SpiceError, match="not a number"):
+        spice.figures("y11_re = 1.2.3\n")
+
+
+def test_benches_without_a_netlist_stop_with_its_name(tmp_path, capsys):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "pa_unit.toml").write_text(DESIGN.read_text())
+    assert cli.main(["benches", "pa_unit", "--root", str(tmp_path)]) == 1
+    assert "extracted" in capsys.readouterr().err
