@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 CELLS := pa_unit
 
-.PHONY: all views test pytest signoff review clean
+.PHONY: all views test pytest stability signoff review clean
 
 all: views
 
@@ -19,15 +19,19 @@ views: $(BIN)/anole
 	for cell in $(CELLS); do signoff extract signoff/$$cell.toml >/dev/null || exit 1; done
 	for cell in $(CELLS); do $(BIN)/anole benches $$cell || exit 1; done
 
-# Both steps run even when the first fails, so a run always shows the sign-off verdict.
+# Every step runs even when one before it fails, so a run always shows the sign-off verdict.
 test: views
 	status=0; \
 	$(BIN)/python -m pytest -q || status=1; \
+	$(BIN)/python -m anole.stability --jobs 2 || status=1; \
 	signoff run signoff/pa_unit.toml || status=1; \
 	exit $$status
 
 pytest: views
 	$(BIN)/python -m pytest -q
+
+stability: views
+	$(BIN)/python -m anole.stability --jobs 2
 
 signoff: views
 	signoff run signoff/pa_unit.toml

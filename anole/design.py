@@ -154,6 +154,8 @@ def check(data):
     out["trap_ohm"] = _number(bench, "bench", "trap_ohm", 0, 50, low_open=True)
     out["block_ohm"] = _number(bench, "bench", "block_ohm", 0, 50, low_open=True)
     out["choke_ohm"] = _number(bench, "bench", "choke_ohm", 50, 1e5)
+    out["cascode_feed_nh"] = _number(bench, "bench", "cascode_feed_nh", 0, 1e4, low_open=True)
+    out["cascode_feed_ohm"] = _number(bench, "bench", "cascode_feed_ohm", 0, 1e6, low_open=True)
     out["staircase_dbm"] = _numbers(bench, "bench", "staircase_dbm", *POWER_RANGE_DBM, least=3, increasing=True)
     out["settle_ns"] = _number(bench, "bench", "settle_ns", 0, 100, low_open=True)
     out["window_periods"] = _count(bench, "bench", "window_periods", 2, 100)

@@ -7,20 +7,23 @@ from pathlib import Path
 
 import numpy as np
 
+from anole.tables import TableError, read_table
+
 LOADS = ("peak_y1", "peak_y2", "backoff")
 PEAK_LOADS = ("peak_y1", "peak_y2")
 SETUP_COLUMNS = ("f0", "rs", "periods")
 COLUMNS = ("src", "drive", "vout", "iout", "ifeed", "vcc", "vb1", "vb2", "ib1", "ib2", "b1")
 STEP_COLUMNS = ("p_avs_dbm", "p_out_dbm", "gain_db", "compression_db", "eta_pct", "phase_deg", "ifeed_ma",
-                "vcb_peak_v", "b1_v", "ib1_ua", "ib2_ua")
+                "vcb_peak_v", "b1_v", "ib1_ua", "ib2_ua", "spur_dbc")
 
 LEVEL_TOLERANCE = 1e-6     # relative, for a constant drive level
 POINTS_PER_PERIOD = 128    # uniform grid of each window
 RAMP_PERIODS_MAX = 2.0     # longest change of drive between two steps
 MIN_STEPS = 3
+SPUR_LIMIT_DBC = -20.0     # non-harmonic content of the output above which no figure is taken
 
 
-class LoadpullError(ValueError):
+class LoadpullError(TableError):
     pass
 
 
@@ -30,49 +33,6 @@ class Parser(argparse.ArgumentParser):
 
 
 # TABLES
-
-def read_table(path, names):
-    """Returns the scale column and the named columns of one wrdata table."""
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise LoadpullError(f"{path.name} can't be read in {path.parent} ({error.strerror})") from None
-    rows = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
-    if not rows:
-        raise LoadpullError(f"{path.name} is empty")
-
-    # The scale column is taken by position, because ngspice sometimes heads it with a vector's name.
-    header = rows[0][1]
-    for name in names:
-        count = header[1:].count(name)
-        if count != 1:
-            raise LoadpullError(f"{path.name}: column {name} {'is missing' if count == 0 else f'appears {count} times'}")
-
-    body = rows[1:]
-    if not body:
-        raise LoadpullError(f"{path.name} has a header but no data")
-    for number, fields in body:
-        if len(fields) != len(header):
-            raise LoadpullError(f"{path.name} line {number}: {len(fields)} fields, the header has {len(header)}")
-    try:
-        data = np.array([fields for _, fields in body], dtype=float)
-    except ValueError:
-        number, bad = next((number, field) for number, fields in body for field in fields if not _is_number(field))
-        raise LoadpullError(f"{path.name} line {number}: {bad!r} is not a number") from None
-    spoilt = np.argwhere(~np.isfinite(data))
-    if len(spoilt):
-        row, column = spoilt[0]
-        raise LoadpullError(f"{path.name} line {body[row][0]}: {header[column]} = {data[row, column]} is not finite")
-    return data[:, 0], {name: data[:, header.index(name, 1)] for name in names}
-
-
-def _is_number(field):
-    try:
-        float(field)
-    except ValueError:
-        return False
-    return True
-
 
 def read_setup(folder):
     path = folder / "loadpull_setup.txt"
@@ -142,6 +102,11 @@ def measure(time, table, last, f0, periods, rs):
     rotor = np.exp(-2j * np.pi * f0 * grid)
     phasor = {name: 2 * np.mean(wave[name] * rotor) for name in ("src", "vout", "iout")}
 
+    # Content between the harmonics of f0 means the cell oscillates or has not settled.
+    spectrum = np.abs(np.fft.rfft(wave["vout"] - np.mean(wave["vout"])))
+    between = np.arange(len(spectrum)) % periods != 0
+    spur = np.sqrt(np.sum(spectrum[between] ** 2)) / max(spectrum[periods], 1e-30)
+
     inside = (time >= end - window) & (time <= end)
     drive = table["drive"][last]
     return {
@@ -151,6 +116,7 @@ def measure(time, table, last, f0, periods, rs):
         "p_dc": np.mean(wave["vcc"] * wave["ifeed"]),
         "phase": np.angle(phasor["vout"] * np.conj(phasor["src"])),
         "vcb_peak": np.max(table["vout"][inside] - table["vb2"][inside]),
+        "spur": 20 * np.log10(max(spur, 1e-15)),
         **{name: np.mean(wave[name]) for name in ("b1", "ib1", "ib2", "ifeed")},
     }
 
@@ -184,6 +150,7 @@ def sweep(load, folder, f0, rs, periods):
         "b1_v": column["b1"],
         "ib1_ua": 1e6 * column["ib1"],
         "ib2_ua": 1e6 * column["ib2"],
+        "spur_dbc": column["spur"],
     }
 
 
@@ -221,6 +188,12 @@ def summary(load, curve):
     def largest(values, step, point):
         return max(np.max(values[:step]), point)
 
+    spurs = curve["spur_dbc"][:step_3db + 1]
+    if np.max(spurs) > SPUR_LIMIT_DBC:
+        step = int(np.argmax(spurs))
+        raise LoadpullError(f"{load}: the output holds {spurs[step]:.1f} dBc between the harmonics of f0 at step "
+                            f"{step}, above {SPUR_LIMIT_DBC:g} dBc, so the cell oscillates or has not settled")
+
     phase = curve["phase_deg"]
     return {
         "gain_ss": curve["gain_db"][0],
@@ -234,6 +207,7 @@ def summary(load, curve):
         "ib2_p3db": at_3db["ib2_ua"],
         "idc_p3db": at_3db["ifeed_ma"],
         "idc_max": np.max(curve["ifeed_ma"]),
+        "spur": np.max(spurs),
     }
 
 
@@ -263,6 +237,7 @@ def figures(folder):
         "ib2_p3db_max_ua": every("ib2_p3db", max),
         "ib2_p3db_min_ua": every("ib2_p3db", min),
         "idc_max_ma": every("idc_max", max),
+        "spur_dbc": every("spur", max),
     }
     for load in LOADS:
         value = result[load]
@@ -275,6 +250,7 @@ def figures(folder):
             f"vcb_peak_{load}_v": value["vcb_peak"],
             f"droop_b1_{load}_mv": value["droop_b1"],
             f"idc_p3db_{load}_ma": value["idc_p3db"],
+            f"spur_{load}_dbc": value["spur"],
         })
     return found
 
@@ -291,7 +267,7 @@ def main(argv=None):
         if not folder.is_dir():
             raise LoadpullError(f"run folder {folder} does not exist")
         found = figures(folder)
-    except LoadpullError as error:
+    except TableError as error:
         print(f"loadpull: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():

@@ -4,9 +4,12 @@ pa_unit load-pull at the peak-power and back-off loads
 
 * SUPPLIES AND IDEAL BIAS
 * Q1's base current comes from VDD, as it will through the base follower, so VB1 hangs from the VDD rail.
+* VB2 comes through a damped choke, so that the bypass holds the cascode base at RF.
 VCC supply 0 {vcc}
 VDD control 0 {vdd}
-VB2 base2 0 {vb2}
+VB2 cascode 0 {vb2}
+LVB2 cascode base2 {feed_l}
+RVB2 cascode base2 {feed_r}
 VB1 control base1 {vdd - vb1}
 
 * SOURCE AND MATCH

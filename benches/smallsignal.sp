@@ -4,9 +4,15 @@ pa_unit small-signal gain into the peak-power loads and stability factor
 
 * SUPPLIES AND IDEAL BIAS
 * Q1's base current comes from VDD, as it will through the base follower, so VB1 hangs from the VDD rail.
+* At rest the buffer runs on microamps, so each cell's VB2 comes through a choke and the bypass alone
+* holds the cascode base at RF.
 VCC supply 0 {vcc}
 VDD control 0 {vdd}
-VB2 base2 0 {vb2}
+VB2 cascode 0 {vb2}
+LVB2 cascode base2 1u
+RVB2 cascode base2 {30 * omega0 * 1e-6}
+LVB2P cascode base2p 1u
+RVB2P cascode base2p {30 * omega0 * 1e-6}
 VB1 control base1 {vdd - vb1}
 VB1P control base1p {vdd - vb1}
 
@@ -28,10 +34,10 @@ RLOAD load 0 {r_load}
 
 * STABILITY: A SECOND CELL BETWEEN 50 OHM PORTS, WITH A BIAS TEE AT RF_OUT
 VP1 port1 0 dc 0 ac 0 portnum 1 z0 50
-XPB port1 rfoutp base1p base2 0 pa_unit
+XPB port1 rfoutp base1p base2p 0 pa_unit
 VFEEDP supply feedp 0
 LTEE feedp rfoutp 1u
-RTEE feedp rfoutp {30 * omega0 * 1u}
+RTEE feedp rfoutp {30 * omega0 * 1e-6}
 CTEE rfoutp tee 1n
 RTEEC tee port2 {1 / (30 * omega0 * 1n)}
 VP2 port2 0 dc 0 ac 0 portnum 2 z0 50
@@ -66,7 +72,6 @@ alter vb1p dc = $drop1p
 ac lin 1 $&f0 $&f0
 let pout = 0.5 * (real(v(pin)) * real(i(vout)) + imag(v(pin)) * imag(i(vout)))
 let gain_y1 = 10 * log10(pout * 8 * rs)
-echo "gain_peak_y1_db = $&gain_y1"
 set gain1 = $&gain_y1
 
 alterparam l_feed = $&l_feed_peak_y2
@@ -79,25 +84,27 @@ alter vb1p dc = $drop1p
 ac lin 1 $&f0 $&f0
 let pout = 0.5 * (real(v(pin)) * real(i(vout)) + imag(v(pin)) * imag(i(vout)))
 let gain_y2 = 10 * log10(pout * 8 * rs)
-echo "gain_peak_y2_db = $&gain_y2"
 
-let gain = $gain1
-if gain_y2 < gain
-  let gain = gain_y2
-end
-echo "gain_db = $&gain"
+let gain_y1 = $gain1
+set wr_singlescale
+set wr_vecnames
+wrdata smallsignal_gain.txt gain_y1 gain_y2
+wrdata smallsignal_setup.txt f0
 
-* EDWARDS-SINSKY MU FROM 1 GHZ TO 100 GHZ
+* S-PARAMETERS FROM 1 GHZ TO 100 GHZ
 op
 let iq_ma = i(vfeedp) * 1e3
 echo "iq_stability_ma = $&iq_ma"
 sp lin 100 1e9 100e9
-let delta = S_1_1 * S_2_2 - S_1_2 * S_2_1
-let s11c = real(S_1_1) - j(imag(S_1_1))
-let mu = (1 - mag(S_1_1)^2) / (mag(S_2_2 - delta * s11c) + mag(S_1_2 * S_2_1))
-let mu_min = vecmin(mu)
-meas sp mu_f0 find mu at=$&f0
-echo "mu_min = $&mu_min"
-echo "mu_f0 = $&mu_f0"
+let hz = real(frequency)
+let s11r = real(S_1_1)
+let s11i = imag(S_1_1)
+let s12r = real(S_1_2)
+let s12i = imag(S_1_2)
+let s21r = real(S_2_1)
+let s21i = imag(S_2_1)
+let s22r = real(S_2_2)
+let s22i = imag(S_2_2)
+wrdata smallsignal_sp.txt hz s11r s11i s12r s12i s21r s21i s22r s22i
 .endc
 .end

@@ -1,6 +1,9 @@
 import argparse
+import json
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -119,7 +122,8 @@ def npn_strips(device):
 
 
 def hang(canvas, device, drop):
-    # Places a poly resistor under a Metal3 drop, joins its upper contact to the drop and returns the lower one.
+    # Places a poly resistor under a Metal3 drop and joins its upper contact to the drop. Returns the lower
+    # contact, the upper contact and the Via2 landing of the drop.
     strips = sorted(device.merged("Metal1"), key=lambda b: b.center().y)
     shift = db.DVector(snap(drop.center().x - device.bbox().width() / 2), snap(drop.bottom - 1.5 - device.bbox().top))
     canvas.cell.insert(db.DCellInstArray(device.cell.cell_index(), db.DTrans(shift)))
@@ -130,11 +134,20 @@ def hang(canvas, device, drop):
     canvas.rect("Metal2", pad)
     join = box(pad.left, upper.top + 0.3, pad.right, drop.bottom)
     canvas.rect("Metal3", join)
-    canvas.via("Metal2", box(pad.left, join.bottom, pad.right, pad.top))
-    return lower
+    landing = box(pad.left, join.bottom, pad.right, pad.top)
+    canvas.via("Metal2", landing)
+    return lower, upper, landing
 
 
-def draw(params, gds_path):
+def flat(name, layer, length, width):
+    return {"name": name, "layer": layer, "length": round(length, 4), "width": round(width, 4)}
+
+
+def rise(name, lower, upper, area):
+    return {"name": name, "rise": [lower, upper], "width": round(area.width(), 4), "depth": round(area.height(), 4)}
+
+
+def draw(params, gds_path, paths_path=None):
     layout = db.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
@@ -235,12 +248,13 @@ def draw(params, gds_path):
 
     # DAMPING RESISTOR AND CASCODE BASE BYPASS
     rsil = Device(layout, "rsil", {"w": f"{params['damping_w_um']}u", "l": f"{params['damping_l_um']}u"})
-    rsil_bottom = hang(canvas, rsil, b2_drop)
+    rsil_bottom, rsil_top, rsil_landing = hang(canvas, rsil, b2_drop)
     canvas.label("Metal3", "VB2", b2_drop.center().x, ring_out.bottom - 1.0)
 
     x_island = box(rsil_bottom.left, rsil_bottom.bottom - 4.0, rsil_bottom.right, rsil_bottom.top)
     canvas.rect("Metal2", x_island)
-    canvas.stack(box(x_island.left, x_island.bottom, x_island.right, rsil_bottom.bottom - 0.5), "Metal2", "Metal5")
+    island_stack = box(x_island.left, x_island.bottom, x_island.right, rsil_bottom.bottom - 0.5)
+    canvas.stack(island_stack, "Metal2", "Metal5")
 
     bypass = Device(layout, "cmim", {"w": f"{params['bypass_w_um']}u", "l": f"{params['bypass_l_um']}u"})
     mim = bypass.bbox("Metal5")
@@ -253,7 +267,7 @@ def draw(params, gds_path):
         raise RuntimeError("the bypass top plate does not reach under the damping resistor")
     tm1_up = box(x_island.left, plate.top - 1.0, x_island.right, x_island.top - 0.3)
     canvas.rect("TopMetal1", tm1_up)
-    canvas.via("Metal5", box(x_island.left, x_island.bottom, x_island.right, rsil_bottom.bottom - 0.5))
+    canvas.via("Metal5", island_stack)
 
     # GROUND TAB OF THE BYPASS
     tab = box(bottom_plate.left, bottom_plate.top - 1.0, gnd_plate.right, ring_out.bottom - 0.4)
@@ -269,7 +283,7 @@ def draw(params, gds_path):
     b1_drop = box(b1_left, b1_bus.top, b1_right, ring_out.bottom - 2.0)
     canvas.rect("Metal3", b1_drop)
     ballast = Device(layout, "rppd", {"w": f"{params['ballast_w_um']}u", "l": f"{params['ballast_l_um']}u"})
-    ballast_bottom = hang(canvas, ballast, b1_drop)
+    ballast_bottom, _, _ = hang(canvas, ballast, b1_drop)
     vb1_pad = box(ballast_bottom.left, ballast_bottom.top, ballast_bottom.right, ballast_bottom.bottom - 2.0)
     canvas.rect("Metal2", vb1_pad)
     canvas.label("Metal2", "VB1", vb1_pad.center().x, vb1_pad.bottom + 0.5)
@@ -290,7 +304,53 @@ def draw(params, gds_path):
     canvas.rect("TopMetal1", feed)
     canvas.label("TopMetal1", "RF_IN", feed.left + 2.0, feed.center().y)
 
+    # PATHS FOR THE INDUCTANCE ESTIMATE
+    # One path per row, from the device to where the connection leaves, measured centre to centre in um.
+    # Ground leaves at the Metal3 to Metal5 join under the emitter column.
+    emitter_rows, output_rows, bypass_rows = {}, {}, {}
+    for row, (x, y) in enumerate(q1_at):
+        emitter_rows[f"row {row}"] = [
+            rise("emitter vias", "Metal2", "Metal3", emitter),
+            flat("ground plate", "Metal3", y + emitter.center().y - gnd_join.center().y, gnd_plate.width()),
+        ]
+    for row, (x, y) in enumerate(q2_at):
+        output_rows[f"row {row}"] = [
+            rise("collector vias", "Metal1", "Metal2", collector),
+            flat("collector strap", "Metal2", out_bus.center().x - (x + collector.center().x), collector.height()),
+            flat("output bus", "Metal2", abs(out_bus.center().y - (y + collector.center().y)), out_bus.width()),
+        ]
+        bypass_rows[f"row {row}"] = [
+            flat("base strip and stub", "Metal1", x + base.center().x - b2_bus.center().x, base.height()),
+            rise("bus foot", "Metal1", "Metal3", b2_foot),
+            flat("base strap", "Metal3", y + base.center().y - b2_strap.bottom, b2_strap.width()),
+            flat("base drop", "Metal3", b2_strap.bottom - rsil_landing.center().y, b2_drop.width()),
+            rise("drop vias", "Metal2", "Metal3", rsil_landing),
+            flat("resistor pad", "Metal2", rsil_landing.center().y - rsil_top.center().y, rsil_landing.width()),
+            rise("upper contact vias", "Metal1", "Metal2", rsil_top),
+            flat("damping resistor", "GatPoly", rsil_top.center().y - rsil_bottom.center().y, rsil_top.width()),
+            rise("lower contact vias", "Metal1", "Metal2", rsil_bottom),
+            flat("island", "Metal2", rsil_bottom.center().y - island_stack.center().y, x_island.width()),
+            rise("island stack", "Metal2", "TopMetal1", island_stack),
+            flat("top plate riser", "TopMetal1", island_stack.center().y - (plate.top - 0.5), tm1_up.width()),
+            flat("ground tab", "Metal5", gnd_join.center().y - (bottom_plate.top - 0.5), tab.width()),
+            rise("tab to ground plate", "Metal3", "Metal5", gnd_join),
+        ]
+
     layout.write(str(gds_path))
+    if paths_path is not None:
+        paths_path.parent.mkdir(parents=True, exist_ok=True)
+        connections = {"bypass": bypass_rows, "emitter": emitter_rows, "output": output_rows}
+        lines = [f'{{"cell": "{params["cell"]}", "gds": "{Path(gds_path).name}", "unit": "um", "connections": {{']
+        for number, (name, rows) in enumerate(connections.items()):
+            lines.append(f' "{name}": {{')
+            for index, (row, segments) in enumerate(rows.items()):
+                lines.append(f'  "{row}": [')
+                lines += [f"   {json.dumps(segment)}," for segment in segments]
+                lines[-1] = lines[-1].rstrip(",")
+                lines.append("  ]" + ("," if index < len(rows) - 1 else ""))
+            lines.append(" }" + ("," if number < len(connections) - 1 else ""))
+        lines.append("}}")
+        paths_path.write_text("\n".join(lines) + "\n")
     return layout
 
 
@@ -298,12 +358,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the pa_unit core")
     parser.add_argument("--design", default=str(ROOT / "cells" / "pa_unit.toml"))
     parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "pa_unit.gds"))
+    parser.add_argument("--paths", help="path segments for the inductance estimate "
+                        "(default: paths.json in the cell's build folder next to the GDS folder)")
     args = parser.parse_args(argv)
     try:
         params = design.load(args.design)
         out = Path(args.out)
         out.parent.mkdir(parents=True, exist_ok=True)
-        draw(params, out)
+        paths = Path(args.paths) if args.paths else out.parent.parent / params["cell"] / "paths.json"
+        draw(params, out, paths)
     except (design.DesignError, RuntimeError, ValueError) as error:
         sys.exit(f"layout: {error}")
     print(f"layout: wrote {out}")
@@ -314,7 +377,16 @@ def load_kit():
     if not tech.is_dir():
         sys.exit(f"layout: the ihp-sg13g2 KLayout library is not at {tech} (set PDK_ROOT)")
     sys.path += [str(tech), str(tech / "pycell4klayout-api" / "source" / "python")]
-    import sg13g2_pycell_lib  # noqa: F401
+
+    # The kit's library writes and deletes fixed file names in the temporary folder while it loads, so two
+    # generators started together break each other. Each load gets a folder of its own.
+    folder = tempfile.mkdtemp(prefix="pa_unit_pcells_")
+    tempfile.tempdir = folder
+    try:
+        import sg13g2_pycell_lib  # noqa: F401
+    finally:
+        tempfile.tempdir = None
+        shutil.rmtree(folder, ignore_errors=True)
 
 
 load_kit()

@@ -37,20 +37,20 @@ def each(value, count):
     return list(value) if np.ndim(value) else [value] * count
 
 
-def curve(gains, pins=None, eta=0.4, phase_deg=0.0, psi_deg=0.0, b1=0.85, ib1=40e-6, ib2=-3e-6, vb2=1.5):
+def curve(gains, pins=None, eta=0.4, phase_deg=0.0, psi_deg=0.0, b1=0.85, ib1=40e-6, ib2=-3e-6, vb2=1.5, spur=0.0):
     """One step per gain, with the output power that gives that gain. Scalars hold for every step."""
     count = len(gains)
     pins = pins if pins is not None else [-5.0 + 2 * number for number in range(count)]
-    columns = zip(pins, gains, *(each(value, count) for value in (eta, phase_deg, psi_deg, b1, ib1, ib2, vb2)))
+    columns = zip(pins, gains, *(each(value, count) for value in (eta, phase_deg, psi_deg, b1, ib1, ib2, vb2, spur)))
     steps = []
-    for pin, gain, efficiency, phase, psi, base, current1, current2, cascode in columns:
+    for pin, gain, efficiency, phase, psi, base, current1, current2, cascode, tone in columns:
         p_avs = 1e-3 * 10 ** (pin / 10)
         p_out = p_avs * 10 ** (gain / 10)
         psi = math.radians(psi)
         v = math.sqrt(2 * p_out * R_LOAD)
         steps.append(dict(drive=math.sqrt(8 * RS * p_avs), v=v, i=v / R_LOAD / math.cos(psi), psi=psi,
                           phase=math.radians(phase), ifeed=p_out / (efficiency * VCC), b1=base, ib1=current1,
-                          ib2=current2, vb2=cascode))
+                          ib2=current2, vb2=cascode, spur=tone))
     return steps
 
 
@@ -69,7 +69,7 @@ def columns(times, drive, step):
         "time": times,
         "src": drive * np.sin(omega * times),
         "drive": drive,
-        "vout": VCC + step["v"] * np.sin(omega * times + step["phase"]),
+        "vout": VCC + step["v"] * (np.sin(omega * times + step["phase"]) + step["spur"] * np.sin(0.75 * omega * times)),
         "iout": step["i"] * np.sin(omega * times + step["phase"] - step["psi"]) - step["ifeed"],
         "ifeed": step["ifeed"] * flat,
         "vcc": VCC * flat,
@@ -173,6 +173,27 @@ def hand_pout(pin, gain):
 
 def halfway(values, step):
     return (values[step - 1] + values[step]) / 2
+
+
+# OSCILLATION
+
+@pytest.mark.parametrize("spur, fails", [(0.106, True), (0.089, False)])
+def test_tone_between_the_harmonics(tmp_path, capsys, spur, fails):
+    # A tone at 0.75 f0 of 0.1 times the fundamental is -20 dBc.
+    tones = [0.0] * len(GAINS)
+    tones[4] = spur
+    write_run(tmp_path, {"backoff": BASE | dict(spur=tones)})
+    if fails:
+        failure(tmp_path, capsys, "backoff", "step 4", "dBc")
+    else:
+        assert figures(tmp_path, capsys)["spur_dbc"] == pytest.approx(20 * math.log10(spur), abs=0.2)
+
+
+def test_tone_past_the_3db_step_is_not_judged(tmp_path, capsys):
+    tones = [0.0] * len(GAINS)
+    tones[-1] = 0.5
+    write_run(tmp_path, {"peak_y1": BASE | dict(spur=tones)})
+    assert figures(tmp_path, capsys)["spur_dbc"] < -40
 
 
 # OUTPUT POWER
