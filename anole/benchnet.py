@@ -243,22 +243,27 @@ def design_benches(params, y):
 def render(params, result, source, netlist):
     f0 = params["f0_hz"]
     period = 1 / f0
-    amplitudes = [math.sqrt(8 * params["source_ohm"] * 10 ** (dbm / 10) * 1e-3) for dbm in params["staircase_dbm"]]
     hold = params["settle_ns"] * 1e-9 + (params["window_periods"] + 2) * period
-    points, time = [], 0.0
-    for index, amplitude in enumerate(amplitudes):
-        if index:
-            time += period
-        points.append((time, amplitude))
-        time += hold
-        points.append((time, amplitude))
+
+    def staircase(powers_dbm):
+        points, time = [], 0.0
+        for index, dbm in enumerate(powers_dbm):
+            amplitude = math.sqrt(8 * params["source_ohm"] * 10 ** (dbm / 10) * 1e-3)
+            if index:
+                time += period
+            points.append((time, amplitude))
+            time += hold
+            points.append((time, amplitude))
+        return points, time
+
+    staircases = {"peak": staircase(params["staircase_dbm"]), "backoff": staircase(params["backoff_staircase_dbm"])}
 
     series, shunt = match_elements(result["match"], f0)
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     return environment.get_template("bench.inc.j2").render(
         source=source, netlist=netlist, params=params, result=result, series=series, shunt=shunt,
-        shunt_at=result["match"]["shunt_at"], networks=result["networks"], points=points, tstop=time,
+        shunt_at=result["match"]["shunt_at"], networks=result["networks"], staircases=staircases,
         tmax=period / params["points_per_period"], pi=math.pi, traps=result["networks"]["peak_y1"]["traps"],
         first=result["networks"]["peak_y1"])
 

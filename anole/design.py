@@ -157,6 +157,8 @@ def check(data):
     out["cascode_feed_nh"] = _number(bench, "bench", "cascode_feed_nh", 0, 1e4, low_open=True)
     out["cascode_feed_ohm"] = _number(bench, "bench", "cascode_feed_ohm", 0, 1e6, low_open=True)
     out["staircase_dbm"] = _numbers(bench, "bench", "staircase_dbm", *POWER_RANGE_DBM, least=3, increasing=True)
+    out["backoff_staircase_dbm"] = _numbers(bench, "bench", "backoff_staircase_dbm", *POWER_RANGE_DBM, least=3,
+                                            increasing=True)
     out["settle_ns"] = _number(bench, "bench", "settle_ns", 0, 100, low_open=True)
     out["window_periods"] = _count(bench, "bench", "window_periods", 2, 100)
     out["points_per_period"] = _count(bench, "bench", "points_per_period", 16, 400)

@@ -13,7 +13,11 @@ RVB2 cascode base2 {feed_r}
 VB1 control base1 {vdd - vb1}
 
 * SOURCE AND MATCH
-XSTAIR level staircase
+* The back-off load has a staircase of its own, chosen by the parameter backoff.
+.param backoff=0
+XSTAIRP peak staircase_peak
+XSTAIRB lower staircase_backoff
+BLEVEL level 0 V = v(peak) * (1 - {backoff}) + v(lower) * {backoff}
 BSRC emf 0 V = v(level) * sin(omega0 * time)
 RSRC emf source {source_ohm}
 XMATCH source rfin input_match
@@ -58,8 +62,9 @@ alterparam r_feed = $&r_feed_peak_y1
 alterparam c_tune = $&c_tune_peak_y1
 alterparam r_tune = $&r_tune_peak_y1
 alterparam r_load = $&r_load_peak_y1
+alterparam backoff = 0
 reset
-tran $&tmax $&tstop 0 $&tmax
+tran $&tmax $&tstop_peak 0 $&tmax
 let src = v(emf)
 let drive = v(level)
 let vout = v(rfout)
@@ -79,8 +84,9 @@ alterparam r_feed = $&r_feed_peak_y2
 alterparam c_tune = $&c_tune_peak_y2
 alterparam r_tune = $&r_tune_peak_y2
 alterparam r_load = $&r_load_peak_y2
+alterparam backoff = 0
 reset
-tran $&tmax $&tstop 0 $&tmax
+tran $&tmax $&tstop_peak 0 $&tmax
 let src = v(emf)
 let drive = v(level)
 let vout = v(rfout)
@@ -100,8 +106,9 @@ alterparam r_feed = $&r_feed_backoff
 alterparam c_tune = $&c_tune_backoff
 alterparam r_tune = $&r_tune_backoff
 alterparam r_load = $&r_load_backoff
+alterparam backoff = 1
 reset
-tran $&tmax $&tstop 0 $&tmax
+tran $&tmax $&tstop_backoff 0 $&tmax
 let src = v(emf)
 let drive = v(level)
 let vout = v(rfout)
