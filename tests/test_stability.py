@@ -194,8 +194,11 @@ def test_a_bias_off_its_target_fails(tmp_path, monkeypatch, cell_text, bias, fai
 def test_one_corner_and_one_bias_point_in_ngspice(tmp_path, capsys):
     cell = tmp_path / "pa_unit.spice"
     cell.write_text(netlist.render(design.load(DESIGN), "pa_unit.toml"))
+    pending = tmp_path / "pending"
+    pending.write_text("# nothing open\n")
     code = stability.main(["--corners", "typical", "--currents", "7.6", "--jobs", "1", "--netlist", str(cell),
-                           "--bench", str(BENCH), "--paths", str(PATHS), "--runs", str(tmp_path / "runs")])
+                           "--bench", str(BENCH), "--paths", str(PATHS), "--runs", str(tmp_path / "runs"),
+                           "--pending", str(pending)])
     lines = capsys.readouterr().out.splitlines()
     start = next(i for i, line in enumerate(lines) if line.startswith("corner "))
     rows = [line.split() for line in lines[start + 1:start + 4]]
