@@ -1,13 +1,9 @@
-import argparse
 import csv
-import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from anole.tables import TableError, read_table
+from anole.tables import TableError, post_main, read_table
 
 LOADS = ("peak_y1", "peak_y2", "backoff")
 PEAK_LOADS = ("peak_y1", "peak_y2")
@@ -26,10 +22,6 @@ SPUR_LIMIT_DBC = -20.0     # non-harmonic content of the output above which no f
 class LoadpullError(TableError):
     pass
 
-
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        raise LoadpullError(message)
 
 
 # TABLES
@@ -256,23 +248,7 @@ def figures(folder):
 
 
 def main(argv=None):
-    parser = Parser(prog="python -m anole.loadpull", description="Figures of the load-pull bench")
-    parser.add_argument("--dir", help="run folder of the bench (default: $SIGNOFF_DIR)")
-    try:
-        args = parser.parse_args(argv)
-        folder = args.dir or os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise LoadpullError("no run folder, give --dir or set SIGNOFF_DIR")
-        folder = Path(folder)
-        if not folder.is_dir():
-            raise LoadpullError(f"run folder {folder} does not exist")
-        found = figures(folder)
-    except TableError as error:
-        print(f"loadpull: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post_main("loadpull", "Figures of the load-pull bench", figures, argv)
 
 
 if __name__ == "__main__":

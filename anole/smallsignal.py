@@ -1,13 +1,9 @@
-import argparse
-import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from anole.stability import StabilityError, least, mu_factor
-from anole.tables import TableError, read_table
+from anole.tables import TableError, post_main, read_table
 
 SPAN_HZ = (1e9, 100e9)
 SPARAMETERS = ("hz", "s11r", "s11i", "s12r", "s12i", "s21r", "s21i", "s22r", "s22i")
@@ -16,10 +12,6 @@ SPARAMETERS = ("hz", "s11r", "s11i", "s12r", "s12i", "s21r", "s21i", "s22r", "s2
 class SmallSignalError(TableError):
     pass
 
-
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        raise SmallSignalError(message)
 
 
 def one_row(path, names):
@@ -62,26 +54,7 @@ def figures(folder):
 
 
 def main(argv=None):
-    parser = Parser(prog="python -m anole.smallsignal", description="Figures of the small-signal bench")
-    parser.add_argument("--dir", help="run folder of the bench (default: $SIGNOFF_DIR)")
-    try:
-        args = parser.parse_args(argv)
-        folder = args.dir or os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise SmallSignalError("no run folder, give --dir or set SIGNOFF_DIR")
-        folder = Path(folder)
-        if not folder.is_dir():
-            raise SmallSignalError(f"run folder {folder} does not exist")
-        found = figures(folder)
-    except TableError as error:
-        print(f"smallsignal: {error}", file=sys.stderr)
-        return 1
-    if not all(math.isfinite(value) for value in found.values()):
-        print("smallsignal: a figure is not finite", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post_main("smallsignal", "Figures of the small-signal bench", figures, argv)
 
 
 if __name__ == "__main__":

@@ -1,3 +1,9 @@
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
 import numpy as np
 
 
@@ -46,3 +52,31 @@ def _is_number(field):
     except ValueError:
         return False
     return True
+
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise TableError(message)
+
+
+def post_main(name, description, figures, argv=None):
+    """Command line of a bench's post script: reads the run folder, prints name = value, exits 1 on bad input."""
+    parser = _Parser(prog=f"python -m anole.{name}", description=description)
+    parser.add_argument("--dir", help="run folder of the bench (default: $SIGNOFF_DIR)")
+    try:
+        args = parser.parse_args(argv)
+        folder = args.dir or os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise TableError("no run folder, give --dir or set SIGNOFF_DIR")
+        folder = Path(folder)
+        if not folder.is_dir():
+            raise TableError(f"run folder {folder} does not exist")
+        found = figures(folder)
+        if not all(math.isfinite(value) for value in found.values()):
+            raise TableError("a figure is not finite")
+    except TableError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for key, value in found.items():
+        print(f"{key} = {value:.6g}")
+    return 0
