@@ -69,7 +69,7 @@ No size in the design inputs closes the gain gap without breaking efficiency. Th
 
 ## Stability with inductance
 
-`python -m anole.stability` inserts the connection inductances of `doc/inductance.md` (bypass loop 41.8 pH, emitter return 22.5 pH, output 20.9 pH) into the schematic, with VB2 through a 1 uH choke. It fails at every corner, at 1x and 2x, at 7.6 mA and at DC currents of 20 to 90 mA. At 1x, Re(Zout) falls to -6.9 to -21.5 ohm between 29 and 34 GHz. With no inductance inserted, mu is still 0.32 to 0.66. That agrees with the smallsignal bench's least mu of 0.58 to 0.76 at rest.
+`python -m anole.stability` inserts the connection inductances of `doc/inductance.md` (bypass loop 41.8 pH, emitter return 22.5 pH, output 20.9 pH) into the schematic, with VB2 through a 1 uH choke. It fails at every corner, at 1x and 2x, at 7.6 mA and at DC currents of 20 to 90 mA. In the `.ci/run` of the closing note, Re(Zout) falls to -7.3 to -22.5 ohm between 30 and 34 GHz at 1x, and to -16.0 to -37.5 ohm at 2x. With no inductance inserted, mu is still 0.32 to 0.66. At 7.6 mA it reads 0.621, 0.658 and 0.578 at typical, slow_hot and fast_cold, the same as the smallsignal bench on the schematic, whose run is a second simulation of the same figure.
 
 We tried the sizes in the design inputs against it, at typical.
 
