@@ -340,17 +340,8 @@ def draw(params, gds_path, paths_path=None):
     if paths_path is not None:
         paths_path.parent.mkdir(parents=True, exist_ok=True)
         connections = {"bypass": bypass_rows, "emitter": emitter_rows, "output": output_rows}
-        lines = [f'{{"cell": "{params["cell"]}", "gds": "{Path(gds_path).name}", "unit": "um", "connections": {{']
-        for number, (name, rows) in enumerate(connections.items()):
-            lines.append(f' "{name}": {{')
-            for index, (row, segments) in enumerate(rows.items()):
-                lines.append(f'  "{row}": [')
-                lines += [f"   {json.dumps(segment)}," for segment in segments]
-                lines[-1] = lines[-1].rstrip(",")
-                lines.append("  ]" + ("," if index < len(rows) - 1 else ""))
-            lines.append(" }" + ("," if number < len(connections) - 1 else ""))
-        lines.append("}}")
-        paths_path.write_text("\n".join(lines) + "\n")
+        paths = {"cell": params["cell"], "gds": Path(gds_path).name, "unit": "um", "connections": connections}
+        paths_path.write_text(json.dumps(paths, indent=1) + "\n")
     return layout
 
 
