@@ -47,11 +47,8 @@ set wr_vecnames
 * reference will; the feed is a short at DC, so the load network does not move it.
 dc vb1 0.72 -0.12 -0.5m
 let collector = i(vfeed)
-let drop = v(control) - v(base1)
 meas dc vb1_q find v(base1) when collector=iq_target
-meas dc drop1 find drop when collector=iq_target
 set bias1 = $&vb1_q
-set drop1 = $&drop1
 alterparam vb1 = $bias1
 echo "vb1_v = $bias1"
 wrdata loadpull_setup.txt f0 rs periods

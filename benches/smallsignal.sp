@@ -10,9 +10,9 @@ VCC supply 0 {vcc}
 VDD control 0 {vdd}
 VB2 cascode 0 {vb2}
 LVB2 cascode base2 1u
-RVB2 cascode base2 {30 * omega0 * 1e-6}
+RVB2 cascode base2 {bench_q * omega0 * 1e-6}
 LVB2P cascode base2p 1u
-RVB2P cascode base2p {30 * omega0 * 1e-6}
+RVB2P cascode base2p {bench_q * omega0 * 1e-6}
 VB1 control base1 {vdd - vb1}
 VB1P control base1p {vdd - vb1}
 
@@ -37,9 +37,9 @@ VP1 port1 0 dc 0 ac 0 portnum 1 z0 50
 XPB port1 rfoutp base1p base2p 0 pa_unit
 VFEEDP supply feedp 0
 LTEE feedp rfoutp 1u
-RTEE feedp rfoutp {30 * omega0 * 1e-6}
+RTEE feedp rfoutp {bench_q * omega0 * 1e-6}
 CTEE rfoutp tee 1n
-RTEEC tee port2 {1 / (30 * omega0 * 1n)}
+RTEEC tee port2 {1 / (bench_q * omega0 * 1e-9)}
 VP2 port2 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
@@ -48,11 +48,8 @@ set num_threads=1
 * QUIESCENT POINTS OF BOTH CELLS
 dc vb1 0.72 -0.12 -0.5m
 let collector = i(vfeed)
-let drop = v(control) - v(base1)
 meas dc vb1_q find v(base1) when collector=iq_target
-meas dc drop1 find drop when collector=iq_target
 set bias1 = $&vb1_q
-set drop1 = $&drop1
 dc vb1p 0.72 -0.12 -0.5m
 let collector = i(vfeedp)
 let drop = v(control) - v(base1p)

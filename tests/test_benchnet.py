@@ -125,7 +125,7 @@ def source_and_cell_deck(params, netlist, load="peak_y1"):
 VCC supply 0 {{vcc}}
 VB2 cascode 0 {{vb2}}
 LVB2 cascode base2 1e-6
-RVB2 cascode base2 {{30 * omega0 * 1e-6}}
+RVB2 cascode base2 {{bench_q * omega0 * 1e-6}}
 VB1 base1 0 {{vb1}}
 VSRC emf 0 dc 0 ac 1
 RSRC emf source {{source_ohm}}
