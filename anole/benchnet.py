@@ -190,12 +190,11 @@ def two_port_deck(params, netlist, corner="typical"):
 def measure_two_port(params, netlist, folder, corner="typical"):
     found = spice.run(two_port_deck(params, netlist, corner), folder, "two_port")
     names = [f"y{i}{j}_{part}" for i in (1, 2) for j in (1, 2) for part in ("re", "im")]
-    values = spice.need(found, names + ["iq_ma", "vb1_v"], folder)
+    spice.need(found, names + ["iq_ma", "vb1_v"], folder)
     y = {f"y{i}{j}": complex(found[f"y{i}{j}_re"], found[f"y{i}{j}_im"]) for i in (1, 2) for j in (1, 2)}
     if abs(found["iq_ma"] - params["q1_quiescent_ma"]) > 0.01 * params["q1_quiescent_ma"]:
         raise BenchError(f"two-port run: quiescent current {found['iq_ma']:.3f} mA, "
                          f"not the {params['q1_quiescent_ma']} mA of bias.q1_quiescent_ma")
-    del values
     return y, found["vb1_v"]
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from anole import design, inductance, spice
+from anole import benchnet, design, inductance, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "cells" / "pa_unit.toml"
@@ -34,9 +34,9 @@ VECTORS = ("S_1_1", "S_1_2", "S_2_1", "S_2_2", "S_3_3")
 VB1_SWEEP = (0.5, 1.3, 1e-3)    # start, stop, step in V
 BIAS_TOLERANCE = 0.02           # found collector current against the target
 
-# IDEAL BIAS TEES
-TEE_L = 1e-6
-TEE_C = 1e-9
+# IDEAL BIAS TEES, THE SAME AS IN THE TOOL'S TWO-PORT RUN
+TEE_L = benchnet.BIAS_TEE_H
+TEE_C = benchnet.BIAS_TEE_F
 
 # NETLIST REWRITE
 # Nodes and inductors the rewrite adds inside the cell, keyed by connection

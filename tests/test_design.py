@@ -1,12 +1,8 @@
 import math
-import os
-import re
-import shutil
-import subprocess
 
 import pytest
 
-from anole import design
+from anole import design, spice
 from conftest import CASES, DESIGN, edited, limit_cases
 
 
@@ -46,17 +42,11 @@ def test_missing_file_fails(tmp_path):
 
 
 def simulate_mim(tmp_path, section, w_um, l_um, f0_hz):
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
-    shutil.copy(os.path.join(kit, ".spiceinit"), tmp_path / ".spiceinit")
     deck = (CASES / "mim_capacitance.sp").read_text()
     for key, value in (("SECTION", section), ("WIDTH", f"{w_um}e-6"), ("LENGTH", f"{l_um}e-6"), ("F0", f"{f0_hz:g}")):
         deck = deck.replace(key, value)
-    (tmp_path / "mim.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "mim.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            env={**os.environ, "PDK": "ihp-sg13g2"}, timeout=60)
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
-    assert result.returncode == 0 and {"c_pf", "x_ohm"} <= figures.keys(), result.stdout + result.stderr
-    return float(figures["c_pf"]), float(figures["x_ohm"])
+    found = spice.run(deck, tmp_path / section, "mim")
+    return spice.need(found, ["c_pf", "x_ohm"], tmp_path / section / "mim.out")
 
 
 def test_mim_estimate_against_the_kit_model(tmp_path):

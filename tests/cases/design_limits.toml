@@ -139,3 +139,79 @@ error = "ballast: missing section"
 name = "missing kit"
 drop = "kit"
 error = "kit: missing key"
+
+# BENCH AND BIAS INPUTS
+[[case]]
+name = "quiescent current of zero"
+set = { "bias.q1_quiescent_ma" = 0.0 }
+error = "bias.q1_quiescent_ma"
+
+[[case]]
+name = "quiescent current just over its range"
+set = { "bias.q1_quiescent_ma" = 200.1 }
+error = "bias.q1_quiescent_ma"
+
+[[case]]
+name = "cascode base just over VCC"
+set = { "bias.vb2_v" = 2.51 }
+error = "bias.vb2_v"
+
+[[case]]
+name = "load with no real part"
+set = { "loads.backoff_ms" = [0.0, 5.0] }
+error = "loads.backoff_ms"
+
+[[case]]
+name = "load with three numbers"
+set = { "loads.peak_y1_ms" = [40.0, 17.3, 1.0] }
+error = "loads.peak_y1_ms"
+
+[[case]]
+name = "load just over its range"
+set = { "loads.peak_y2_ms" = [1000.1, -17.3] }
+error = "loads.peak_y2_ms"
+
+[[case]]
+name = "staircase that falls"
+set = { "bench.staircase_dbm" = [-20.0, -12.0, -13.0] }
+error = "bench.staircase_dbm"
+
+[[case]]
+name = "staircase of two steps"
+set = { "bench.backoff_staircase_dbm" = [-20.0, -12.0] }
+error = "bench.backoff_staircase_dbm"
+
+[[case]]
+name = "staircase step just over its range"
+set = { "bench.staircase_dbm" = [-20.0, 0.0, 40.1] }
+error = "bench.staircase_dbm"
+
+[[case]]
+name = "drive currents that fall"
+set = { "stability.drive_currents_ma" = [20.0, 10.0] }
+error = "stability.drive_currents_ma"
+
+[[case]]
+name = "bench Q just under 1"
+set = { "design.bench_q" = 0.99 }
+error = "design.bench_q"
+
+[[case]]
+name = "f0 just under its range"
+set = { "design.f0_hz" = 0.99e9 }
+error = "design.f0_hz"
+
+[[case]]
+name = "window of one period"
+set = { "bench.window_periods" = 1 }
+error = "bench.window_periods"
+
+[[case]]
+name = "choke just under its range"
+set = { "bench.choke_ohm" = 49.9 }
+error = "bench.choke_ohm"
+
+[[case]]
+name = "missing stability section"
+drop = "stability"
+error = "stability: missing section"
