@@ -3,9 +3,9 @@ VENV := .venv
 BIN := $(VENV)/bin
 CELLS := pa_unit
 
-.PHONY: all views test pytest stability signoff review clean
+.PHONY: all views theory test pytest stability signoff review clean
 
-all: views
+all: views theory
 
 $(BIN)/anole: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -19,8 +19,13 @@ views: $(BIN)/anole
 	for cell in $(CELLS); do signoff extract signoff/$$cell.toml >/dev/null || exit 1; done
 	for cell in $(CELLS); do $(BIN)/anole benches $$cell || exit 1; done
 
+theory: $(BIN)/anole
+	mkdir -p build/theory
+	$(BIN)/anole theory --plots build/theory > build/theory/theory.txt
+	cat build/theory/theory.txt
+
 # Every step runs even when one before it fails, so a run always shows the sign-off verdict.
-test: views
+test: views theory
 	status=0; \
 	$(BIN)/python -m pytest -q || status=1; \
 	$(BIN)/python -m anole.stability --jobs 2 || status=1; \

@@ -3,7 +3,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from anole import benchnet, design, netlist, spice
+from anole import benchnet, design, netlist, spice, theory, vccs
 
 
 def build(args):
@@ -40,6 +40,22 @@ def benches(args):
     print(f"anole: wrote {(out_dir / 'bench.inc').relative_to(root)}")
 
 
+def theory_command(args):
+    root = Path(args.root).resolve()
+    if args.b is None or args.rl is None:
+        values = design.load(root / "cells" / "pa_unit.toml")
+        b = values["b_ch_rl"] if args.b is None else args.b
+        r_load = values["r_load_ohm"] if args.rl is None else args.rl
+    else:
+        b, r_load = args.b, args.rl
+    data = theory.report(b, r_load, pair=not args.no_pair)
+    print(theory.as_json(data) if args.json else theory.text(data))
+    if args.plots != "none":
+        folder = Path(args.plots) if Path(args.plots).is_absolute() else root / args.plots
+        for path in theory.plots(folder):
+            print(f"anole: wrote {path}", file=sys.stderr if args.json else sys.stdout)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="anole", description="Outphasing PA unit cell sizing tool")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -52,10 +68,18 @@ def main(argv=None):
     command.add_argument("--root", default=".", help="project root (default: the current folder)")
     command.add_argument("--netlist", help="netlist to characterise (default: build/extracted/CELL.spice)")
     command.set_defaults(run=benches)
+    command = commands.add_parser("theory", help="print the Chireix and SILC figures of a combiner and plot them")
+    command.add_argument("--b", type=float, help="B_CH R_L in (0, 1] (default: the design's)")
+    command.add_argument("--rl", type=float, help="R_L in ohm (default: the design's)")
+    command.add_argument("--json", action="store_true", help="print the figures as JSON")
+    command.add_argument("--no-pair", action="store_true", help="leave out the VCCS pair simulation")
+    command.add_argument("--plots", default="build/theory", help="folder for the plots, or none (default: build/theory)")
+    command.add_argument("--root", default=".", help="project root (default: the current folder)")
+    command.set_defaults(run=theory_command)
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (design.DesignError, benchnet.BenchError, spice.SpiceError) as error:
+    except (design.DesignError, benchnet.BenchError, spice.SpiceError, vccs.SolverError, ValueError) as error:
         print(f"anole: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,197 @@
+"""Current-mode Chireix analysis of section 2.2 of the outphasing PA dissertation, in x = sin^2 phi and b = B_CH R_L."""
+import math
+
+import numpy as np
+
+
+def _finite(name, value):
+    array = np.asarray(value, dtype=float)
+    if np.any(np.isnan(array)):
+        raise ValueError(f"{name} is NaN")
+    return array
+
+
+def check_b(b):
+    value = _finite("b", b)
+    if np.any((value <= 0) | (value > 1)):
+        raise ValueError(f"b = {b} out of range, must be in (0, 1]")
+    return value
+
+
+def check_x(x):
+    value = _finite("x", x)
+    if np.any((value < 0) | (value > 1)):
+        raise ValueError(f"x = {x} out of range, must be in [0, 1]")
+    return value
+
+
+def check_r_load(r_load):
+    value = _finite("r_load", r_load)
+    if np.any(value <= 0) or not np.all(np.isfinite(value)):
+        raise ValueError(f"r_load = {r_load} out of range, must be a finite value above 0 ohm")
+    return value
+
+
+def _scalar(value):
+    return value.item() if isinstance(value, np.ndarray) and value.ndim == 0 else value
+
+
+# PORT ADMITTANCES (EQ. 2.4)
+
+def admittances(x, b, r_load=1.0):
+    """Y1' and Y2' of Eq. 2.4, in siemens for r_load in ohm."""
+    x, b, r_load = check_x(x), check_b(b), check_r_load(r_load)
+    y1 = 2.0 / r_load * (x - 1j * (np.sqrt(x - x * x) - b / 2.0))
+    return _scalar(y1), _scalar(np.conj(y1))
+
+
+def balun_matrix(b, r_load=1.0):
+    """Port admittance matrix of the ideal 1:1 balun with +jB_CH at port 1 and -jB_CH at port 2.
+
+    Modified nodal analysis: nodes 1 and 2 are the ports, node 3 the secondary with R_L to ground, and the
+    transformer adds its primary current as an unknown. Each column comes from a solve with one port at 1 V.
+    """
+    b, r_load = float(check_b(b)), float(check_r_load(r_load))
+    susceptance = b / r_load
+    matrix = np.zeros((6, 6), dtype=complex)
+    port_1, port_2, secondary, primary_current, source_1, source_2 = range(6)
+
+    matrix[port_1, port_1] += 1j * susceptance
+    matrix[port_2, port_2] += -1j * susceptance
+    matrix[secondary, secondary] += 1.0 / r_load
+
+    # ideal transformer: V3 = V1 - V2, and the primary current flows out of the secondary into node 3
+    matrix[port_1, primary_current] += 1.0
+    matrix[port_2, primary_current] -= 1.0
+    matrix[secondary, primary_current] -= 1.0
+    matrix[primary_current, port_1] = 1.0
+    matrix[primary_current, port_2] = -1.0
+    matrix[primary_current, secondary] = -1.0
+
+    # port sources
+    matrix[port_1, source_1] -= 1.0
+    matrix[port_2, source_2] -= 1.0
+    matrix[source_1, port_1] = 1.0
+    matrix[source_2, port_2] = 1.0
+
+    ports = np.zeros((2, 2), dtype=complex)
+    for column, source in enumerate((source_1, source_2)):
+        excitation = np.zeros(6, dtype=complex)
+        excitation[source] = 1.0
+        solution = np.linalg.solve(matrix, excitation)
+        ports[:, column] = solution[[source_1, source_2]]
+    return ports
+
+
+def admittances_nodal(x, b, r_load=1.0):
+    """Y1' and Y2' from the balun matrix with V1 = e^-j phi and V2 = e^+j phi."""
+    x = float(check_x(x))
+    phi = math.asin(math.sqrt(x))
+    voltages = np.array([np.exp(-1j * phi), np.exp(1j * phi)])
+    currents = balun_matrix(b, r_load) @ voltages
+    return complex(currents[0] / voltages[0]), complex(currents[1] / voltages[1])
+
+
+# CROSSINGS, POWER FACTOR AND EFFICIENCY (EQ. 2.5, 2.7, 2.9)
+
+def crossings(b):
+    """Outphasing angles phi1 <= phi2 in radians where the port loads are resistive (Eq. 2.5b)."""
+    b = float(check_b(b))
+    phi_1 = 0.5 * math.asin(b)
+    return phi_1, math.pi / 2 - phi_1
+
+
+def crossing_x(b):
+    return tuple(math.sin(phi) ** 2 for phi in crossings(b))
+
+
+def power_factor(x, b):
+    x, b = check_x(x), check_b(b)
+    reactive = np.sqrt(x - x * x) - b / 2.0
+    return _scalar(x / np.sqrt(x * x + reactive * reactive))
+
+
+def efficiency_norm(x, b):
+    """eta / eta_max under standard outphasing at full voltage (Eq. 2.9)."""
+    return power_factor(x, b)
+
+
+# OUTPUT AND INPUT OUTPHASING ANGLES (EQ. 2.10, 2.11C)
+
+def output_angle(x):
+    return _scalar(np.arcsin(np.sqrt(check_x(x))))
+
+
+def current(x, b, r_load=1.0, amplitude=1.0):
+    """I1 of Eq. 2.10a, the port 1 current for V1 = A e^-j phi."""
+    x, b, r_load = check_x(x), check_b(b), check_r_load(r_load)
+    phi = np.arcsin(np.sqrt(x))
+    return _scalar(amplitude / r_load * (b * np.sin(phi) - 1j * (2 * np.sin(phi) - b * np.cos(phi))))
+
+
+def input_angle(x, b):
+    """theta of Eq. 2.11c, tan theta + cot phi = 2 / b, in radians; I1 = |I1| e^-j theta."""
+    x, b = check_x(x), check_b(b)
+    phi = np.arcsin(np.sqrt(x))
+    return _scalar(np.arctan2(2 * np.sin(phi) - b * np.cos(phi), b * np.sin(phi)))
+
+
+def x_switch(b):
+    """Class-B switch point of optimal control (Eq. 2.15), where theta = 0 (Eq. 2.17)."""
+    half = float(check_b(b)) / 2.0
+    return half * half / (1.0 + half * half)
+
+
+# OPTIMAL CONTROL (EQ. 2.12 TO 2.14B)
+
+def outphasing_term(x, b):
+    """f(x), the second factor of Eq. 2.14b squared, so eta_norm = sqrt(P_PA,norm f(x))."""
+    x, b = check_x(x), check_b(b)
+    reactive = np.sqrt(x - x * x) - b / 2.0
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return _scalar(np.where(x > 0, x / (x * x + reactive * reactive), 0.0))
+
+
+def optimal_control(power, b):
+    """x and |V|_norm that optimal control applies at a normalised power P_PA / P_PA,MAX in (0, 1]."""
+    power = _finite("power", power)
+    if np.any((power <= 0) | (power > 1)):
+        raise ValueError(f"power = {power} out of range, must be in (0, 1] of the peak")
+    x = np.maximum(power, x_switch(b))
+    return _scalar(x), _scalar(np.sqrt(power / x))
+
+
+def efficiency_optimal(power, b):
+    """eta / eta_max under optimal control, outphasing above x_switch and class-B mode below (Eq. 2.14b)."""
+    x, _ = optimal_control(power, b)
+    return _scalar(np.sqrt(np.asarray(power, dtype=float) * outphasing_term(x, b)))
+
+
+def efficiency_standard(power, b):
+    """eta / eta_max when power is set by outphasing alone down to any x (Eq. 2.9 with x = P_PA,norm)."""
+    power = _finite("power", power)
+    if np.any((power <= 0) | (power > 1)):
+        raise ValueError(f"power = {power} out of range, must be in (0, 1] of the peak")
+    return efficiency_norm(power, b)
+
+
+# SPECIAL POINTS
+
+def special_points(b, r_load=1.0):
+    """Peak power, both resistive crossings and the class-B switch point, from x = 1 down."""
+    x_low, x_high = crossing_x(b)
+    points = [("peak", 1.0), ("crossing_high", x_high), ("crossing_low", x_low), ("switch", x_switch(b))]
+    table = []
+    for name, x in points:
+        y1, y2 = admittances(x, b, r_load)
+        table.append({
+            "name": name,
+            "x": x,
+            "backoff_db": 0.0 - 10 * math.log10(x),
+            "phi_deg": math.degrees(output_angle(x)),
+            "theta_deg": math.degrees(input_angle(x, b)),
+            "y1": complex(y1),
+            "y2": complex(y2),
+            "efficiency_norm": float(efficiency_norm(x, b)),
+        })
+    return table
