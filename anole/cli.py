@@ -73,7 +73,8 @@ def main(argv=None):
     command.add_argument("--rl", type=float, help="R_L in ohm (default: the design's)")
     command.add_argument("--json", action="store_true", help="print the figures as JSON")
     command.add_argument("--no-pair", action="store_true", help="leave out the VCCS pair simulation")
-    command.add_argument("--plots", default="build/theory", help="folder for the plots, or none (default: build/theory)")
+    command.add_argument("--plots", default="build/theory", help="folder for the plots, drawn at the dissertation's b of 0.6 and 0.8, or none "
+                         "(default: build/theory)")
     command.add_argument("--root", default=".", help="project root (default: the current folder)")
     command.set_defaults(run=theory_command)
     args = parser.parse_args(argv)

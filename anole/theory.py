@@ -142,7 +142,7 @@ def text(data):
         for name, values, _ in rows:
             pair = values["pair"]
             z = pair["z_main_ohm"]
-            lines.append(f"  {name:12s} {pair['drive_v']:5.3f} V {z[0]:8.2f} {z[1]:+8.2f}j {pair['lmr_db']:6.2f} dB "
+            lines.append(f"  {name:12s} {pair['drive_v']:5.3f} V {z[0]:8.2f} {_tidy(round(z[1], 4)):+8.2f}j {pair['lmr_db']:6.2f} dB "
                          f"{_tidy(pair['am_am_db']):6.2f} dB {pair['am_pm_deg']:7.2f}d {pair['efficiency']:6.3f} "
                          f"{-pair['backoff_db']:7.2f} dB {pair['backoff_efficiency_ratio']:9.3f} "
                          f"{pair['current_angle_deg']:7.2f}d")

@@ -134,6 +134,13 @@ def test_intermediate_design_follows_its_current_angle():
     assert end.main.load == pytest.approx(silc.z_b_of_current_angle(angle, 1.25, pair.r_load), rel=1e-3)
     assert end.aux.load == pytest.approx(end.main.load.conjugate(), rel=1e-6)
 
+    # the lag comes from clipping at 0 V, so a knee 25 times sharper keeps it
+    lag = math.degrees(np.angle(end.main.current))
+    sharp = dataclasses.replace(pair, main=dataclasses.replace(pair.main, device=vccs.Device(alpha=0.002)),
+                                aux=dataclasses.replace(pair.aux, device=vccs.Device(alpha=0.002)))
+    assert lag < -5.0
+    assert math.degrees(np.angle(vccs.equal_swing(sharp).main.current)) == pytest.approx(lag, abs=0.2)
+
 
 def test_combiner_is_lossless(end_run):
     _, _, start, end = end_run
