@@ -1,4 +1,3 @@
-"""Current-mode Chireix analysis of section 2.2 of the outphasing PA dissertation, in x = sin^2 phi and b = B_CH R_L."""
 import math
 
 import numpy as np

@@ -1,4 +1,3 @@
-"""Single-Input Linear Chireix (SILC) equations of section 4.2 of the outphasing PA dissertation, in Qt = 1 / b."""
 import math
 
 import numpy as np

@@ -1,4 +1,3 @@
-"""Idealised transistor of Appendix I of the outphasing PA dissertation (Eq. 4.12) and a harmonic-balance solver for it."""
 import math
 from dataclasses import dataclass, field
 
@@ -213,16 +212,22 @@ def operating(cell, voltage, samples=SAMPLES):
     )
 
 
-def solve(cell, load, samples=SAMPLES):
-    """One cell into a complex load at f0, harmonics shorted and a DC feed at its VCC."""
+def check_load(load):
     if isinstance(load, bool) or not isinstance(load, (int, float, complex)):
         raise ValueError(f"load = {load!r} is not a number")
     load = complex(load)
     if math.isnan(load.real) or math.isnan(load.imag):
         raise ValueError("load is NaN")
+    if not (math.isfinite(load.real) and math.isfinite(load.imag)):
+        raise ValueError(f"load = {load} ohm out of range, must be finite")
     if load.real < 0:
         raise ValueError(f"load = {load} ohm has a negative real part, must have a real part of at least 0")
-    voltage = solve_network([cell], [[load]], samples=samples)[0]
+    return load
+
+
+def solve(cell, load, samples=SAMPLES):
+    """One cell into a complex load at f0, harmonics shorted and a DC feed at its VCC."""
+    voltage = solve_network([cell], [[check_load(load)]], samples=samples)[0]
     return operating(cell, voltage, samples)
 
 

@@ -22,15 +22,7 @@ SETTLED = 1e-3         # change of |V1| between the two halves of the window
 # INPUTS
 
 def check_load(load):
-    if isinstance(load, bool) or not isinstance(load, (int, float, complex)):
-        raise ValueError(f"load = {load!r} is not a number")
-    load = complex(load)
-    if math.isnan(load.real) or math.isnan(load.imag):
-        raise ValueError("load is NaN")
-    if not (math.isfinite(load.real) and math.isfinite(load.imag)):
-        raise ValueError(f"load = {load} ohm out of range, must be finite")
-    if load.real < 0:
-        raise ValueError(f"load = {load} ohm has a negative real part, must be passive")
+    load = vccs.check_load(load)
     if load.real == 0:
         raise ValueError(f"load = {load} ohm is purely reactive, its conductance must be above 0")
     return load

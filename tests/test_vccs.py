@@ -192,6 +192,7 @@ def test_aux_turn_on_needs_both_states():
     (lambda: vccs.solve(vccs.Cell(DEVICE, 2.5, 0.55, 0.8), -1 + 5j), "negative real part"),
     (lambda: vccs.solve(vccs.Cell(DEVICE, 2.5, 0.55, 0.8), complex(float("nan"), 0)), "load is NaN"),
     (lambda: vccs.solve(vccs.Cell(DEVICE, 2.5, 0.55, 0.8), "50"), "is not a number"),
+    (lambda: vccs.solve(vccs.Cell(DEVICE, 2.5, 0.55, 0.8), complex(float("inf"), 0)), "must be finite"),
     (lambda: vccs.Device(gm=0.0), "gm = 0.0 out of range, must be above 0.0"),
     (lambda: vccs.Device(alpha=-0.1), "alpha = -0.1 out of range"),
     (lambda: vccs.Device(vth=float("nan")), "vth is NaN"),
