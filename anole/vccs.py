@@ -72,18 +72,14 @@ class Cell:
         return Cell(self.device, self.vcc, self.bias, amplitude, self.phase)
 
 
-def _angles(samples):
-    angle = 2 * np.pi * np.arange(samples) / samples
-    return np.cos(angle), np.sin(angle), np.exp(-1j * angle)
-
-
 def harmonics(cell, voltage, samples=SAMPLES):
     """DC and fundamental of the collector current for a fundamental collector phasor, harmonics shorted.
 
     Returns I_DC, I_1 and the derivatives of I_1 by the real and imaginary parts of the phasor.
     """
-    cosine, sine, rotor = _angles(samples)
-    v_in = cell.bias + cell.amplitude * np.cos(2 * np.pi * np.arange(samples) / samples + cell.phase)
+    angle = 2 * np.pi * np.arange(samples) / samples
+    cosine, sine, rotor = np.cos(angle), np.sin(angle), np.exp(-1j * angle)
+    v_in = cell.bias + cell.amplitude * np.cos(angle + cell.phase)
     v_out = cell.vcc + voltage.real * cosine - voltage.imag * sine
     current = cell.device.current(v_in, v_out)
     slope = cell.device.slope(v_in, v_out)
