@@ -31,6 +31,24 @@ def check_r_load(r_load):
     return value
 
 
+def check_real(name, value, low=None, high=None, low_open=False):
+    """One finite real number, with the name and range of the input in every refusal."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ValueError(f"{name} = {value!r} is not a number")
+    if math.isnan(value):
+        raise ValueError(f"{name} is NaN")
+    if low is not None and high is not None:
+        span = f"in {'(' if low_open else '['}{low:g}, {high:.6g}]"
+    elif low is not None:
+        span = f"{'above' if low_open else 'at least'} {low:g}"
+    else:
+        span = "finite"
+    below = low is not None and (value < low or (low_open and value == low))
+    if not math.isfinite(value) or below or (high is not None and value > high):
+        raise ValueError(f"{name} = {value} out of range, must be {span}")
+    return float(value)
+
+
 def _scalar(value):
     return value.item() if isinstance(value, np.ndarray) and value.ndim == 0 else value
 

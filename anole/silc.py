@@ -8,13 +8,7 @@ ENDS = ("low", "high")
 
 
 def check_qt(qt):
-    if isinstance(qt, bool) or not isinstance(qt, (int, float)):
-        raise ValueError(f"qt = {qt!r} is not a number")
-    if math.isnan(qt):
-        raise ValueError("qt is NaN")
-    if not 1.0 <= qt < math.inf:
-        raise ValueError(f"qt = {qt} out of range, must be at least 1 (b = 1/qt in (0, 1])")
-    return float(qt)
+    return chireix.check_real("qt", qt, low=1.0)
 
 
 def check_end(end):
@@ -74,10 +68,7 @@ def end_angle(qt, end):
 
 def z_b_of_angle(theta, qt, r_load=1.0):
     """Load of the main cell when both port voltages are equal and theta apart (Y1' of Eq. 2.4 at sin^2(theta/2))."""
-    if isinstance(theta, bool) or not isinstance(theta, (int, float)) or math.isnan(theta):
-        raise ValueError(f"theta = {theta!r} is not a number")
-    if not 0.0 < theta <= math.pi:
-        raise ValueError(f"theta = {theta} out of range, must be in (0, pi] radians")
+    theta = chireix.check_real("theta", theta, 0.0, math.pi, low_open=True)
     y1, _ = chireix.admittances(math.sin(theta / 2) ** 2, 1.0 / check_qt(qt), r_load)
     return complex(1.0 / y1)
 
@@ -88,13 +79,9 @@ def z_b_of_current_angle(theta, qt, r_load=1.0):
     Current-mode cells set the phase of their currents, and the port voltages then sit 2 phi apart with
     tan(theta/2) + cot(phi) = 2/b. At the two end points of Eq. 4.3 and 4.7 both angles agree.
     """
-    if isinstance(theta, bool) or not isinstance(theta, (int, float)) or math.isnan(theta):
-        raise ValueError(f"theta = {theta!r} is not a number")
     b = 1.0 / check_qt(qt)
-    cotangent = 2.0 / b - math.tan(theta / 2) if theta < math.pi else -math.inf
-    if not 0.0 < theta or cotangent < 0:
-        raise ValueError(f"theta = {theta} out of range, must be in (0, {2 * math.atan(2 / b):.6g}] radians "
-                         f"at b = {b:g}")
+    theta = chireix.check_real("theta", theta, 0.0, 2 * math.atan(2 / b), low_open=True)
+    cotangent = 2.0 / b - math.tan(theta / 2)
     y1, _ = chireix.admittances(1.0 / (1.0 + cotangent * cotangent), b, r_load)
     return complex(1.0 / y1)
 

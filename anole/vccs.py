@@ -16,18 +16,6 @@ class SolverError(RuntimeError):
     pass
 
 
-def _real(name, value, low=None, low_open=False):
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise ValueError(f"{name} = {value!r} is not a number")
-    if math.isnan(value):
-        raise ValueError(f"{name} is NaN")
-    if not math.isfinite(value):
-        raise ValueError(f"{name} = {value} out of range, must be finite")
-    if low is not None and (value < low or (low_open and value == low)):
-        raise ValueError(f"{name} = {value} out of range, must be {'above' if low_open else 'at least'} {low}")
-    return float(value)
-
-
 @dataclass(frozen=True)
 class Device:
     gm: float = 0.1       # S
@@ -35,9 +23,9 @@ class Device:
     alpha: float = 0.05   # V, sets the knee
 
     def __post_init__(self):
-        _real("gm", self.gm, 0.0, low_open=True)
-        _real("vth", self.vth)
-        _real("alpha", self.alpha, 0.0, low_open=True)
+        chireix.check_real("gm", self.gm, 0.0, low_open=True)
+        chireix.check_real("vth", self.vth)
+        chireix.check_real("alpha", self.alpha, 0.0, low_open=True)
 
     def current(self, v_in, v_out):
         """Eq. 4.12: the collector current for a control voltage v_in and a collector voltage v_out."""
@@ -63,10 +51,10 @@ class Cell:
     phase: float = 0.0    # rad
 
     def __post_init__(self):
-        _real("vcc", self.vcc, 0.0, low_open=True)
-        _real("bias", self.bias)
-        _real("amplitude", self.amplitude, 0.0)
-        _real("phase", self.phase)
+        chireix.check_real("vcc", self.vcc, 0.0, low_open=True)
+        chireix.check_real("bias", self.bias)
+        chireix.check_real("amplitude", self.amplitude, 0.0)
+        chireix.check_real("phase", self.phase)
 
     def driven(self, amplitude):
         return Cell(self.device, self.vcc, self.bias, amplitude, self.phase)
@@ -241,7 +229,7 @@ class Pair:
     def __post_init__(self):
         chireix.check_b(self.b)
         chireix.check_r_load(self.r_load)
-        _real("theta", self.theta)
+        chireix.check_real("theta", self.theta)
 
     def impedance(self):
         return np.linalg.inv(chireix.balun_matrix(self.b, self.r_load))
@@ -290,8 +278,8 @@ def equal_swing(pair, low=0.01, high=10.0, scan=48, steps=50, samples=SAMPLES):
     The drive is scanned upward on a geometric grid from low to high for the first rise of the auxiliary
     swing through the main swing, and that bracket is then halved a fixed number of times.
     """
-    low = _real("low", low, 0.0, low_open=True)
-    high = _real("high", high, low, low_open=True)
+    low = chireix.check_real("low", low, 0.0, low_open=True)
+    high = chireix.check_real("high", high, low, low_open=True)
     previous = None
     for point in pair_sweep(pair, np.geomspace(low, high, scan), samples):
         gap = abs(point.aux.voltage) - abs(point.main.voltage)
