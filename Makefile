@@ -7,10 +7,15 @@ CELLS := pa_unit
 
 all: views theory
 
+# pip's own output, warnings included, goes to a log and is shown only when pip fails.
+PIP := $(BIN)/pip install --disable-pip-version-check
+
 $(BIN)/anole: pyproject.toml
+	@echo "make: installing anole and its Python packages into $(VENV), about a minute; pip's output goes to $(VENV)/pip.log"
 	$(PYTHON) -m venv $(VENV)
-	$(BIN)/pip install --quiet --upgrade pip
-	$(BIN)/pip install --quiet -e '.[test]'
+	@$(PIP) --upgrade pip > $(VENV)/pip.log 2>&1 || { tail -n 30 $(VENV)/pip.log; echo "make: pip failed, see $(VENV)/pip.log"; exit 1; }
+	@$(PIP) -e '.[test]' >> $(VENV)/pip.log 2>&1 || { tail -n 30 $(VENV)/pip.log; echo "make: pip failed, see $(VENV)/pip.log"; exit 1; }
+	@echo "make: installed $$($(BIN)/python -c 'import importlib.metadata as m; print(len(list(m.distributions())))') packages into $(VENV)"
 	touch $@
 
 # The bench networks are sized on the extracted cell, so extraction comes before them.

@@ -1,14 +1,12 @@
-import cmath
 import json
 import math
 from pathlib import Path
 
-import jinja2
 from scipy import optimize
 
 from anole import design, spice
+from anole import netlist as netlist_module
 
-TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 HARMONICS = (2, 3)
 ITERATIONS = 20
 BIAS_TEE_H = 1e-6
@@ -177,18 +175,16 @@ def match_elements(match, f0):
 
 # TWO-PORT OF THE CELL
 
-def two_port_deck(params, netlist, corner="typical"):
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
-                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+def two_port_deck(params, netlist, corner="typical", templates=netlist_module.TEMPLATES, limits=spice.LIMITS):
     omega = 2 * math.pi * params["f0_hz"]
-    return environment.get_template("two_port.sp.j2").render(
-        header=spice.header(corner), netlist=str(Path(netlist).resolve()), f0=params["f0_hz"],
+    return netlist_module.fill(
+        "two_port.sp.j2", templates, header=spice.header(corner, limits), netlist=str(Path(netlist).resolve()), f0=params["f0_hz"],
         vb2=params["vb2_v"], iq=params["q1_quiescent_ma"] * 1e-3, tee_l=BIAS_TEE_H, tee_c=BIAS_TEE_F,
         tee_rl=params["bench_q"] * omega * BIAS_TEE_H, tee_rc=1 / (params["bench_q"] * omega * BIAS_TEE_F))
 
 
-def measure_two_port(params, netlist, folder, corner="typical"):
-    found = spice.run(two_port_deck(params, netlist, corner), folder, "two_port")
+def measure_two_port(params, netlist, folder, corner="typical", templates=netlist_module.TEMPLATES, limits=spice.LIMITS):
+    found = spice.run(two_port_deck(params, netlist, corner, templates, limits), folder, "two_port")
     names = [f"y{i}{j}_{part}" for i in (1, 2) for j in (1, 2) for part in ("re", "im")]
     spice.need(found, names + ["iq_ma", "vb1_v"], folder)
     y = {f"y{i}{j}": complex(found[f"y{i}{j}_re"], found[f"y{i}{j}_im"]) for i in (1, 2) for j in (1, 2)}
@@ -239,7 +235,7 @@ def design_benches(params, y):
             "match": match, "match_loss_db": -10 * math.log10(match_gain), "gain_db": gains}
 
 
-def render(params, result, source, netlist):
+def render(params, result, source, netlist, templates=netlist_module.TEMPLATES):
     f0 = params["f0_hz"]
     period = 1 / f0
     hold = params["settle_ns"] * 1e-9 + (params["window_periods"] + 2) * period
@@ -258,10 +254,8 @@ def render(params, result, source, netlist):
     staircases = {"peak": staircase(params["staircase_dbm"]), "backoff": staircase(params["backoff_staircase_dbm"])}
 
     series, shunt = match_elements(result["match"], f0)
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
-                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    return environment.get_template("bench.inc.j2").render(
-        source=source, netlist=netlist, params=params, result=result, series=series, shunt=shunt,
+    return netlist_module.fill(
+        "bench.inc.j2", templates, source=source, netlist=netlist, params=params, result=result, series=series, shunt=shunt,
         shunt_at=result["match"]["shunt_at"], networks=result["networks"], staircases=staircases,
         tmax=period / params["points_per_period"], pi=math.pi, traps=result["networks"]["peak_y1"]["traps"],
         first=result["networks"]["peak_y1"])
@@ -285,16 +279,18 @@ def summary(params, result):
     }
 
 
-def write(design_path, netlist, out_dir, corner="typical"):
+def write(design_path, netlist, out_dir, corner="typical", root=spice.ROOT):
+    # templates and corners come from the project tree root
     params = design.load(design_path)
     netlist = Path(netlist)
     if not netlist.is_file():
         raise BenchError(f"{netlist}: no netlist to characterise (run signoff extract first)")
     out_dir = Path(out_dir)
-    y, vb1 = measure_two_port(params, netlist, out_dir / "two_port", corner)
+    templates, limits = Path(root) / "templates", Path(root) / "signoff" / spice.LIMITS.name
+    y, vb1 = measure_two_port(params, netlist, out_dir / "two_port", corner, templates, limits)
     result = design_benches(params, y)
     result["vb1_v"] = vb1
-    (out_dir / "bench.inc").write_text(render(params, result, Path(design_path).name, netlist.name))
+    (out_dir / "bench.inc").write_text(render(params, result, Path(design_path).name, netlist.name, templates))
     report = summary(params, result)
     report["vb1_v"] = vb1
     report["netlist"] = str(netlist)

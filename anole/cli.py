@@ -1,32 +1,33 @@
 import argparse
-import subprocess
 import sys
 from pathlib import Path
 
-from anole import benchnet, design, netlist, spice, theory, vccs
+from anole import benchnet, design, spice, theory, vccs, views
+
+
+def project(args):
+    root = Path(args.root).resolve()
+    if not root.is_dir():
+        raise design.DesignError(f"--root {args.root}: no such folder")
+    cell = getattr(args, "cell", None)
+    if cell is not None and not design.CELL_NAME.fullmatch(cell):
+        raise design.DesignError(f"cell {cell!r} is not a cell name (a letter, then letters, digits or _)")
+    return root
 
 
 def build(args):
-    root = Path(args.root).resolve()
-    source = root / "cells" / f"{args.cell}.toml"
-    target = netlist.write(source, root / "build" / args.cell)
-    print(f"anole: wrote {target.relative_to(root)}")
-    generator = root / "layout" / f"{args.cell}.py"
-    if not generator.is_file():
-        raise design.DesignError(f"{args.cell}: no layout generator at {generator}")
-    gds = root / "build" / "gds" / f"{args.cell}.gds"
-    result = subprocess.run([sys.executable, str(generator), "--design", str(source), "--out", str(gds)])
-    if result.returncode != 0:
-        raise design.DesignError(f"{args.cell}: the layout generator failed")
+    root = project(args)
+    for line in views.report(views.build(root, args.cell)):
+        print(f"anole: {line}")
 
 
 def benches(args):
-    root = Path(args.root).resolve()
+    root = project(args)
     source = root / "cells" / f"{args.cell}.toml"
     extracted = root / "build" / "extracted" / f"{args.cell}.spice"
     netlist_path = Path(args.netlist).resolve() if args.netlist else extracted
     out_dir = root / "build" / args.cell
-    report = benchnet.write(source, netlist_path, out_dir)
+    report = benchnet.write(source, netlist_path, out_dir, root=root)
     print(f"anole: {args.cell} at typical from {netlist_path.relative_to(root) if netlist_path.is_relative_to(root) else netlist_path}: "
           f"output {report['y_out_ms'][0]:.2f} {report['y_out_ms'][1]:+.2f}j mS, "
           f"input {report['z_in_ohm'][0]:.2f} {report['z_in_ohm'][1]:+.2f}j ohm, VB1 {report['vb1_v']:.4f} V")
@@ -41,7 +42,7 @@ def benches(args):
 
 
 def theory_command(args):
-    root = Path(args.root).resolve()
+    root = project(args)
     if args.b is None or args.rl is None:
         values = design.load(root / "cells" / "pa_unit.toml")
         b = values["b_ch_rl"] if args.b is None else args.b

@@ -1,16 +1,24 @@
 import math
+import re
 import tomllib
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
 
-# CMIM AND POLY RESISTOR LIMITS OF THE KIT'S PCELLS
-MIM_SIDE_MIN_UM = 1.14
+# CMIM, POLY RESISTOR AND NPN13G2 LIMITS OF THE KIT'S PCELLS (sg13g2_tech.json and npn13G2_code.py)
+MIM_SIDE_UM = (1.14, 1000.0)
 MIM_MAX_PF = 8.0
 MIM_PF_PER_UM2 = 1.5e-3
 MIM_PF_PER_UM = 40e-6
-RES_SIDE_MIN_UM = 0.5
+RES_SIDE_UM = (0.5, 1000.0)
 NX_RANGE = (1, 10)
+
+# The PCell has no device count limit. layout/pa_unit.py draws each of Q1 and Q2 as one column of devices,
+# and 32 rows make a column of about 210 um.
+DEVICES_RANGE = (1, 32)
+
+# Every shape of a drawn cell lies within this distance of the origin in x and in y
+LAYOUT_REACH_UM = 1000.0
 
 BYPASS_MIN_PF = 2.2
 
@@ -21,13 +29,14 @@ POWER_RANGE_DBM = (-30.0, 40.0)
 LOAD_MAX_MS = 1000.0
 CURRENT_MAX_MA = 200.0
 LOAD_NAMES = ("peak_y1", "peak_y2", "backoff")
+CELL_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 
 class DesignError(ValueError):
     pass
 
 
-def _number(table, section, key, low=None, high=None, low_open=False):
+def _number(table, section, key, low, high, low_open=False):
     name = f"{section}.{key}"
     if key not in table:
         raise DesignError(f"{name}: missing key")
@@ -36,28 +45,29 @@ def _number(table, section, key, low=None, high=None, low_open=False):
         raise DesignError(f"{name}: {value!r} is not a number")
     if not math.isfinite(value):
         raise DesignError(f"{name}: {value!r} is not a finite number")
-    if low is not None and (value < low or (low_open and value == low)):
+    if value < low or (low_open and value == low):
         bound = f"above {low}" if low_open else f"at least {low}"
         raise DesignError(f"{name}: {value} out of range, must be {bound}")
-    if high is not None and value > high:
+    if value > high:
         raise DesignError(f"{name}: {value} out of range, must be at most {high}")
     return float(value)
 
 
-def _count(table, section, key, low=1, high=None):
+def _count(table, section, key, low, high):
     name = f"{section}.{key}"
     if key not in table:
         raise DesignError(f"{name}: missing key")
     value = table[key]
     if isinstance(value, bool) or not isinstance(value, int):
         raise DesignError(f"{name}: {value!r} is not a whole number")
-    if value < low or (high is not None and value > high):
-        span = f"{low} to {high}" if high is not None else f"at least {low}"
-        raise DesignError(f"{name}: {value} out of range, must be {span}")
+    if value < low:
+        raise DesignError(f"{name}: {value} out of range, must be at least {low}")
+    if value > high:
+        raise DesignError(f"{name}: {value} out of range, must be at most {high}")
     return value
 
 
-def _numbers(table, section, key, low=None, high=None, length=None, least=1, increasing=False):
+def _numbers(table, section, key, low, high, length=None, least=1, increasing=False):
     name = f"{section}.{key}"
     if key not in table:
         raise DesignError(f"{name}: missing key")
@@ -94,8 +104,8 @@ def mim_pf(w_um, l_um):
 
 
 def _mim(table, section):
-    w = _number(table, section, "mim_w_um", MIM_SIDE_MIN_UM)
-    l = _number(table, section, "mim_l_um", MIM_SIDE_MIN_UM)
+    w = _number(table, section, "mim_w_um", *MIM_SIDE_UM)
+    l = _number(table, section, "mim_l_um", *MIM_SIDE_UM)
     if mim_pf(w, l) > MIM_MAX_PF:
         raise DesignError(f"{section}.mim_w_um, {section}.mim_l_um: {mim_pf(w, l):.2f} pF is above "
                           f"the {MIM_MAX_PF} pF of one cmim")
@@ -107,8 +117,10 @@ def check(data):
         raise DesignError("kit: missing key")
     if data["kit"] != KIT:
         raise DesignError(f"kit: {data['kit']!r} is not supported, only {KIT!r}")
-    if not isinstance(data.get("cell"), str) or not data.get("cell"):
-        raise DesignError("cell: missing key or not a name")
+    if "cell" not in data:
+        raise DesignError("cell: missing key")
+    if not isinstance(data["cell"], str) or not CELL_NAME.fullmatch(data["cell"]):
+        raise DesignError(f"cell: {data['cell']!r} is not a cell name (a letter, then letters, digits or _)")
 
     design = _section(data, "design")
     core = _section(data, "core")
@@ -128,8 +140,8 @@ def check(data):
     out["p_peak_dbm"] = _number(design, "design", "p_peak_dbm", *POWER_RANGE_DBM)
     out["bench_q"] = _number(design, "design", "bench_q", 1, 1000)
 
-    out["q1_devices"] = _count(core, "core", "q1_devices")
-    out["q2_devices"] = _count(core, "core", "q2_devices")
+    out["q1_devices"] = _count(core, "core", "q1_devices", *DEVICES_RANGE)
+    out["q2_devices"] = _count(core, "core", "q2_devices", *DEVICES_RANGE)
     out["nx"] = _count(core, "core", "nx", *NX_RANGE)
     if out["q2_devices"] > out["q1_devices"]:
         raise DesignError(f"core.q2_devices: {out['q2_devices']} out of range, "
@@ -139,11 +151,11 @@ def check(data):
     if mim_pf(out["bypass_w_um"], out["bypass_l_um"]) < BYPASS_MIN_PF:
         raise DesignError(f"bypass.mim_w_um, bypass.mim_l_um: {mim_pf(out['bypass_w_um'], out['bypass_l_um']):.3f} pF "
                           f"is below the {BYPASS_MIN_PF} pF that keeps the bypass under 3 ohm at the bcs corner")
-    out["damping_w_um"] = _number(bypass, "bypass", "damping_w_um", RES_SIDE_MIN_UM)
-    out["damping_l_um"] = _number(bypass, "bypass", "damping_l_um", RES_SIDE_MIN_UM)
+    out["damping_w_um"] = _number(bypass, "bypass", "damping_w_um", *RES_SIDE_UM)
+    out["damping_l_um"] = _number(bypass, "bypass", "damping_l_um", *RES_SIDE_UM)
     out["block_w_um"], out["block_l_um"] = _mim(block, "dc_block")
-    out["ballast_w_um"] = _number(ballast, "ballast", "rppd_w_um", RES_SIDE_MIN_UM)
-    out["ballast_l_um"] = _number(ballast, "ballast", "rppd_l_um", RES_SIDE_MIN_UM)
+    out["ballast_w_um"] = _number(ballast, "ballast", "rppd_w_um", *RES_SIDE_UM)
+    out["ballast_l_um"] = _number(ballast, "ballast", "rppd_l_um", *RES_SIDE_UM)
 
     out["q1_quiescent_ma"] = _number(bias, "bias", "q1_quiescent_ma", 0, CURRENT_MAX_MA, low_open=True)
     out["vb2_v"] = _number(bias, "bias", "vb2_v", 0, out["vcc_v"], low_open=True)
@@ -179,6 +191,9 @@ def load(path):
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path}: not valid TOML ({error})") from None
     try:
-        return check(data)
+        params = check(data)
+        if params["cell"] != path.stem:
+            raise DesignError(f"cell: {params['cell']!r} must equal the file's name {path.stem!r}")
+        return params
     except DesignError as error:
         raise DesignError(f"{path}: {error}") from None

@@ -11,16 +11,37 @@ def um(value):
     return f"{value:g}e-6"
 
 
-def render(params, source, template="pa_unit.spice.j2"):
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+def fill(name, templates=TEMPLATES, **values):
+    """Renders one template of the folder templates, stopping with the template's path on any fault."""
+    path = Path(templates) / name
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(templates)),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    return environment.get_template(template).render(source=source, um=um, **params)
+    try:
+        return environment.get_template(name).render(**values)
+    except jinja2.TemplateNotFound:
+        raise design.DesignError(f"{path}: no such template") from None
+    except jinja2.TemplateSyntaxError as error:
+        raise design.DesignError(f"{path}: line {error.lineno}: {error.message}") from None
+    except jinja2.TemplateError as error:
+        raise design.DesignError(f"{path}: {error}") from None
 
 
-def write(design_path, out_dir):
-    params = design.load(design_path)
-    out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    target = out_dir / f"{params['cell']}.spice"
-    target.write_text(render(params, Path(design_path).name))
-    return target
+def render(params, source, template="pa_unit.spice.j2", templates=TEMPLATES):
+    return fill(template, templates, source=source, um=um, **params)
+
+
+def devices(text):
+    """Instance count per model and the npn13G2 emitter count of a rendered netlist."""
+    counts, emitters = {}, 0
+    for line in text.splitlines():
+        if not line.startswith("X"):
+            continue
+        fields = line.split()
+        model = [field for field in fields[1:] if "=" not in field][-1]
+        counts[model] = counts.get(model, 0) + 1
+        if model == "npn13G2":
+            nx = [field.split("=", 1)[1] for field in fields if field.startswith("Nx=")]
+            if len(nx) != 1 or not nx[0].isdigit():
+                raise design.DesignError(f"netlist line {line!r}: no whole Nx")
+            emitters += int(nx[0])
+    return counts, emitters

@@ -42,6 +42,13 @@ COLUMN_GAP = 3.2        # nBuLay to nBuLay between the Q1 and Q2 columns, differ
 BUS_WIDTH = 1.3
 
 
+class GeometryError(ValueError):
+    """A drawing conflict, named by the design inputs that cause it."""
+
+    def __init__(self, keys, message):
+        super().__init__(f"{', '.join(keys)}: {message}" if keys else message)
+
+
 def snap(value):
     return round(round(value / GRID) * GRID, 6)
 
@@ -55,6 +62,8 @@ class Canvas:
         self.layout = layout
         self.cell = cell
         self.index = {name: layout.layer(*pair) for name, pair in LAYER.items()}
+        # design inputs that size the part being drawn, named when a cut array finds no room
+        self.sizes = ()
 
     def rect(self, layer, shape):
         self.cell.shapes(self.index[layer]).insert(shape)
@@ -70,7 +79,7 @@ class Canvas:
         columns = int((width - size) // pitch) + 1 if width >= size else 0
         rows = int((height - size) // pitch) + 1 if height >= size else 0
         if columns < 1 or rows < 1:
-            raise ValueError(f"no room for {layer} in {area}")
+            raise GeometryError(self.sizes, f"no room for {layer} in {area}")
         x0 = area.left + (area.width() - (columns - 1) * pitch - size) / 2
         y0 = area.bottom + (area.height() - (rows - 1) * pitch - size) / 2
         for i in range(columns):
@@ -96,9 +105,12 @@ class Canvas:
 class Device:
     """One PCell with the boxes of its strips, in the PCell's own coordinates."""
 
-    def __init__(self, layout, name, params):
+    def __init__(self, layout, name, params, keys, owners):
         self.cell = layout.create_cell(name, "SG13_dev", params)
         self.layout = layout
+        # two devices of equal size share one PCell variant, and then both own it
+        index = self.cell.cell_index()
+        owners[index] = owners.get(index, ()) + tuple(key for key in keys if key not in owners.get(index, ()))
 
     def merged(self, layer):
         region = db.Region(self.cell.begin_shapes_rec(self.layout.layer(*LAYER[layer]))).merged()
@@ -153,8 +165,9 @@ def draw(params, gds_path, paths_path=None):
     layout.technology_name = "sg13g2"
     top = layout.create_cell(params["cell"])
     canvas = Canvas(layout, top)
+    owners = {}
 
-    npn = Device(layout, "npn13G2", {"Nx": params["nx"]})
+    npn = Device(layout, "npn13G2", {"Nx": params["nx"]}, ("core.q1_devices", "core.q2_devices", "core.nx"), owners)
     emitter, base, collector = npn_strips(npn)
     psd = npn.bbox("pSD")
     nbl = npn.bbox("NBL")
@@ -173,6 +186,7 @@ def draw(params, gds_path, paths_path=None):
     y_high = q1_at[-1][1]
 
     # Q1 BASE BUS
+    canvas.sizes = ("core.nx",)
     b1_left = snap(psd.left + 0.45)
     b1_right = b1_left + BUS_WIDTH
     b1_bus = box(b1_left, y_low + base.bottom, b1_right, y_high + collector.top)
@@ -247,7 +261,9 @@ def draw(params, gds_path, paths_path=None):
     canvas.rect("Metal3", b2_drop)
 
     # DAMPING RESISTOR AND CASCODE BASE BYPASS
-    rsil = Device(layout, "rsil", {"w": f"{params['damping_w_um']}u", "l": f"{params['damping_l_um']}u"})
+    canvas.sizes = ("bypass.damping_w_um", "bypass.damping_l_um")
+    rsil = Device(layout, "rsil", {"w": f"{params['damping_w_um']}u", "l": f"{params['damping_l_um']}u"},
+                  canvas.sizes, owners)
     rsil_bottom, rsil_top, rsil_landing = hang(canvas, rsil, b2_drop)
     canvas.label("Metal3", "VB2", b2_drop.center().x, ring_out.bottom - 1.0)
 
@@ -256,7 +272,8 @@ def draw(params, gds_path, paths_path=None):
     island_stack = box(x_island.left, x_island.bottom, x_island.right, rsil_bottom.bottom - 0.5)
     canvas.stack(island_stack, "Metal2", "Metal5")
 
-    bypass = Device(layout, "cmim", {"w": f"{params['bypass_w_um']}u", "l": f"{params['bypass_l_um']}u"})
+    bypass = Device(layout, "cmim", {"w": f"{params['bypass_w_um']}u", "l": f"{params['bypass_l_um']}u"},
+                    ("bypass.mim_w_um", "bypass.mim_l_um"), owners)
     mim = bypass.bbox("Metal5")
     bypass_x = snap(emitter.left + 0.6 - mim.left)
     bypass_y = snap(x_island.bottom - 2.5 - mim.top)
@@ -264,7 +281,8 @@ def draw(params, gds_path, paths_path=None):
     plate = bypass.bbox("TopMetal1").moved(db.DVector(bypass_x, bypass_y))
     bottom_plate = mim.moved(db.DVector(bypass_x, bypass_y))
     if not (plate.left < x_island.left and x_island.right < plate.right):
-        raise RuntimeError("the bypass top plate does not reach under the damping resistor")
+        raise GeometryError(("bypass.damping_w_um", "bypass.mim_w_um"),
+                            "the bypass top plate does not reach under the damping resistor")
     tm1_up = box(x_island.left, plate.top - 1.0, x_island.right, x_island.top - 0.3)
     canvas.rect("TopMetal1", tm1_up)
     canvas.via("Metal5", island_stack)
@@ -272,7 +290,7 @@ def draw(params, gds_path, paths_path=None):
     # GROUND TAB OF THE BYPASS
     tab = box(bottom_plate.left, bottom_plate.top - 1.0, gnd_plate.right, ring_out.bottom - 0.4)
     if tab.right > x_island.left - 1.0:
-        raise RuntimeError("ground tab runs into the damping node")
+        raise GeometryError(("bypass.damping_w_um", "core.nx"), "the ground tab of the bypass runs into the damping node")
     canvas.rect("Metal5", tab)
     gnd_join = box(gnd_plate.left, bottom_plate.top + 0.6, gnd_plate.right, ring_out.bottom - 0.4)
     canvas.rect("Metal3", box(gnd_plate.left, gnd_join.bottom, gnd_plate.right, gnd_plate.bottom))
@@ -280,15 +298,19 @@ def draw(params, gds_path, paths_path=None):
     canvas.label("Metal3", "GND", gnd_plate.center().x, gnd_plate.center().y)
 
     # Q1 BASE: BALLAST AND DC BLOCK
+    canvas.sizes = ("ballast.rppd_w_um", "ballast.rppd_l_um")
     b1_drop = box(b1_left, b1_bus.top, b1_right, ring_out.bottom - 2.0)
     canvas.rect("Metal3", b1_drop)
-    ballast = Device(layout, "rppd", {"w": f"{params['ballast_w_um']}u", "l": f"{params['ballast_l_um']}u"})
+    ballast = Device(layout, "rppd", {"w": f"{params['ballast_w_um']}u", "l": f"{params['ballast_l_um']}u"},
+                     canvas.sizes, owners)
     ballast_bottom, _, _ = hang(canvas, ballast, b1_drop)
     vb1_pad = box(ballast_bottom.left, ballast_bottom.top, ballast_bottom.right, ballast_bottom.bottom - 2.0)
     canvas.rect("Metal2", vb1_pad)
     canvas.label("Metal2", "VB1", vb1_pad.center().x, vb1_pad.bottom + 0.5)
 
-    block = Device(layout, "cmim", {"w": f"{params['block_w_um']}u", "l": f"{params['block_l_um']}u"})
+    canvas.sizes = ("dc_block.mim_w_um", "dc_block.mim_l_um")
+    block = Device(layout, "cmim", {"w": f"{params['block_w_um']}u", "l": f"{params['block_l_um']}u"},
+                   canvas.sizes, owners)
     block_m5 = block.bbox("Metal5")
     block_x = snap(ring_out.left - 3.0 - block_m5.right)
     block_y = snap((ring_out.top + ring_out.bottom) / 2 - block_m5.center().y)
@@ -336,6 +358,7 @@ def draw(params, gds_path, paths_path=None):
             rise("tab to ground plate", "Metal3", "Metal5", gnd_join),
         ]
 
+    refuse_outside(top, owners)
     layout.write(str(gds_path))
     if paths_path is not None:
         paths_path.parent.mkdir(parents=True, exist_ok=True)
@@ -343,6 +366,25 @@ def draw(params, gds_path, paths_path=None):
         paths = {"cell": params["cell"], "gds": Path(gds_path).name, "unit": "um", "connections": connections}
         paths_path.write_text(json.dumps(paths, indent=1) + "\n")
     return layout
+
+
+def refuse_outside(top, owners):
+    # Every shape must lie within LAYOUT_REACH_UM of the origin. The error names the sizes of each device that
+    # reaches out, or every size when only wiring does.
+    reach = design.LAYOUT_REACH_UM
+    limit = db.DBox(-reach, -reach, reach, reach)
+    drawn = top.dbbox()
+    if limit.contains(drawn.p1) and limit.contains(drawn.p2):
+        return
+    keys = []
+    for instance in top.each_inst():
+        box = instance.dbbox()
+        if not (limit.contains(box.p1) and limit.contains(box.p2)):
+            keys += [key for key in owners.get(instance.cell_index, ()) if key not in keys]
+    if not keys:
+        keys = [key for sizes in owners.values() for key in sizes]
+    raise GeometryError(keys, f"the drawing spans x {drawn.left:g} to {drawn.right:g} um and y {drawn.bottom:g} "
+                        f"to {drawn.top:g} um, beyond the {reach:g} um from the origin that the generator draws in")
 
 
 def main(argv=None):
@@ -358,7 +400,7 @@ def main(argv=None):
         out.parent.mkdir(parents=True, exist_ok=True)
         paths = Path(args.paths) if args.paths else out.parent.parent / params["cell"] / "paths.json"
         draw(params, out, paths)
-    except (design.DesignError, RuntimeError, ValueError) as error:
+    except (design.DesignError, GeometryError, RuntimeError) as error:
         sys.exit(f"layout: {error}")
     print(f"layout: wrote {out}")
 

@@ -1,4 +1,5 @@
 import copy
+import os
 import sys
 import tomllib
 from pathlib import Path
@@ -8,8 +9,42 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from anole import design, spice  # noqa: E402
+
 DESIGN = ROOT / "cells" / "pa_unit.toml"
 CASES = ROOT / "tests" / "cases"
+
+# The design inputs and the locked corners, which tests read instead of retyping their values
+PARAMS = design.load(DESIGN)
+CORNERS = spice.corners()
+
+
+# KIT
+# A test marked kit simulates with the kit's models or draws with its PCells. When the kit is missing, each such
+# test fails before it starts, with one line that says so.
+
+def kit_problem():
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / spice.KIT
+    for part in ("libs.tech/ngspice/.spiceinit", "libs.tech/ngspice/models", "libs.tech/klayout/python"):
+        if not (kit / part).exists():
+            return f"the {spice.KIT} kit is not under {kit.parent} ({part} is missing); set PDK_ROOT to the folder holding it"
+    return None
+
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", "kit: the test simulates or draws with the ihp-sg13g2 kit")
+
+
+def pytest_report_header(config):
+    problem = kit_problem()
+    return f"kit: {problem}, so every test marked kit fails" if problem else f"kit: {spice.kit_root()}"
+
+
+@pytest.hookimpl(tryfirst=True)
+def pytest_runtest_setup(item):
+    problem = kit_problem()
+    if problem and item.get_closest_marker("kit"):
+        pytest.fail(problem, pytrace=False)
 
 
 def edited(case):

@@ -1,6 +1,5 @@
 import json
 import math
-from pathlib import Path
 
 import pytest
 
@@ -78,6 +77,7 @@ def test_conductance_just_past_the_tuning_loss(params):
     assert abs(benchnet.network_admittance(network, params["f0_hz"]) - target) < 1e-8
 
 
+@pytest.mark.kit
 def test_networks_alone_present_their_targets_in_ngspice(params, tmp_path):
     report = json.loads(built(BENCH_JSON).read_text())
     deck = f"network admittance at the pin\n.include {built(BENCH_INC)}\n"
@@ -159,6 +159,7 @@ def run_source_and_cell(params, netlist, folder):
     return spice.run("match into the core\n" + source_and_cell_deck(params, netlist), folder)
 
 
+@pytest.mark.kit
 def test_match_return_loss_into_the_extracted_core(params, tmp_path):
     found = run_source_and_cell(params, built(EXTRACTED), tmp_path)
     assert found["return_loss_db"] > 20
@@ -171,6 +172,7 @@ def test_match_return_loss_into_the_schematic_core(params, tmp_path):
     assert found["return_loss_db"] > 20, f"{found['return_loss_db']:.1f} dB"
 
 
+@pytest.mark.kit
 def test_gain_prediction_against_a_direct_ac_run(params, tmp_path):
     report = json.loads(built(BENCH_JSON).read_text())
     found = run_source_and_cell(params, built(EXTRACTED), tmp_path)
@@ -179,15 +181,19 @@ def test_gain_prediction_against_a_direct_ac_run(params, tmp_path):
 
 # TWO-PORT RUN
 
+@pytest.mark.kit
 def test_two_port_with_a_missing_figure_fails(params, monkeypatch, tmp_path):
-    monkeypatch.setattr(spice, "run", lambda deck, folder, name: {"y11_re": 0.02, "iq_ma": 7.6, "vb1_v": 0.8})
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: {"y11_re": 0.02, "iq_ma": params["q1_quiescent_ma"],
+                                                                  "vb1_v": 0.8})
     with pytest.raises(spice.SpiceError, match="no figure"):
         benchnet.measure_two_port(params, EXTRACTED, tmp_path)
 
 
+@pytest.mark.kit
 def test_two_port_at_the_wrong_current_fails(params, monkeypatch, tmp_path):
     figures = {f"y{i}{j}_{part}": 0.01 for i in (1, 2) for j in (1, 2) for part in ("re", "im")}
-    monkeypatch.setattr(spice, "run", lambda deck, folder, name: {**figures, "iq_ma": 7.0, "vb1_v": 0.8})
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: {**figures, "iq_ma": 0.98 * params["q1_quiescent_ma"],
+                                                                  "vb1_v": 0.8})
     with pytest.raises(benchnet.BenchError, match="quiescent current"):
         benchnet.measure_two_port(params, EXTRACTED, tmp_path)
 

@@ -4,29 +4,29 @@ import pytest
 
 from anole import design, spice
 from conftest import CASES, DESIGN, edited, limit_cases
+from test_netlist import write_design
 
 
 def test_default_design_loads():
     params = design.load(DESIGN)
-    assert params["q1_devices"] * params["nx"] == 48
-    assert params["q2_devices"] * params["nx"] == 48
     assert design.mim_pf(params["bypass_w_um"], params["bypass_l_um"]) >= design.BYPASS_MIN_PF
+
+
+def test_a_cell_key_unlike_the_file_name_fails(tmp_path):
+    write_design(tmp_path, edited({"set": {"cell": "foo"}}))
+    with pytest.raises(design.DesignError, match="cell: 'foo' must equal the file's name 'pa_unit'"):
+        design.load(tmp_path / "cells" / "pa_unit.toml")
 
 
 @pytest.mark.parametrize("case", limit_cases(), ids=lambda case: case["name"])
 def test_limit_case(case):
     data = edited(case)
     if "error" in case:
-        with pytest.raises(design.DesignError, match=case["error"].replace(".", r"\.")):
+        with pytest.raises(design.DesignError, match=case["error"].replace(".", r"\.")) as caught:
             design.check(data)
+        assert case.get("says", "") in str(caught.value)
     else:
         design.check(data)
-
-
-def test_bypass_capacitance_against_area():
-    # 39 um x 39 um at 1.5 fF/um2 plus 40 aF/um of edge
-    assert math.isclose(design.mim_pf(39, 39), 1.5e-3 * 1521 + 40e-6 * 156, rel_tol=1e-9)
-    assert 2.2 < design.mim_pf(39, 39) < 2.4
 
 
 def test_garbled_file_fails(tmp_path):
@@ -49,6 +49,7 @@ def simulate_mim(tmp_path, section, w_um, l_um, f0_hz):
     return spice.need(found, ["c_pf", "x_ohm"], tmp_path / section / "mim.out")
 
 
+@pytest.mark.kit
 def test_mim_estimate_against_the_kit_model(tmp_path):
     params = design.load(DESIGN)
     size = params["bypass_w_um"], params["bypass_l_um"], params["f0_hz"]

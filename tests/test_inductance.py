@@ -15,6 +15,7 @@ def stack():
     return inductance.read_stack()
 
 
+@pytest.mark.kit
 def test_one_segment_against_a_hand_calculation(stack):
     # Metal3 strap, l = 38.27 um, w = 3.345 um, t = 0.49 um:
     # ln(2 x 38.27 / 3.835) = ln(19.958) = 2.9937, 0.2235 x 3.835 / 38.27 = 0.0224,
@@ -25,6 +26,7 @@ def test_one_segment_against_a_hand_calculation(stack):
     assert ph == pytest.approx(26.91, abs=0.02)
 
 
+@pytest.mark.kit
 def test_a_rise_spans_the_stack_between_mid_planes(stack):
     # TopMetal1 2.0 / 2, then ox5 1.34, Metal5 0.49, ox4 1.03, Metal4 0.49, ox3 1.03, Metal3 0.49, ox2 1.03,
     # then Metal2 0.49 / 2
@@ -39,6 +41,7 @@ def test_a_zero_negative_or_missing_size_fails(length, width):
         inductance.bar_ph(length, width, 0.49)
 
 
+@pytest.mark.kit
 def test_a_bad_segment_names_its_connection_and_row(stack):
     paths = inductance.read_paths(PATHS)
     paths["connections"]["output"]["row 0"][0]["width"] = 0
@@ -46,6 +49,7 @@ def test_a_bad_segment_names_its_connection_and_row(stack):
         inductance.estimate(paths, stack)
 
 
+@pytest.mark.kit
 @pytest.mark.parametrize("segment", [
     {"name": "strap", "layer": "Metal9", "length": 1.0, "width": 1.0},
     {"name": "strap", "layer": "Metal3", "width": 1.0},
@@ -56,6 +60,7 @@ def test_an_unknown_layer_or_a_missing_size_fails(stack, segment):
         inductance.segment_ph(segment, stack)
 
 
+@pytest.mark.kit
 @pytest.mark.parametrize("reverse", [False, True])
 def test_the_worst_row_is_taken_in_either_order(stack, reverse):
     paths = inductance.read_paths(PATHS)
@@ -86,6 +91,7 @@ def test_a_stack_without_a_thickness_fails(tmp_path):
         inductance.read_stack(tmp_path / "none.itf")
 
 
+@pytest.mark.kit
 def test_the_printout_gives_every_connection(capsys):
     assert inductance.main(["--paths", str(PATHS)]) == 0
     out = capsys.readouterr().out
@@ -93,6 +99,7 @@ def test_the_printout_gives_every_connection(capsys):
         assert f"{name}: worst row" in out
 
 
+@pytest.mark.kit
 def test_the_layout_writes_a_path_per_row(tmp_path, stack):
     subprocess.run([sys.executable, str(ROOT / "layout" / "pa_unit.py"), "--design", str(DESIGN),
                     "--out", str(tmp_path / "pa_unit.gds"), "--paths", str(tmp_path / "paths.json")],

@@ -9,6 +9,8 @@ from anole import design, netlist
 from conftest import DESIGN, ROOT, edited, instances
 from test_netlist import write_design
 
+pytestmark = pytest.mark.kit
+
 GENERATOR = ROOT / "layout" / "pa_unit.py"
 PCELLS = {"npn13G2": "npn13G2", "cmim": "cap_cmim", "rsil": "rsil", "rppd": "rppd"}
 EMWIND = (33, 0)

@@ -8,13 +8,14 @@ import numpy as np
 import pytest
 
 from anole import loadpull
-from conftest import ROOT
+from conftest import PARAMS, ROOT
 
-F0 = 28e9
+F0 = PARAMS["f0_hz"]
 PERIOD = 1 / F0
 RS = 50.0
 R_LOAD = 20.0
-VCC = 2.5
+VCC = PARAMS["vcc_v"]
+VB2 = PARAMS["vb2_v"]
 PERIODS = 8
 SAMPLES_PER_PERIOD = 80
 LOADS = ("peak_y1", "peak_y2", "backoff")
@@ -37,7 +38,7 @@ def each(value, count):
     return list(value) if np.ndim(value) else [value] * count
 
 
-def curve(gains, pins=None, eta=0.4, phase_deg=0.0, psi_deg=0.0, b1=0.85, ib1=40e-6, ib2=-3e-6, vb2=1.5, spur=0.0):
+def curve(gains, pins=None, eta=0.4, phase_deg=0.0, psi_deg=0.0, b1=0.85, ib1=40e-6, ib2=-3e-6, vb2=VB2, spur=0.0):
     """One step per gain, with the output power that gives that gain. Scalars hold for every step."""
     count = len(gains)
     pins = pins if pins is not None else [-5.0 + 2 * number for number in range(count)]
@@ -222,7 +223,7 @@ def test_figures_against_hand_values(tmp_path, capsys):
     found = figures(write_run(tmp_path), capsys)
     pout = [hand_pout(pin, gain) for pin, gain in zip(PINS, GAINS)]
     ifeed = [power / (eta * VCC) for power, eta in zip(pout, ETA)]
-    vcb = [VCC + math.sqrt(2 * power * R_LOAD) - 1.5 for power in pout]
+    vcb = [VCC + math.sqrt(2 * power * R_LOAD) - VB2 for power in pout]
     for load in LOADS:
         assert found[f"gain_ss_{load}_db"] == pytest.approx(15.0, abs=0.01)
         assert found[f"op1db_{load}_dbm"] == pytest.approx(16.0, abs=0.01)
@@ -261,7 +262,7 @@ def varied(kind, strength):
     if kind == "droop":
         return BASE | dict(b1=[B1[0] - (1 + strength) * (B1[0] - b1) for b1 in B1])
     if kind == "vb2":
-        return BASE | dict(vb2=1.5 - 0.3 * strength)
+        return BASE | dict(vb2=VB2 - 0.3 * strength)
     if kind == "ib1":
         return BASE | dict(ib1=[(1 + strength) * current for current in IB1])
     if kind == "ib2_high":
@@ -295,7 +296,7 @@ def test_worse_peak_load_is_picked(tmp_path, capsys, figure, per_load, kind, wor
 
 THREE_PICKS = [
     ("vcb_peak_v", "vb2", lambda strength: halfway([VCC + math.sqrt(2 * hand_pout(pin, gain) * R_LOAD)
-                                                    for pin, gain in zip(PINS, GAINS)], 6) - 1.5 + 0.3 * strength),
+                                                    for pin, gain in zip(PINS, GAINS)], 6) - VB2 + 0.3 * strength),
     ("ib1_p3db_ua", "ib1", lambda strength: 115.0 * (1 + strength)),
     ("ib2_p3db_max_ua", "ib2_high", lambda strength: 10.0 + 20.0 * strength),
     ("ib2_p3db_min_ua", "ib2_low", lambda strength: 10.0 - 20.0 * strength),

@@ -4,16 +4,17 @@ import tomllib
 import pytest
 
 from anole import cli, design, netlist
-from conftest import DESIGN, edited, instances
+from conftest import DESIGN, PARAMS, edited, instances
 
 
 def test_default_netlist():
     params = design.load(DESIGN)
     text = netlist.render(params, "pa_unit.toml")
     assert re.search(r"^\.subckt pa_unit RF_IN RF_OUT VB1 VB2 GND$", text, re.M)
-    assert instances(text) == {"npn13G2": 12, "cap_cmim": 2, "rsil": 1, "rppd": 1}
-    assert text.count("Nx=8") == 12
-    assert "w=39e-6 l=39e-6" in text
+    devices = PARAMS["q1_devices"] + PARAMS["q2_devices"]
+    assert instances(text) == {"npn13G2": devices, "cap_cmim": 2, "rsil": 1, "rppd": 1}
+    assert text.count(f"Nx={PARAMS['nx']}") == devices
+    assert f"w={PARAMS['bypass_w_um']:g}e-6 l={PARAMS['bypass_l_um']:g}e-6" in text
 
 
 def test_counts_follow_the_design():

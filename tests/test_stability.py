@@ -2,11 +2,13 @@ import numpy as np
 import pytest
 
 from anole import design, netlist, spice, stability
-from conftest import CASES, DESIGN
+from conftest import CASES, DESIGN, PARAMS
 
 BENCH = CASES / "stability_bench.inc"
 PATHS = CASES / "inductance_paths.json"
 INDUCTANCES = {"bypass": 41.8, "emitter": 22.5, "output": 20.9}
+Q1, Q2, NX, IQ = PARAMS["q1_devices"], PARAMS["q2_devices"], PARAMS["nx"], PARAMS["q1_quiescent_ma"]
+BYPASS = f"XCBYP BYP GND cap_cmim w={PARAMS['bypass_w_um']:g}e-6 l={PARAMS['bypass_l_um']:g}e-6\n"
 
 
 @pytest.fixture(scope="module")
@@ -74,7 +76,7 @@ def test_output_impedance_against_a_hand_calculation():
 # NETLIST REWRITE
 
 def test_inductors_sit_in_series_on_the_expected_nodes(cell_text):
-    text = stability.rewrite(cell_text, INDUCTANCES, 6, 6)
+    text = stability.rewrite(cell_text, INDUCTANCES, Q1, Q2)
     lines = [line.split() for line in text.splitlines() if line.strip()]
     inside = lines[next(i for i, line in enumerate(lines) if line[0] == ".subckt"):
                    next(i for i, line in enumerate(lines) if line[0] == ".ends")]
@@ -83,38 +85,38 @@ def test_inductors_sit_in_series_on_the_expected_nodes(cell_text):
     assert ["LQ2C", "Q2C", "RF_OUT", "20.9000p"] in inside
     q1 = [line[1:5] for line in inside if line[0].startswith("XQ1_")]
     q2 = [line[1:5] for line in inside if line[0].startswith("XQ2_")]
-    assert q1 == [["MID", "B1", "Q1E", "GND"]] * 6
-    assert q2 == [["Q2C", "VB2", "MID", "GND"]] * 6
+    assert q1 == [["MID", "B1", "Q1E", "GND"]] * Q1
+    assert q2 == [["Q2C", "VB2", "MID", "GND"]] * Q2
     assert [line[1:3] for line in inside if line[0] == "XCBYP"] == [["BYP", "BYPG"]]
 
 
 def test_no_inductance_leaves_the_netlist_as_it_is(cell_text):
-    assert stability.rewrite(cell_text, None, 6, 6) == cell_text
+    assert stability.rewrite(cell_text, None, Q1, Q2) == cell_text
 
 
-EXTRA_Q2 = "XQ2_6 RF_OUT VB2 MID GND npn13G2 Nx=8\n"
+LAST_Q1 = f"XQ1_{Q1 - 1} MID B1 GND GND npn13G2 Nx={NX}\n"
+LAST_Q2 = f"XQ2_{Q2 - 1} RF_OUT VB2 MID GND npn13G2 Nx={NX}\n"
+EXTRA_Q2 = f"XQ2_{Q2} RF_OUT VB2 MID GND npn13G2 Nx={NX}\n"
 
 
 @pytest.mark.parametrize("edit, message", [
-    (lambda text: text.replace("XQ1_3 MID B1 GND GND npn13G2 Nx=8\n", ""), "XQ1"),
-    (lambda text: text.replace("XQ2_5 RF_OUT VB2 MID GND npn13G2 Nx=8\n",
-                               "XQ2_5 RF_OUT VB2 MID GND npn13G2 Nx=8\n" + EXTRA_Q2), "XQ2"),
+    (lambda text: text.replace(LAST_Q1, ""), "XQ1"),
+    (lambda text: text.replace(LAST_Q2, LAST_Q2 + EXTRA_Q2), "XQ2"),
     (lambda text: text.replace("XCBYP BYP GND", "XCBYP BYP VB2"), "XCBYP"),
-    (lambda text: text.replace("XCBYP BYP GND cap_cmim w=39e-6 l=39e-6\n", ""), "XCBYP"),
+    (lambda text: text.replace(BYPASS, ""), "XCBYP"),
     (lambda text: text.replace("XQ2_0 RF_OUT VB2 MID", "XQ2_0 MID VB2 MID"), "XQ2_0"),
 ], ids=["missing Q1", "extra Q2", "bypass on VB2", "no bypass", "Q2 rewired"])
 def test_a_missing_extra_or_rewired_instance_fails(cell_text, edit, message):
     changed = edit(cell_text)
     assert changed != cell_text
     with pytest.raises(stability.StabilityError, match=message):
-        stability.rewrite(changed, INDUCTANCES, 6, 6)
+        stability.rewrite(changed, INDUCTANCES, Q1, Q2)
 
 
 def test_a_second_bypass_fails(cell_text):
-    changed = cell_text.replace("XCBYP BYP GND cap_cmim w=39e-6 l=39e-6\n",
-                                "XCBYP BYP GND cap_cmim w=39e-6 l=39e-6\nXCBYP BYP GND cap_cmim w=39e-6 l=39e-6\n")
+    changed = cell_text.replace(BYPASS, BYPASS + BYPASS)
     with pytest.raises(stability.StabilityError, match="2 XCBYP"):
-        stability.rewrite(changed, INDUCTANCES, 6, 6)
+        stability.rewrite(changed, INDUCTANCES, Q1, Q2)
 
 
 def test_a_missing_netlist_fails(tmp_path, capsys):
@@ -172,7 +174,8 @@ def test_a_garbled_figure_line_fails():
         spice.figures("bias_ma = 7.6x\n")
 
 
-@pytest.mark.parametrize("bias, fails", [(7.6 * 1.019, False), (7.6 * 1.021, True)], ids=["1.9 % off", "2.1 % off"])
+@pytest.mark.kit
+@pytest.mark.parametrize("bias, fails", [(IQ * 1.019, False), (IQ * 1.021, True)], ids=["1.9 % off", "2.1 % off"])
 def test_a_bias_off_its_target_fails(tmp_path, monkeypatch, cell_text, bias, fails):
     def fake_run(deck, folder, name):
         write_table(folder / stability.SWEEP_FILE)
@@ -180,7 +183,7 @@ def test_a_bias_off_its_target_fails(tmp_path, monkeypatch, cell_text, bias, fai
 
     monkeypatch.setattr(stability.spice, "run", fake_run)
     params = design.load(DESIGN)
-    case = ("typical", 1, 7.6)
+    case = ("typical", 1, IQ)
     if fails:
         with pytest.raises(stability.StabilityError, match="collector current"):
             stability.one_run(case, params, cell_text, INDUCTANCES, BENCH, tmp_path)
@@ -191,22 +194,23 @@ def test_a_bias_off_its_target_fails(tmp_path, monkeypatch, cell_text, bias, fai
 
 # ONE REAL RUN
 
+@pytest.mark.kit
 def test_one_corner_and_one_bias_point_in_ngspice(tmp_path, capsys):
     cell = tmp_path / "pa_unit.spice"
     cell.write_text(netlist.render(design.load(DESIGN), "pa_unit.toml"))
     pending = tmp_path / "pending"
     pending.write_text("# nothing open\n")
-    code = stability.main(["--corners", "typical", "--currents", "7.6", "--jobs", "1", "--netlist", str(cell),
+    code = stability.main(["--corners", "typical", "--currents", f"{IQ:g}", "--jobs", "1", "--netlist", str(cell),
                            "--bench", str(BENCH), "--paths", str(PATHS), "--runs", str(tmp_path / "runs"),
                            "--pending", str(pending)])
     lines = capsys.readouterr().out.splitlines()
     start = next(i for i, line in enumerate(lines) if line.startswith("corner "))
     rows = [line.split() for line in lines[start + 1:start + 4]]
     assert [row[1] for row in rows] == ["0x", "1x", "2x"]
-    assert all(float(row[2]) == pytest.approx(7.6, rel=0.02) for row in rows)
+    assert all(float(row[2]) == pytest.approx(IQ, rel=0.02) for row in rows)
     assert lines[-1] == "stability: PASS" if code == 0 else lines[-1].startswith("stability: FAIL (")
     for scale in (0, 1, 2):
-        assert (tmp_path / "runs" / f"typical-{scale}x-7.6mA" / stability.SWEEP_FILE).is_file()
+        assert (tmp_path / "runs" / f"typical-{scale}x-{IQ:g}mA" / stability.SWEEP_FILE).is_file()
 
 
 # OPEN-ITEM LIST

@@ -26,10 +26,12 @@ def compare(load, folder):
 
 # AGREEMENT WITH THE HARMONIC-BALANCE SOLVER
 
+@pytest.mark.kit
 def test_reactive_load_into_the_knee(tmp_path):
     compare(30 - 20j, tmp_path)
 
 
+@pytest.mark.kit
 def test_resistive_load(tmp_path):
     compare(50.0, tmp_path)
 
@@ -62,6 +64,7 @@ def test_missing_table_fails(tmp_path):
         vccs_spice.figures(tmp_path / "vccs_load.txt", 50.0)
 
 
+@pytest.mark.kit
 def test_unsettled_run_fails(tmp_path):
     cell = vccs.Cell(vccs.Device(), VCC, BIAS, AMPLITUDE)
     with pytest.raises(TableError, match="not settled"):

@@ -1,4 +1,5 @@
-# Edits to cells/pa_unit.toml, each applied alone. A case with error must fail with a message holding it.
+# Edits to cells/pa_unit.toml, each applied alone. A case with error must fail with a message holding it,
+# and with says also holding that.
 
 # COUNTS
 [[case]]
@@ -215,3 +216,192 @@ error = "bench.choke_ohm"
 name = "missing stability section"
 drop = "stability"
 error = "stability: missing section"
+
+# UPPER BOUNDS, ONE STEP PAST EACH
+[[case]]
+name = "target power far below its range"
+set = { "design.p_peak_dbm" = -500.0 }
+error = "design.p_peak_dbm"
+
+[[case]]
+name = "target power just under its range"
+set = { "design.p_peak_dbm" = -30.1 }
+error = "design.p_peak_dbm"
+
+[[case]]
+name = "target power just over its range"
+set = { "design.p_peak_dbm" = 40.1 }
+error = "design.p_peak_dbm"
+says = "must be at most"
+
+[[case]]
+name = "f0 just over its range"
+set = { "design.f0_hz" = 200.1e9 }
+error = "design.f0_hz"
+says = "must be at most"
+
+[[case]]
+name = "VCC just over its range"
+set = { "design.vcc_v" = 5.01 }
+error = "design.vcc_v"
+says = "must be at most"
+
+[[case]]
+name = "R_L just over its range"
+set = { "design.r_load_ohm" = 1000.1 }
+error = "design.r_load_ohm"
+says = "must be at most"
+
+[[case]]
+name = "bench Q just over its range"
+set = { "design.bench_q" = 1000.1 }
+error = "design.bench_q"
+says = "must be at most"
+
+[[case]]
+name = "Q1 count just over its range"
+set = { "core.q1_devices" = 33 }
+error = "core.q1_devices"
+says = "must be at most"
+
+[[case]]
+name = "Q2 count just over its range"
+set = { "core.q1_devices" = 32, "core.q2_devices" = 33 }
+error = "core.q2_devices"
+says = "must be at most"
+
+[[case]]
+name = "both counts at the top of their range"
+set = { "core.q1_devices" = 32, "core.q2_devices" = 32 }
+
+[[case]]
+name = "bypass side just over the PCell most"
+set = { "bypass.mim_w_um" = 1000.1, "bypass.mim_l_um" = 1.14 }
+error = "bypass.mim_w_um"
+says = "must be at most"
+
+[[case]]
+name = "DC block side just over the PCell most"
+set = { "dc_block.mim_w_um" = 1.14, "dc_block.mim_l_um" = 1000.1 }
+error = "dc_block.mim_l_um"
+says = "must be at most"
+
+[[case]]
+name = "damping length of a kilometre"
+set = { "bypass.damping_l_um" = 1e9 }
+error = "bypass.damping_l_um"
+says = "must be at most"
+
+[[case]]
+name = "damping length just over the PCell most"
+set = { "bypass.damping_l_um" = 1000.1 }
+error = "bypass.damping_l_um"
+says = "must be at most"
+
+[[case]]
+name = "damping width just over the PCell most"
+set = { "bypass.damping_w_um" = 1000.1 }
+error = "bypass.damping_w_um"
+says = "must be at most"
+
+[[case]]
+name = "ballast width just over the PCell most"
+set = { "ballast.rppd_w_um" = 1000.1 }
+error = "ballast.rppd_w_um"
+says = "must be at most"
+
+[[case]]
+name = "ballast length just over the PCell most"
+set = { "ballast.rppd_l_um" = 1000.1 }
+error = "ballast.rppd_l_um"
+says = "must be at most"
+
+[[case]]
+name = "ballast length at the PCell most"
+set = { "ballast.rppd_l_um" = 1000.0 }
+
+[[case]]
+name = "source just over its range"
+set = { "bench.source_ohm" = 1000.1 }
+error = "bench.source_ohm"
+says = "must be at most"
+
+[[case]]
+name = "trap just over its range"
+set = { "bench.trap_ohm" = 50.1 }
+error = "bench.trap_ohm"
+says = "must be at most"
+
+[[case]]
+name = "DC block reactance just over its range"
+set = { "bench.block_ohm" = 50.1 }
+error = "bench.block_ohm"
+says = "must be at most"
+
+[[case]]
+name = "choke just over its range"
+set = { "bench.choke_ohm" = 100001.0 }
+error = "bench.choke_ohm"
+says = "must be at most"
+
+[[case]]
+name = "cascode feed inductance just over its range"
+set = { "bench.cascode_feed_nh" = 10000.1 }
+error = "bench.cascode_feed_nh"
+says = "must be at most"
+
+[[case]]
+name = "cascode feed resistance just over its range"
+set = { "bench.cascode_feed_ohm" = 1000001.0 }
+error = "bench.cascode_feed_ohm"
+says = "must be at most"
+
+[[case]]
+name = "settling just over its range"
+set = { "bench.settle_ns" = 100.1 }
+error = "bench.settle_ns"
+says = "must be at most"
+
+[[case]]
+name = "window just over its range"
+set = { "bench.window_periods" = 101 }
+error = "bench.window_periods"
+says = "must be at most"
+
+[[case]]
+name = "points per period just over its range"
+set = { "bench.points_per_period" = 401 }
+error = "bench.points_per_period"
+says = "must be at most"
+
+[[case]]
+name = "points per period just under its range"
+set = { "bench.points_per_period" = 15 }
+error = "bench.points_per_period"
+
+[[case]]
+name = "drive current just over its range"
+set = { "stability.drive_currents_ma" = [20.0, 200.1] }
+error = "stability.drive_currents_ma"
+says = "must be at most"
+
+# CELL NAME
+[[case]]
+name = "cell name with a folder"
+set = { "cell" = "../pa_unit" }
+error = "cell"
+
+[[case]]
+name = "cell name as a number"
+set = { "cell" = 5 }
+error = "cell"
+
+[[case]]
+name = "empty cell name"
+set = { "cell" = "" }
+error = "cell"
+
+[[case]]
+name = "missing cell name"
+drop = "cell"
+error = "cell: missing key"

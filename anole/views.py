@@ -1,0 +1,91 @@
+import os
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import klayout.db as db
+
+from anole import design, netlist
+
+
+def targets(root, cell):
+    """The views of a cell in build/: netlist, GDS and the drawn paths for the inductance estimate."""
+    build = Path(root) / "build"
+    return {"netlist": build / cell / f"{cell}.spice", "gds": build / "gds" / f"{cell}.gds",
+            "paths": build / cell / "paths.json"}
+
+
+def build(root, cell, python=sys.executable):
+    """Renders the netlist and draws the layout of a cell into a temporary folder, and moves both into build/ only
+    when both succeed. On any failure no view of the cell is left in build/, not even an older one."""
+    root = Path(root)
+    final = targets(root, cell)
+    try:
+        source = root / "cells" / f"{cell}.toml"
+        params = design.load(source)
+        generator = root / "layout" / f"{cell}.py"
+        if not generator.is_file():
+            raise design.DesignError(f"{cell}: no layout generator at {generator}")
+        (root / "build").mkdir(parents=True, exist_ok=True)
+        with tempfile.TemporaryDirectory(prefix=f".{cell}-", dir=root / "build") as folder:
+            made = {kind: Path(folder) / path.name for kind, path in final.items()}
+            text = netlist.render(params, source.name, templates=root / "templates")
+            made["netlist"].write_text(text)
+            draw(python, generator, source, made["gds"], made["paths"])
+            summary = summarise(params, text, made["gds"])
+            for kind, path in final.items():
+                path.parent.mkdir(parents=True, exist_ok=True)
+                os.replace(made[kind], path)
+    except BaseException:
+        for path in final.values():
+            path.unlink(missing_ok=True)
+        raise
+    summary["wrote"] = [path.relative_to(root) for path in final.values()]
+    return summary
+
+
+def draw(python, generator, source, gds, paths):
+    result = subprocess.run([python, str(generator), "--design", str(source), "--out", str(gds), "--paths", str(paths)],
+                            capture_output=True, text=True)
+    lines = [line for line in result.stderr.splitlines() if line.strip()]
+    if result.returncode != 0:
+        detail = lines[-1] if lines else "no message"
+        if len(lines) == 1 and detail.startswith("layout: "):
+            raise design.DesignError(detail)
+        raise design.DesignError(f"the layout generator {generator} failed (exit {result.returncode}): {detail}")
+    for path in (gds, paths):
+        if not path.is_file():
+            raise design.DesignError(f"the layout generator {generator} exited 0 but wrote no {path.name}")
+
+
+def summarise(params, text, gds):
+    counts, emitters = netlist.devices(text)
+    layout = db.Layout()
+    layout.read(str(gds))
+    tops = layout.top_cells()
+    if [top.name for top in tops] != [params["cell"]]:
+        raise design.DesignError(f"{gds.name}: top cells {[top.name for top in tops]}, not [{params['cell']!r}]")
+    drawn = tops[0].dbbox()
+    return {
+        "cell": params["cell"], "devices": counts, "emitters": emitters,
+        "mim_pf": {"bypass": design.mim_pf(params["bypass_w_um"], params["bypass_l_um"]),
+                   "DC block": design.mim_pf(params["block_w_um"], params["block_l_um"])},
+        "mim_um": {"bypass": (params["bypass_w_um"], params["bypass_l_um"]),
+                   "DC block": (params["block_w_um"], params["block_l_um"])},
+        "width_um": drawn.width(), "height_um": drawn.height(),
+    }
+
+
+def report(summary):
+    devices = ", ".join(f"{count} {model}" for model, count in summary["devices"].items())
+    mims = ", ".join(f"{name} {summary['mim_pf'][name]:.3f} pF ({w:g} um x {l:g} um)"
+                     for name, (w, l) in summary["mim_um"].items())
+    width, height = summary["width_um"], summary["height_um"]
+    return [
+        f"built {summary['cell']}",
+        f"  devices  {devices}; {summary['emitters']} npn13G2 emitters",
+        f"  MIM      {mims}, from the kit's area and edge capacitance",
+        f"  layout   {width:.2f} um x {height:.2f} um, {width * height:.0f} um2 (bounding box of the GDS)",
+        f"  wrote    {', '.join(str(path) for path in summary['wrote'])}",
+    ]
