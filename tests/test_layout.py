@@ -1,3 +1,4 @@
+import importlib.util
 import re
 import subprocess
 import sys
@@ -86,3 +87,54 @@ def test_counts_follow_a_smaller_design(tmp_path):
     write_design(tmp_path, edited({"set": {"core.q1_devices": 3, "core.q2_devices": 2, "core.nx": 4}}))
     counts, emitters = drawn_counts(draw(tmp_path / "cells" / "pa_unit.toml", tmp_path / "small.gds"))
     assert (counts["npn13G2"], emitters) == (5, 20)
+
+
+@pytest.mark.parametrize("case, keys", [
+    ({"set": {"bypass.damping_w_um": 60.0}}, "bypass.damping_w_um, bypass.mim_w_um: the bypass top plate"),
+    ({"set": {"bypass.damping_w_um": 20.0}}, "bypass.damping_w_um, core.nx: the ground tab"),
+    ({"set": {"bypass.damping_w_um": 0.5}}, "bypass.damping_w_um, bypass.damping_l_um: no room for TopVia1"),
+    ({"set": {"core.nx": 1}}, "core.nx: no room for Via1"),
+    # the bypass hangs below the damping resistor, so both devices reach out and both are named
+    ({"set": {"bypass.damping_l_um": 1000.0}},
+     "bypass.damping_w_um, bypass.damping_l_um, bypass.mim_w_um, bypass.mim_l_um: the drawing spans"),
+    ({"set": {"ballast.rppd_l_um": 1000.0}}, "ballast.rppd_w_um, ballast.rppd_l_um: the drawing spans"),
+    ({"set": {"dc_block.mim_w_um": 1000.0, "dc_block.mim_l_um": 1.14}}, "dc_block.mim_w_um, dc_block.mim_l_um: the"),
+], ids=["damping wider than the bypass", "damping into the ground tab", "damping too narrow for its vias",
+        "one emitter", "damping beyond reach", "ballast beyond reach", "DC block beyond reach"])
+def test_a_geometry_conflict_names_its_keys(tmp_path, case, keys):
+    write_design(tmp_path, edited(case))
+    gds = tmp_path / "out.gds"
+    result = subprocess.run([sys.executable, str(GENERATOR), "--design", str(tmp_path / "cells" / "pa_unit.toml"),
+                             "--out", str(gds)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stderr.startswith(f"layout: {keys}") and "Traceback" not in result.stderr
+    assert not gds.exists()
+
+
+@pytest.fixture(scope="module")
+def generator():
+    spec = importlib.util.spec_from_file_location("pa_unit_layout", GENERATOR)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("where, owned, fails", [
+    (999.99, True, False), (1000.01, True, True), (-1000.01, True, True), (1000.01, False, True),
+], ids=["just inside", "just outside to the right", "just outside to the left", "wiring just outside"])
+def test_the_reach_of_a_drawing(generator, where, owned, fails):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("top")
+    part = layout.create_cell("part")
+    part.shapes(layout.layer(8, 0)).insert(db.DBox(0, 0, 1, 1))
+    top.insert(db.DCellInstArray(part.cell_index(), db.DTrans(db.DVector(0, 0))))
+    wire = db.DBox(min(0, where), 0, max(0, where), 1)
+    (part if owned else top).shapes(layout.layer(8, 0)).insert(wire)
+    owners = {part.cell_index(): ("a.size",), layout.create_cell("other").cell_index(): ("b.size",)}
+    if not fails:
+        generator.refuse_outside(top, owners)
+        return
+    with pytest.raises(generator.GeometryError) as caught:
+        generator.refuse_outside(top, owners)
+    assert str(caught.value).startswith("a.size: " if owned else "a.size, b.size: ")
