@@ -46,7 +46,8 @@ stability: views
 signoff: views
 	signoff run signoff/pa_unit.toml
 
-# Short runs behind the second review's cases, one folder each under build/review
+# Short decks behind the second review's cases, one folder each under build/review. Each corner include holds the
+# locked corner's models and supplies with the design's cascode base voltage and quiescent current.
 REVIEW_RUNS := follower_headroom:typical follower_headroom:slow_hot follower_headroom:leaky_hot sleep_decay:typical sleep_decay:leaky_hot
 SPICEINIT := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 
@@ -55,7 +56,7 @@ review: views
 	  deck=$${run%%:*}; corner=$${run##*:}; dir=build/review/$$deck-$$corner; \
 	  rm -rf $$dir; mkdir -p $$dir; cp $(SPICEINIT) $$dir/; \
 	  ln -s $(CURDIR)/build $$dir/build; \
-	  ln -s $(CURDIR)/benches/review/$$corner.inc $$dir/corner.inc; \
+	  $(BIN)/anole corner pa_unit $$corner > $$dir/corner.inc || exit 1; \
 	  (cd $$dir && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/review/$$deck.sp > run.out 2>&1) || exit 1; \
 	  echo "$$deck at $$corner"; grep -E '^[a-z0-9_]+ = ' $$dir/run.out || exit 1; \
 	done

@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from anole import cli, design
-from conftest import PARAMS, ROOT, edited
+from conftest import CORNERS, PARAMS, ROOT, edited
 from test_netlist import write_design
 
 
@@ -140,3 +140,22 @@ def test_make_says_what_it_installs_and_keeps_pip_in_a_log():
     assert lines[0].startswith('echo "make: installing anole')
     pips = [line for line in lines if "pip install" in line]
     assert len(pips) == 2 and all("pip.log 2>&1 ||" in line for line in pips)
+
+
+# CORNER INCLUDE OF THE SHORT DECKS
+
+@pytest.mark.kit
+@pytest.mark.parametrize("corner", ["typical", "slow_hot"])
+def test_the_corner_include_takes_the_lock_and_the_design(capsys, corner):
+    assert cli.main(["corner", "pa_unit", corner, "--root", str(ROOT)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    locked = CORNERS[corner]
+    assert f".temp {locked['temp']:g}" in lines and f".param vdd={locked['vdd']:g}" in lines
+    assert f".param vcc={locked['params']['vcc']:g}" in lines
+    assert f".param vb2={PARAMS['vb2_v']:g} iq={PARAMS['q1_quiescent_ma']:g}m" in lines
+    assert any(line.endswith(f"cornerHBT.lib hbt_{locked['hbt']}") for line in lines)
+
+
+def test_an_unknown_corner_is_named(capsys):
+    assert cli.main(["corner", "pa_unit", "nocorner", "--root", str(ROOT)]) == 1
+    assert "corner 'nocorner' is not in" in capsys.readouterr().err

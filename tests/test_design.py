@@ -3,7 +3,7 @@ import math
 import pytest
 
 from anole import design, spice
-from conftest import CASES, DESIGN, edited, limit_cases
+from conftest import CASES, CORNERS, DESIGN, edited, limit_cases
 from test_netlist import write_design
 
 
@@ -57,3 +57,8 @@ def test_mim_estimate_against_the_kit_model(tmp_path):
     assert math.isclose(design.mim_pf(*size[:2]), typical, rel_tol=0.01)
     _, reactance = simulate_mim(tmp_path, "cap_bcs", *size)
     assert reactance < 3.0
+
+
+def test_the_design_vcc_is_the_typical_corners():
+    # VCC of the benches comes from the locked corners; the design's own value must not drift from the typical one
+    assert design.load(DESIGN)["vcc_v"] == CORNERS["typical"]["params"]["vcc"]

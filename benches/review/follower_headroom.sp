@@ -1,5 +1,6 @@
 pa_unit Q1 base follower headroom
-* Run from a folder holding the kit .spiceinit and links build -> <root>/build, corner.inc -> <root>/benches/review/<corner>.inc: PDK=ihp-sg13g2 ngspice -b follower_headroom.sp
+* Run by make review from a folder holding the kit .spiceinit, a link build -> <root>/build and corner.inc,
+* written by anole corner pa_unit CORNER: PDK=ihp-sg13g2 ngspice -b follower_headroom.sp
 
 .include corner.inc
 .include build/pa_unit/pa_unit.spice
@@ -10,7 +11,7 @@ pa_unit Q1 base follower headroom
 * SUPPLIES AND CASCODE BASE
 VCC vcc 0 {vcc}
 VOUT rf_out 0 {vcc}
-VCAS vb2 0 1.5
+VCAS vb2 0 {vb2}
 RSRC rf_in 0 50
 
 * CORE

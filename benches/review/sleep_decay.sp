@@ -1,5 +1,6 @@
 pa_unit sleep decay with Q1 base floating
-* Run from a folder holding the kit .spiceinit and links build -> <root>/build, corner.inc -> <root>/benches/review/<corner>.inc: PDK=ihp-sg13g2 ngspice -b sleep_decay.sp
+* Run by make review from a folder holding the kit .spiceinit, a link build -> <root>/build and corner.inc,
+* written by anole corner pa_unit CORNER: PDK=ihp-sg13g2 ngspice -b sleep_decay.sp
 
 .include corner.inc
 .include build/pa_unit/pa_unit.spice
@@ -7,7 +8,7 @@ pa_unit sleep decay with Q1 base floating
 
 * SUPPLIES AND CASCODE BASE
 VOUT rf_out 0 {vcc}
-VCAS vb2 0 1.5
+VCAS vb2 0 {vb2}
 RSRC rf_in 0 50
 
 * CORE
