@@ -1,278 +1,258 @@
-=============
-Design review
-=============
+======================================
+pa_unit: design rules and their status
+======================================
 
-The plan of pa_unit went, with the requirements and nothing else, to three
-reviewers who had no part in writing it. Each of them worked concrete cases
-with short ngspice runs on the kit models and reported every fault together
-with a case that breaks it. The plan was corrected after the review, and no
-limit of the specification was changed.
+The design as built
+===================
 
-First review
-============
+pa_unit is a cascode of six npn13G2 (Nx = 8) in each of Q1 and Q2, 48
+emitters per device. Q2's base is held at RF by a 39 um x 39 um cmim (about
+2.29 pF) behind a 5 um x 1 um rsil of about 3 ohm. RF_IN reaches Q1's base
+through a 30 um x 30 um cmim, and VB1 through a 2 um x 1.3 um rppd ballast of
+about 200 ohm. All sizes are in ``cells/pa_unit.toml``, from which
+``anole build pa_unit`` renders the netlist and draws the layout.
 
-The device figures of the first design review of the plan come from the
-reviewers' short ngspice runs on the kit models, with a voltage-driven base,
-ideal traps, no bias network and no layout. They are therefore optimistic
-bounds.
+The core passes DRC, LVS and extraction in ``signoff run
+signoff/pa_unit.toml``, whose verdict is SIGNOFF OPEN: gain, peak efficiency,
+bias power and sleep current stand in ``signoff/pending``. The bias network,
+the sleep switches and the register are not built. The benches drive VB1 and
+VB2 from ideal stand-ins, with Q1 at 7.6 mA at every corner and VB2 at 1.5 V.
+``doc/characterisation.md`` holds the measured figures.
 
-Only the RF core of pa_unit is built today. It passes DRC, LVS and extraction
-under ``signoff run signoff/pa_unit.toml``, and its bias pins VB1 and VB2 are
-driven from ideal sources in the testbenches until the bias issue. A cover that
-is not built yet is named with the issue of the plan's order of work that will
-bring it (the load-pull and small-signal issue, the theory issue, the
-trajectory and sizing issue, the bias issue, or the fault and mismatch issue)
-and, where there is one, with the open row in ``signoff/pending`` that tracks
-it.
+Where the rules come from
+=========================
 
-.. list-table:: Findings of the first review
+Two reviews of the design, made before layout, found the faults that these
+rules answer. The first worked each case in short ngspice runs on the kit
+models, with a voltage-driven base, ideal traps, no bias network and no
+layout, so its device figures are optimistic bounds. The second found its
+cases by reading the design and the specification, and two of them are run
+again today in the short decks of ``make review``. No limit of the
+specification changed as a result of either review.
+
+Rules from the first review
+===========================
+
+.. list-table:: Rules DR-1 to DR-11
    :header-rows: 1
-   :widths: 6 8 32 28 26
+   :widths: 6 30 32 32
 
-   * - ID
-     - Severity
-     - Failing case
-     - Fix
-     - Cover
+   * - Rule
+     - What the design does
+     - The case that breaks the alternative
+     - Where it stands
    * - DR-1
-     - critical
-     - At slow_hot, 15 dBm takes 0.27 to 0.62 mA of DC base current in Q1
-       (0.34 mA at peak efficiency with 48 emitters), but a reference mirror
-       on VDD passes only its own current, which the bias_power row limits to
-       92.6 uA. With 80 uA into an Nx = 1 reference and a 500 ohm ballast, the
-       Q1 base fell from 0.73 V to 0.04 V under drive and the output stopped
-       near 6 dBm.
-     - Q1's base is fed through a ballast by an HBT emitter follower on VCC,
-       which delivers base current as the drive demands it. Q2's base is fed
-       by a class-AB buffer on VCC. The reference carries microamp branches
-       only.
-     - The loadpull bench prints the droop of both base nodes at 3 dB
-       compression. Not built yet (load-pull and small-signal issue for the
-       bench, bias issue for the follower and buffer). The core already takes
-       Q1's bias from VB1 through an rppd ballast of about 200 ohm.
+     - An HBT emitter follower on VCC feeds Q1's base through the ballast and
+       supplies base current as the drive demands. A class-AB buffer on VCC
+       feeds Q2's base. The reference carries microamp branches only.
+     - At slow_hot, 15 dBm takes 0.27 to 0.62 mA of Q1 base current. A
+       mirror on VDD passes only its own current, at most 92.6 uA, and Q1's
+       base fell from 0.73 V to 0.04 V under drive.
+     - The ballast is built. At 3 dB compression the load-pull reads 472 uA of
+       Q1 base current and 98.9 mV of droop at slow_hot. Follower and buffer
+       belong to the bias network issue.
    * - DR-2
-     - critical
-     - A sleep switch that drops 5 mV at 0.34 mA must be 200 um of thin-oxide
-       PMOS or 1500 um of thick-oxide PMOS, which leak 640 nA or 19 nA at
-       leaky_hot against the 10 nA row. Clamping Q2's base while its VCC
-       source stays on also shorts that source.
      - Sleep opens only the microamp branches, through narrow switches, and
-       pulls the inputs of the follower and the buffer low. RF base current
-       passes through no MOS switch, and every device with VCC across it is
+       pulls the inputs of the follower and the buffer low. No RF base
+       current passes a MOS switch. Every device with VCC across it is
        thick-oxide.
-     - The power bench at leaky_hot, and a leakage table of every device that
-       has a supply across it in sleep. Not built yet (bias issue,
-       ``pa_unit:spec:sleep_current``).
+     - A switch that drops 5 mV at 0.34 mA is 200 um of thin-oxide PMOS
+       (640 nA at leaky_hot) or 1500 um of thick-oxide PMOS (19 nA),
+       against the 10 nA sleep row.
+     - Not built. ``pa_unit:spec:sleep_current``.
    * - DR-3
-     - critical
-     - 14 dB of gain takes about 2.7 mA of quiescent current at typical and
-       4.0 mA at slow_hot. With one emitter in the reference and 24 in Q1,
-       the reference alone draws at least 167 uA (180 uW), and the total comes
-       to 145 uW at typical and 223 uW at slow_hot.
-     - A reference of about 15 uA with a Delta-Vbe ratio near 250, set by a
-       resistor in the reference emitter, and a power table per corner in the
-       plan.
-     - The bias_power row with 10 mismatch samples at every corner. Not built
-       yet (power bench in the bias issue, samples in the fault and mismatch
-       issue, ``pa_unit:spec:bias_power``).
+     - The reference runs at about 15 uA, with a Delta-Vbe ratio set by a
+       resistor in the reference emitter, and the power is booked per corner.
+     - 14 dB of gain took 2.7 mA at typical and 4.0 mA at slow_hot. With one
+       emitter in the reference against 24 in Q1, the reference alone draws
+       at least 167 uA (180 uW).
+     - Not built. The core now runs at 7.6 mA, and the ratio follows from
+       that current. ``pa_unit:spec:bias_power``.
    * - DR-4
-     - critical
-     - The quoted 43 to 47 % at 18 to 19 dBm into 33 to 45 ohm needs a
-       fundamental swing of 2.0 to 2.7 V at VCC = 2.5 V, which only harmonic
-       voltage allows, and the bench shorts 2 f0 and 3 f0. On that bench 24
-       emitters per device gave 36 % at typical and 31 % at slow_hot at the
-       worse peak-power load, because rcx + rci of the two stacked devices
-       sets the knee. 48 emitters gave 47 % and 42 %, and 38 % at the back-off
-       load at slow_hot.
-     - The first cut has 48 emitters per device, sized from a cascode I-V at
-       the peak current per emitter. The core is load-pulled on the schematic
-       and on the extracted netlist, and resized if a row falls short, before
-       the bias circuits are built on it.
-     - The design inputs in ``cells/pa_unit.toml`` already place six npn13G2
-       with Nx = 8 in each of Q1 and Q2, and ``test_default_design_loads``
-       checks the count of 48. The load-pull at three corners is not built
-       yet (load-pull and small-signal issue,
-       ``pa_unit:spec:peak_efficiency``).
+     - Each device has enough emitters that rcx + rci of the stacked pair do
+       not set the knee at the peak current. The core is load-pulled on the
+       schematic and the extracted netlist, and resized if a row falls short,
+       before the bias circuits are built on it.
+     - On a bench with ideal traps, 24 emitters per device gave 36 % at
+       typical and 31 % at slow_hot. 48 emitters gave 47 % and 42 %.
+     - 48 emitters per device. The extracted load-pull reads 39.50 % at
+       slow_hot against 40 %. ``pa_unit:spec:peak_efficiency``.
    * - DR-5
-     - critical
-     - The plain cascode with self-heating simulates at 0.28 s per ns, and a
-       drive step settles in about five thermal time constants (rth cth =
-       5.4 ns), twice as long with a 10 ns bias node. One 20-step transient
-       then takes 150 to 280 s before extraction, and nine transients per run
-       plus nine for each fault on a load-pull row come to 34 to 63 minutes
-       on two busy cores before DRC, LVS, small-signal and power runs.
-     - One transient on the core is timed, plain and extracted. Each hold is
-       set from the measured time constants, the staircase is coarse and
-       refined near compression, every load is its own deck, and each fault
-       points at the cheapest row it is shown to fail.
-     - The timed transient and the CI time of every landing. Not built yet
-       (load-pull and small-signal issue, ``release1:loadpull:corners``).
+     - Each hold is set from the measured time constants, the staircase is
+       coarse and refined near compression, each load is its own deck, and
+       each fault points at the cheapest row it fails.
+     - With self-heating the cascode simulates at 0.28 s per ns and settles
+       in five thermal time constants (5.4 ns). Twenty-step transients at
+       every corner and fault came to 34 to 63 minutes.
+     - Built for the three load points: ``bench.settle_ns`` plus ten periods
+       per step. One load-pull run (three transients) took about 65 s on one
+       core, as ``signoff/pa_unit.toml`` records.
+       ``release1:loadpull:corners``.
    * - DR-6
-     - major
-     - A Q = 30 series trap that shorts 2 f0 to 2 ohm adds +11.1 mS at f0 and
-       the 3 f0 trap adds +6.2 mS, so the back-off load reads 10 + j17.4 mS
-       (power factor 0.50) and a cell that gives 50 % reads about 25 %.
-       Collector wiring missing from B_dev adds 1.76 mS per 10 fF.
-     - The tool computes the load network from its whole admittance at f0.
-       The cell's output admittance comes from an AC run of the extracted
-       netlist at typical and is held fixed over the corners.
-     - A test that runs AC on the load network alone and requires the target
-       within 1 % at every load point. Not built yet (trajectory and sizing
-       issue, ``release1:sizing:trajectory``).
+     - The load network is computed from its whole admittance at f0, traps
+       and feed included, against the cell's output admittance from an AC run
+       of the extracted netlist at typical.
+     - Q = 30 traps at 2 f0 and 3 f0 add +11.1 mS and +6.2 mS at f0, so the
+       back-off load reads 10 + j17.4 mS and a 50 % cell reads about 25 %.
+     - Built in ``anole benches``. ``test_networks_alone_present_their_targets_in_ngspice``
+       requires each target within 1 %. The trajectory is
+       ``release1:sizing:trajectory``.
    * - DR-7
-     - major
-     - At typical with 2.7 mA and a 2 pF bypass, 30 pH in series with the
-       bypass makes the real part of the output impedance negative from
-       27.5 GHz upward (down to -8 ohm), and 60 pH gives -11.6 ohm at 28 GHz.
-       A 2 pF bypass also fails at the bcs cap corner (1.8 pF, 3.16 ohm).
      - The bypass is at least 2.2 pF with a few ohms of damping in series. A
-       project bench inserts the estimated connection inductances, and twice
-       them, into the schematic netlist and requires mu > 1 and a positive
-       output resistance from 1 GHz to 100 GHz at the three RF corners.
-     - The core already has a 39 um x 39 um cmim bypass (about 2.28 pF) with an
-       rsil of about 3 ohm in series, and the design-input loader refuses a
-       bypass under 2.2 pF (pytest case "bypass just under 2.2 pF"). The
-       stability bench with inductance, which fails CI, is not built yet
-       (load-pull and small-signal issue, ``release1:loadpull:corners``).
+       check inserts the estimated connection inductances, and twice them,
+       and requires mu > 1 and Re(Zout) > 0 from 1 GHz to 100 GHz at the RF
+       corners.
+     - 30 pH in series with a 2 pF bypass makes Re(Zout) negative from
+       27.5 GHz (down to -8 ohm). 2 pF gives 3.16 ohm at the bcs cap corner.
+     - The loader refuses a bypass under 2.2 pF. The check is built and
+       fails: ``release1:loadpull:corners:stability_with_inductance``.
    * - DR-8
-     - major
-     - Q2's base current is +12.2 uA quiescent at slow_hot and -0.75 uA at
-       fast_cold, and +0.67 mA and -0.30 mA at 3 dB compression. A divider
-       that holds 50 mV needs about 75 ohm and 16.8 mW, and a single follower
-       cannot sink at fast_cold.
-     - Q2's base is driven by a class-AB buffer with a few microamps of
-       standing current. Its sag at +0.67 mA and -0.30 mA is simulated with
-       the bypass in place.
-     - The base-node droop of DR-1 and the compression_point row at
-       slow_hot. Not built yet (bias issue,
-       ``pa_unit:spec:compression_point``).
+     - A class-AB buffer with a few microamps of standing current sources and
+       sinks Q2's base current. Its sag is simulated with the bypass in place.
+     - Q2's base current swings from -0.30 mA to +0.67 mA at 3 dB
+       compression. A divider that holds 50 mV against it needs about 75 ohm
+       and 16.8 mW.
+     - Not built. The load-pull reads -127.7 uA to +318.8 uA at 3 dB
+       compression. ``pa_unit:spec:bias_power``.
    * - DR-9
-     - major
-     - Reset left sleep high with code 3'b100, although every sleep frame
-       sets 3'b000 first. Sleep current was read only after a sleep frame, and
-       the first wake after reset switched the bias of every cell on in one
-       clock.
-     - Reset leaves the cell asleep with code 3'b000, and the power bench also
-       reads the supply currents right after reset.
-     - The RTL testbench (reset, then wake) and both sleep readings of the
-       power bench. Not built yet (bias issue, ``release1:rtl:cosim`` and
-       ``pa_unit:spec:sleep_current``).
+     - Reset leaves the cell asleep with code 3'b000. The power bench reads the
+       supply currents right after reset as well as after a sleep frame.
+     - Reset left sleep high with code 3'b100, and the first wake after reset
+       switched the bias of every cell on in one clock. Sleep current was read
+       only after a sleep frame.
+     - Not built. ``release1:rtl:cosim``, ``pa_unit:spec:sleep_current``.
    * - DR-10
-     - major
-     - Halving 48 emitters to 24 fails peak_efficiency by 4 to 9 points at
-       every corner, but fails compression_point only at slow_hot.
-     - ``emitter_halved`` must fail ``spec:peak_efficiency``, unless a cheaper
-       row is shown to fail at every corner.
-     - The fault entry itself. Not built yet (fault and mismatch issue,
-       ``release1:fault:emitter_halved``).
+     - The fault emitter_halved must fail the peak_efficiency row, unless a
+       cheaper row is shown to fail at every corner.
+     - Halving 48 emitters to 24 fails peak efficiency by 4 to 9 points at
+       every corner, and compression only at slow_hot.
+     - Not planted. ``release1:fault:emitter_halved``.
    * - DR-11
-     - minor
-     - The text copy of the outphasing PA dissertation (section 4.2) prints
-       Eq. 4.2 as ``Z_A = R_L(Qt^2 - jQt^2)`` where the parallel combination
-       gives ``R_L(Qt^2 - jQt)``. The printed form takes the ratio form of
-       Eq. 4.5 to -1.40 dB instead of -0.97 dB.
-     - The code uses ``R_L(Qt^2 - jQt)``. Tests hold 1/Z_A against Eq. 4.1
-       and the ratio form of the AM-AM against its closed form, and the
-       reference index lists the defect.
-     - The reference index lists the defect. The two tests are not built yet
-       (theory issue, ``release1:theory:chireix``).
+     - Z_A = R_L (Qt^2 - j Qt), from the parallel combination of section 4.2
+       of the outphasing PA dissertation.
+     - The text copy prints Eq. 4.2 as R_L (Qt^2 - j Qt^2), which takes the
+       ratio form of Eq. 4.5 to -1.40 dB instead of -0.97 dB.
+     - Built in ``anole/silc.py``. ``test_misprinted_z_a_would_fail_the_ratio_check``
+       holds the printed form to fail.
 
-Second review
-=============
+Rules from the second review
+============================
 
-A second review of the plan found six cases by reading the plan and the
-specification, with nothing simulated. Each row gives the fix we adopted.
-Cases 1, 3, 5 and 6 held on reading the plan and were not simulated, because
-the parts they concern are not built. Cases 2 and 4 were each run on the
-drawn core in a short ngspice deck, ``make review``, and both held.
-
-.. list-table:: Cases of the second review
+.. list-table:: Cases 1 to 6
    :header-rows: 1
-   :widths: 6 14 32 28 20
+   :widths: 6 16 34 44
 
    * - Case
-     - Plan section
-     - Case
-     - Fix adopted
-     - Status
+     - Part
+     - What the design does
+     - Where it stands
    * - 1
      - Register
-     - The register has no shift enable, so the two sequencing clocks are
-       counted as frame bits and spoil the next frame. With a free-running
-       clock almost every frame is ignored, and with a stopped clock sleep
-       never rises.
-     - A shift-enable input is added, and bits are shifted and counted only
-       while it is high.
-     - Not built yet (register with d_cosim, bias issue). The rule is
-       carried by ``release1:rtl:power_down:shift_enable``.
+     - A shift-enable input gates shifting and counting, so that the two
+       sequencing clocks are not taken as frame bits.
+     - Not built. ``release1:rtl:power_down:shift_enable``.
    * - 2
-     - The cell (bias reference) and the power budget
-     - The follower input sits two base-emitter voltages above ground, about
-       1.4 V at 85 C, which is above VDD = 1.08 V at slow_hot, so the
-       reference cannot run from VDD. On VCC the 15 uA branch costs 36 uW and
-       the budget becomes 106 uW before mismatch.
-     - The branch is booked on VCC and cut to about 8 uA with a higher current
-       ratio. Any PMOS sleep switch on VCC is driven from a gate at VCC level.
-     - Held in a run. Not built yet (bias reference and power bench, bias
-       issue). The rule is carried by ``pa_unit:spec:bias_power``.
-
-       ``make review``, ``benches/review/follower_headroom.sp``: with Q1 at
-       4.0 mA at slow_hot the follower input sits at 1.415 V, 0.34 V above
-       VDD. At typical (2.7 mA) it sits at 1.484 V, 0.28 V above VDD.
+     - Bias reference
+     - The reference branch runs from VCC and is booked there, cut to about
+       8 uA by a higher current ratio. A PMOS sleep switch on VCC is driven
+       from a gate at VCC level.
+     - The follower's input sits above VDD at every corner (table below).
+       Not built. ``pa_unit:spec:bias_power``.
    * - 3
-     - Specification (bias_power row) and benches
-     - The default bias code is not defined, so the power rows and the RF rows
-       can pass at different codes.
-     - The design inputs hold one default operating code, separate from the
-       reset code, and all three benches use it at every corner and sample.
-     - Not built yet (power bench and bias DAC, bias issue). The rule is
-       carried by ``pa_unit:spec:bias_power``.
+     - Bias code
+     - The design inputs hold one default operating code, apart from the reset
+       code, and the RF, power and sleep benches all use it.
+     - Not built. ``pa_unit:spec:bias_power``.
    * - 4
-     - The cell (sleep) and the power bench
-     - Sleep leaves Q1's base floating. Its collector current then decays only
-       as beta x C x Vt / t (about 9 uA after 1 us, under 10 nA only after
-       about 1 ms) and flows in RF_OUT, which the power bench was not to read.
+     - Sleep
      - In sleep a narrow thick-oxide NMOS pulls the bias side of Q1's ballast
        to ground, and both sleep readings include RF_OUT.
-     - Held in a run, with larger currents than the case gives. Not built
-       yet (sleep switches and power bench, bias issue). The rule is carried
-       by ``pa_unit:spec:sleep_current``.
-
-       ``make review``, ``benches/review/sleep_decay.sp``: from 2.7 mA at
-       typical, I(RF_OUT) is 30 uA after 1 us, 2.7 uA after 10 us, 0.22 uA
-       after 100 us and 14 nA after 1 ms, and falls under 10 nA after 1.3 ms
-       (3.3 ms at leaky_hot). The current gain is 440 to 660 and the base
-       node holds 1.64 pF, mostly the input DC block.
+     - A floating base decays far too slowly (table below). Not built.
+       ``pa_unit:spec:sleep_current``.
    * - 5
-     - Load-pull bench
-     - Compression is counted from no stated reference gain, although the
-       gain of the class-AB cell expands before it compresses.
-     - Compression counts from the highest gain at any lower drive step, small
-       signal included. The rule applies to OP1dB, both efficiency rows,
-       saturated power and AM-PM.
-     - Not built yet (loadpull bench, load-pull and small-signal issue). The
-       rule is carried by ``pa_unit:spec:compression_point``.
+     - Load-pull
+     - Compression counts from the highest gain at any lower drive step,
+       small signal included, for OP1dB, both efficiency rows, saturated
+       power and AM-PM.
+     - Built in ``anole.loadpull``.
+       ``test_compression_counts_from_highest_lower_gain`` holds it.
    * - 6
-     - Stability with inductance
-     - The check with inductance runs only at rest (about 4 mA) and not at
-       the current under drive (about 56 mA at 18 dBm).
-     - The check is repeated at several DC currents up to the current at 3 dB
-       compression, and one load-pull transient per RF corner runs with the
-       inductances inserted.
-     - Not built yet (stability bench with inductance, load-pull and
-       small-signal issue). The rule is carried by
+     - Stability
+     - The check with inductance runs at DC currents up to that at 3 dB
+       compression, and one load-pull transient per RF corner carries the
+       inductances.
+     - The DC currents are built (20 to 90 mA). The transient is
        ``release1:loadpull:corners:stability_under_drive``.
 
-Two facts came out of the same runs that the plan does not state:
+Short decks
+===========
 
-* Q2's base current at rest is negative at typical (-3.2 uA) and at
-  leaky_hot (-12.1 uA), and +6.6 uA at slow_hot, with the cascode base held
-  at 1.5 V and Q1 at the quiescent current of each corner
-  (``benches/review/follower_headroom.sp``). The cascode base buffer must
-  therefore sink current at rest, and not only at fast_cold as DR-8 gives it.
-* Left floating in sleep, Q1's base settles where the collector leaks
-  3.2 nA at leaky_hot (``benches/review/sleep_decay.sp``), a third of the
-  sleep row, where the plan counts about 0.1 nA for all twelve HBTs with the
-  base at 0 V. The deck lowers gmin to 1e-15 S, because the default of
-  1e-12 S across the floating base junctions raised that floor in a trial
-  run. The power bench must set gmin the same way.
+``make review`` runs ``benches/review/follower_headroom.sp`` and
+``benches/review/sleep_decay.sp`` on the drawn core. Each run takes its models,
+temperature, VDD and VCC from the locked corner, and VB2 and Q1's quiescent
+current from the design inputs, through ``anole corner``. The figures below
+come from ``make review`` of 2026-12-20 on the design inputs of commit
+38df7ba, with Q1 at 7.6 mA and VB2 at 1.5 V.
+
+.. list-table:: Follower input against VDD (case 2)
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - VDD (V)
+     - Follower base (V)
+     - Above VDD (V)
+     - Q2 base current at rest (uA)
+   * - typical
+     - 1.20
+     - 1.536
+     - 0.336
+     - -8.1
+   * - slow_hot
+     - 1.08
+     - 1.460
+     - 0.380
+     - +13.5
+   * - leaky_hot
+     - 1.32
+     - 1.386
+     - 0.066
+     - -32.6
+
+.. list-table:: RF_OUT current with Q1's base left floating (case 4)
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner
+     - After 1 us
+     - After 10 us
+     - After 100 us
+     - After 1 ms
+     - Under 10 nA after
+   * - typical
+     - 30.3 uA
+     - 2.66 uA
+     - 0.217 uA
+     - 15.4 nA
+     - 1.07 ms
+   * - leaky_hot
+     - 45.3 uA
+     - 4.15 uA
+     - 0.375 uA
+     - 33.5 nA
+     - 2.85 ms
+
+The decay follows beta x C x Vt / t. At typical the deck reads a current gain
+of 663 at 1 us and 1.645 pF on the base node, mostly the input DC block. With
+Vt = 25.9 mV at 27 C this gives 663 x 1.645 pF x 25.9 mV / 1 us = 28.2 uA,
+against 30.3 uA simulated.
+
+Two facts from the same runs bear on the bias network:
+
+* Q2's base current at rest is negative at typical and at leaky_hot, so the
+  cascode base buffer must sink current at rest, and not only under drive at
+  fast_cold.
+* Left floating in sleep, Q1's base settles where the collector leaks 3.24 nA
+  at leaky_hot, a third of the sleep row. The deck lowers gmin to 1e-15 S,
+  because the default of 1e-12 S across the floating base junctions raised
+  that floor in a trial run, and the power bench must do the same.

@@ -8,17 +8,21 @@ The sizing rests on the current-mode Chireix theory of the outphasing PA dissert
 
 | command | what it does |
 |---|---|
-| `make` | creates `.venv`, installs the `anole` package, builds every view of every cell into `build/`, extracts the cell and sizes its bench networks |
-| `make test` | runs pytest, the stability check and `signoff run signoff/pa_unit.toml`, and fails when any of them fails |
+| `make` | creates `.venv` and installs the `anole` package (pip's output goes to `.venv/pip.log`), builds every view of every cell into `build/` with a summary of each, extracts the cell and sizes its bench networks |
+| `make test` | runs pytest, the stability check and `signoff run signoff/pa_unit.toml`, and fails when any of them fails; a sign-off verdict of SIGNOFF OPEN exits 0 (see below) |
 | `make theory` | prints the Chireix and SILC figures at the design's B_CH R_L into `build/theory/theory.txt` and draws the theory plots there |
 | `make stability` | the stability check alone |
-| `make review` | the short decks behind the second review of the plan, one folder each under `build/review` |
+| `make review` | the short decks behind the second review (`doc/design_review.rst`), one folder each under `build/review`, with corner includes written by `anole corner` |
 
-`anole build pa_unit` renders `build/pa_unit/pa_unit.spice` from `cells/pa_unit.toml` and `templates/pa_unit.spice.j2`, and runs `layout/pa_unit.py`, which writes `build/gds/pa_unit.gds` and `build/pa_unit/paths.json`. A missing key, a value out of range or a value that is not a number stops the build with a message that names the key.
+`anole build pa_unit` renders `build/pa_unit/pa_unit.spice` from `cells/pa_unit.toml` and `templates/pa_unit.spice.j2`, and runs `layout/pa_unit.py`, which writes `build/gds/pa_unit.gds` and `build/pa_unit/paths.json`. Both views are made in a temporary folder and moved into `build/` only when both succeed. When the build fails, no view of the cell is left in `build/`, not even an older one, so sign-off never reads a netlist and a layout of different inputs. A successful build prints the devices, the emitter count, the MIM values and the layout's bounding box. `--root DIR` builds the tree at DIR, its templates and layout generator included.
+
+Every design input has a range: the PCells' own limits for sizes (1.14 um to 1 mm for a cmim side, 0.5 um to 1 mm for an rsil or rppd side, Nx from 1 to 10), up to 32 devices per column, and a physical range for f0 (1 GHz to 200 GHz), VCC (up to 5 V) and the target power (-30 dBm to 40 dBm). The `cell` key must equal the file's name. A missing key, a value out of range or a value that is not a number stops the build with a message that names the key, for example `anole: cells/pa_unit.toml: bypass.damping_l_um: 1000000000.0 out of range, must be at most 1000.0` (the message gives the full path). A conflict found while drawing names the keys that cause it, for example `anole: layout: bypass.damping_w_um, bypass.mim_w_um: the bypass top plate does not reach under the damping resistor`, and the generator refuses any shape more than 1 mm from the cell's origin.
 
 `anole benches pa_unit` runs an AC analysis of the extracted cell (`build/extracted/pa_unit.spice`, written by `signoff extract`) at the typical corner. From it the tool sizes the load network of each load point (traps at 2 f0 and 3 f0, feed, DC block and the stated Q of every reactance counted at f0) and the lossy L-section input match. It writes `build/pa_unit/bench.inc` for the benches and `build/pa_unit/bench.json` for people and tests. `--netlist` characterises another netlist, such as the schematic.
 
 `anole theory` prints the special points of the Chireix combiner (the resistive crossings, x_switch, and theta and phi at each), Z_A and PF_A, and the two SILC end points with their load-modulation ratio, systematic AM-AM and AM-PM, in closed form and from a pair of idealised VCCS cells with a knee. `--b` and `--rl` replace the design's B_CH R_L and R_L, `--json` prints the same figures as JSON, and `--plots DIR` (or `none`) chooses where the plots go. A value out of range stops it with the name and range of the input.
+
+`anole corner pa_unit CORNER` prints the include that the short decks of `make review` run with: the models, temperature, VDD and VCC of the locked corner in `signoff/pa_unit.limits.toml`, with VB2 and Q1's quiescent current from the design inputs.
 
 `python -m anole.stability` inserts the connection inductances estimated from the drawn paths (`doc/inductance.md`), and twice them, into the schematic. It requires mu > 1 and a positive output resistance from 1 GHz to 100 GHz at the three RF corners, at rest and at DC currents up to that at 3 dB compression. While it fails, `make test` fails unless its item stands in `signoff/pending`. Then it prints OPEN, as signoff does.
 
@@ -44,7 +48,7 @@ Both run inside `signoff run` on the extracted cell. The load-pull holds each dr
 | IHP SG13G2 | PDK: models, PCells, rule decks | `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`) |
 | Python packages | numpy, scipy, jinja2, klayout, psutil, matplotlib and scikit-rf (plots), pytest | installed into `.venv` by `make` from `pyproject.toml` |
 
-The sign-off command is a tool the project needs, like the PDK, and is not part of this repository. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN exits 0 and means that every failing item is listed in `signoff/pending` with its reason, so a cell with open items is never signed off even though `make test` passes. A missing tool or kit stops `.ci/run` with the names of what does not answer, and the kit's absence stops `anole benches`, the stability check and the tests that simulate with a message that names `PDK_ROOT`.
+The sign-off command is a tool the project needs, like the PDK, and is not part of this repository. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN exits 0 and means that every failing item is listed in `signoff/pending` with its reason, so a cell with open items is never signed off even though `make test` passes. A missing tool or kit stops `.ci/run` with the names of what does not answer, for example `ci: these tools do not answer: magic netgen` or `ci: the ihp-sg13g2 kit is not under /opt/pdk`. The kit's absence stops `anole build`, `anole benches` and the stability check with a message that names `PDK_ROOT`. In pytest every test that simulates or draws with the kit then fails before it starts, with `the ihp-sg13g2 kit is not under DIR (...); set PDK_ROOT to the folder holding it`, and the header of the pytest run says the same.
 
 ## CI
 
