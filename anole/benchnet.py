@@ -178,12 +178,14 @@ def match_elements(match, f0):
 def two_port_deck(params, netlist, corner="typical", templates=netlist_module.TEMPLATES, limits=spice.LIMITS):
     omega = 2 * math.pi * params["f0_hz"]
     return netlist_module.fill(
-        "two_port.sp.j2", templates, header=spice.header(corner, limits), netlist=str(Path(netlist).resolve()), f0=params["f0_hz"],
-        vb2=params["vb2_v"], iq=params["q1_quiescent_ma"] * 1e-3, tee_l=BIAS_TEE_H, tee_c=BIAS_TEE_F,
+        "two_port.sp.j2", templates, header=spice.header(corner, limits), netlist=str(Path(netlist).resolve()),
+        f0=params["f0_hz"], vb2=params["vb2_v"], iq=params["q1_quiescent_ma"] * 1e-3, tee_l=BIAS_TEE_H,
+        tee_c=BIAS_TEE_F,
         tee_rl=params["bench_q"] * omega * BIAS_TEE_H, tee_rc=1 / (params["bench_q"] * omega * BIAS_TEE_F))
 
 
-def measure_two_port(params, netlist, folder, corner="typical", templates=netlist_module.TEMPLATES, limits=spice.LIMITS):
+def measure_two_port(params, netlist, folder, corner="typical", templates=netlist_module.TEMPLATES,
+                     limits=spice.LIMITS):
     found = spice.run(two_port_deck(params, netlist, corner, templates, limits), folder, "two_port")
     names = [f"y{i}{j}_{part}" for i in (1, 2) for j in (1, 2) for part in ("re", "im")]
     spice.need(found, names + ["iq_ma", "vb1_v"], folder)
@@ -255,8 +257,8 @@ def render(params, result, source, netlist, templates=netlist_module.TEMPLATES):
 
     series, shunt = match_elements(result["match"], f0)
     return netlist_module.fill(
-        "bench.inc.j2", templates, source=source, netlist=netlist, params=params, result=result, series=series, shunt=shunt,
-        shunt_at=result["match"]["shunt_at"], networks=result["networks"], staircases=staircases,
+        "bench.inc.j2", templates, source=source, netlist=netlist, params=params, result=result, series=series,
+        shunt=shunt, shunt_at=result["match"]["shunt_at"], networks=result["networks"], staircases=staircases,
         tmax=period / params["points_per_period"], pi=math.pi, traps=result["networks"]["peak_y1"]["traps"],
         first=result["networks"]["peak_y1"])
 

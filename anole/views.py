@@ -78,13 +78,14 @@ def summarise(params, text, gds):
 
 
 def report(summary):
-    devices = ", ".join(f"{count} {model}" for model, count in summary["devices"].items())
+    devices = ", ".join(f"{count} {model} ({summary['emitters']} emitters)" if model == "npn13G2" else f"{count} {model}"
+                        for model, count in summary["devices"].items())
     mims = ", ".join(f"{name} {summary['mim_pf'][name]:.3f} pF ({w:g} um x {l:g} um)"
                      for name, (w, l) in summary["mim_um"].items())
     width, height = summary["width_um"], summary["height_um"]
     return [
         f"built {summary['cell']}",
-        f"  devices  {devices}; {summary['emitters']} npn13G2 emitters",
+        f"  devices  {devices}",
         f"  MIM      {mims}, from the kit's area and edge capacitance",
         f"  layout   {width:.2f} um x {height:.2f} um, {width * height:.0f} um2 (bounding box of the GDS)",
         f"  wrote    {', '.join(str(path) for path in summary['wrote'])}",

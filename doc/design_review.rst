@@ -22,13 +22,14 @@ VB2 from ideal stand-ins, with Q1 at 7.6 mA at every corner and VB2 at 1.5 V.
 Where the rules come from
 =========================
 
-Two reviews of the design, made before layout, found the faults that these
-rules answer. The first worked each case in short ngspice runs on the kit
-models, with a voltage-driven base, ideal traps, no bias network and no
-layout, so its device figures are optimistic bounds. The second found its
-cases by reading the design and the specification, and two of them are run
-again today in the short decks of ``make review``. No limit of the
-specification changed as a result of either review.
+We hold the design to the rules below. They answer the faults that two
+reviews of the design found before layout. The first review worked each case
+in short ngspice runs on the kit models, with a voltage-driven base, ideal
+traps, no bias network and no layout, so its device figures are optimistic
+bounds. The second found its cases by reading the design and the
+specification, and we run two of them again in the short decks of
+``make review``. No limit of the specification changed as a result of either
+review.
 
 Rules from the first review
 ===========================

@@ -290,7 +290,8 @@ def draw(params, gds_path, paths_path=None):
     # GROUND TAB OF THE BYPASS
     tab = box(bottom_plate.left, bottom_plate.top - 1.0, gnd_plate.right, ring_out.bottom - 0.4)
     if tab.right > x_island.left - 1.0:
-        raise GeometryError(("bypass.damping_w_um", "core.nx"), "the ground tab of the bypass runs into the damping node")
+        raise GeometryError(("bypass.damping_w_um", "core.nx"),
+                            "the ground tab of the bypass runs into the damping node")
     canvas.rect("Metal5", tab)
     gnd_join = box(gnd_plate.left, bottom_plate.top + 0.6, gnd_plate.right, ring_out.bottom - 0.4)
     canvas.rect("Metal3", box(gnd_plate.left, gnd_join.bottom, gnd_plate.right, gnd_plate.bottom))

@@ -27,7 +27,8 @@ def kit_problem():
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / spice.KIT
     for part in ("libs.tech/ngspice/.spiceinit", "libs.tech/ngspice/models", "libs.tech/klayout/python"):
         if not (kit / part).exists():
-            return f"the {spice.KIT} kit is not under {kit.parent} ({part} is missing); set PDK_ROOT to the folder holding it"
+            return (f"the {spice.KIT} kit is not under {kit.parent} ({part} is missing); "
+                    f"set PDK_ROOT to the folder holding it")
     return None
 
 

@@ -39,7 +39,7 @@ def test_a_good_build_writes_every_view_and_a_summary(tmp_path, capsys):
     assert code == 0, err
     assert views_left(tmp_path) == ["build/gds/pa_unit.gds", "build/pa_unit/pa_unit.spice", "build/pa_unit/paths.json"]
     devices = PARAMS["q1_devices"] + PARAMS["q2_devices"]
-    assert f"{devices} npn13G2" in out and f"{devices * PARAMS['nx']} npn13G2 emitters" in out
+    assert f"{devices} npn13G2 ({devices * PARAMS['nx']} emitters)" in out
     assert f"bypass {design.mim_pf(PARAMS['bypass_w_um'], PARAMS['bypass_l_um']):.3f} pF" in out
     layout = db.Layout()
     layout.read(str(tmp_path / "build" / "gds" / "pa_unit.gds"))

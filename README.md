@@ -9,7 +9,7 @@ The sizing rests on the current-mode Chireix theory of the outphasing PA dissert
 | command | what it does |
 |---|---|
 | `make` | creates `.venv` and installs the `anole` package (pip's output goes to `.venv/pip.log`), builds every view of every cell into `build/` with a summary of each, extracts the cell and sizes its bench networks |
-| `make test` | runs pytest, the stability check and `signoff run signoff/pa_unit.toml`, and fails when any of them fails; a sign-off verdict of SIGNOFF OPEN exits 0 (see below) |
+| `make test` | runs pytest, the stability check and `signoff run signoff/pa_unit.toml`, and fails when any of them fails. A sign-off verdict of SIGNOFF OPEN exits 0 (see below). |
 | `make theory` | prints the Chireix and SILC figures at the design's B_CH R_L into `build/theory/theory.txt` and draws the theory plots there |
 | `make stability` | the stability check alone |
 | `make review` | the short decks behind the second review (`doc/design_review.rst`), one folder each under `build/review`, with corner includes written by `anole corner` |
