@@ -134,7 +134,10 @@ def test_pytest_without_the_kit_names_it(tmp_path):
 # MAKE
 
 def test_make_says_what_it_installs_and_keeps_pip_in_a_log():
-    result = subprocess.run(["make", "-n", "-B", ".venv/bin/anole"], cwd=ROOT, capture_output=True, text=True)
+    # run as a make of its own, also when pytest itself runs under make test
+    environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    result = subprocess.run(["make", "--no-print-directory", "-n", "-B", ".venv/bin/anole"], cwd=ROOT,
+                            env=environment, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert lines[0].startswith('echo "make: installing anole')
