@@ -102,21 +102,17 @@ def test_a_cell_argument_that_is_not_a_name_fails(tmp_path, capsys, cell):
     assert "is not a cell name" in capsys.readouterr().err
 
 
-def test_a_generator_that_writes_nothing_fails(tmp_path, capsys):
+@pytest.mark.parametrize("script, says", [
+    ("import sys\nsys.exit(0)\n", "exited 0 but wrote no pa_unit.gds"),
+    ("raise KeyError('no_such_layer')\n", "failed (exit 1): KeyError: 'no_such_layer'"),
+], ids=["writes nothing", "crashes"])
+def test_a_broken_generator_fails(tmp_path, capsys, script, says):
     root = tree(tmp_path)
     (root / "layout" / "pa_unit.py").unlink()
-    (root / "layout" / "pa_unit.py").write_text("import sys\nsys.exit(0)\n")
+    (root / "layout" / "pa_unit.py").write_text(script)
     code, _, err = build(root, capsys)
-    assert code == 1 and "exited 0 but wrote no pa_unit.gds" in err
+    assert code == 1 and says in err
     assert views_left(root) == []
-
-
-def test_a_crashing_generator_fails_with_its_last_line(tmp_path, capsys):
-    root = tree(tmp_path)
-    (root / "layout" / "pa_unit.py").unlink()
-    (root / "layout" / "pa_unit.py").write_text("raise KeyError('no_such_layer')\n")
-    code, _, err = build(root, capsys)
-    assert code == 1 and "failed (exit 1): KeyError: 'no_such_layer'" in err
 
 
 # KIT

@@ -35,6 +35,17 @@ def drawn_counts(layout):
     return counts, emitters
 
 
+def refused(tmp_path, case):
+    # runs the generator on an edited design that it must refuse, and returns its message
+    write_design(tmp_path, edited(case))
+    gds = tmp_path / "out.gds"
+    result = subprocess.run([sys.executable, str(GENERATOR), "--design", str(tmp_path / "cells" / "pa_unit.toml"),
+                             "--out", str(gds)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert not gds.exists()
+    return result.stderr
+
+
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
     return draw(DESIGN, tmp_path_factory.mktemp("layout") / "pa_unit.gds")
@@ -74,13 +85,7 @@ def test_device_count_equals_the_netlist(drawn):
     ({"drop": "bypass.mim_l_um"}, "bypass.mim_l_um"),
 ])
 def test_generator_stops_with_the_key(tmp_path, case, key):
-    write_design(tmp_path, edited(case))
-    gds = tmp_path / "out.gds"
-    result = subprocess.run([sys.executable, str(GENERATOR), "--design", str(tmp_path / "cells" / "pa_unit.toml"),
-                             "--out", str(gds)], capture_output=True, text=True)
-    assert result.returncode != 0
-    assert key in result.stderr
-    assert not gds.exists()
+    assert key in refused(tmp_path, case)
 
 
 def test_counts_follow_a_smaller_design(tmp_path):
@@ -102,13 +107,8 @@ def test_counts_follow_a_smaller_design(tmp_path):
 ], ids=["damping wider than the bypass", "damping into the ground tab", "damping too narrow for its vias",
         "one emitter", "damping beyond reach", "ballast beyond reach", "DC block beyond reach"])
 def test_a_geometry_conflict_names_its_keys(tmp_path, case, keys):
-    write_design(tmp_path, edited(case))
-    gds = tmp_path / "out.gds"
-    result = subprocess.run([sys.executable, str(GENERATOR), "--design", str(tmp_path / "cells" / "pa_unit.toml"),
-                             "--out", str(gds)], capture_output=True, text=True)
-    assert result.returncode != 0
-    assert result.stderr.startswith(f"layout: {keys}") and "Traceback" not in result.stderr
-    assert not gds.exists()
+    message = refused(tmp_path, case)
+    assert message.startswith(f"layout: {keys}") and "Traceback" not in message
 
 
 @pytest.fixture(scope="module")
