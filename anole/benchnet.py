@@ -288,7 +288,7 @@ def write(design_path, netlist, out_dir, corner="typical", root=spice.ROOT):
     if not netlist.is_file():
         raise BenchError(f"{netlist}: no netlist to characterise (run signoff extract first)")
     out_dir = Path(out_dir)
-    templates, limits = Path(root) / "templates", Path(root) / "signoff" / spice.LIMITS.name
+    templates, limits = Path(root) / "templates", Path(root) / "signoff" / f"{params['cell']}.limits.toml"
     y, vb1 = measure_two_port(params, netlist, out_dir / "two_port", corner, templates, limits)
     result = design_benches(params, y)
     result["vb1_v"] = vb1

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from anole import design, spice  # noqa: E402
+from anole import design, netlist, spice  # noqa: E402
 
 DESIGN = ROOT / "cells" / "pa_unit.toml"
 CASES = ROOT / "tests" / "cases"
@@ -66,16 +66,8 @@ def edited(case):
     return data
 
 
-MODELS = ("npn13G2", "cap_cmim", "rsil", "rppd")
-
-
 def instances(text):
-    counts = {}
-    for line in text.splitlines():
-        if line.startswith("X"):
-            model = next(field for field in line.split() if field in MODELS)
-            counts[model] = counts.get(model, 0) + 1
-    return counts
+    return netlist.devices(text)[0]
 
 
 def limit_cases():

@@ -52,3 +52,15 @@ def test_build_stops_with_the_key(tmp_path, capsys, case, key):
     message = capsys.readouterr().err
     assert key in message
     assert not (tmp_path / "build" / "gds").exists()
+
+
+def test_device_and_emitter_counts_of_a_netlist():
+    text = "XQ1_0 MID B1 GND GND npn13G2 Nx=3\nXQ1_1 MID B1 GND GND npn13G2 Nx=5\nXCB A B cap_cmim w=1e-6 l=1e-6\n"
+    assert netlist.devices(text) == ({"npn13G2": 2, "cap_cmim": 1}, 8)
+
+
+@pytest.mark.parametrize("line", ["XQ1_0 MID B1 GND GND npn13G2\n", "XQ1_0 MID B1 GND GND npn13G2 Nx=2.5\n",
+                                  "XQ1_0 MID B1 GND GND npn13G2 Nx=2 Nx=3\n"], ids=["no Nx", "Nx not whole", "two Nx"])
+def test_an_npn13g2_without_one_whole_nx_fails(line):
+    with pytest.raises(design.DesignError, match="no whole Nx"):
+        netlist.devices(line)
