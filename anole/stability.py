@@ -77,6 +77,15 @@ def least(values, frequencies):
     return float(values[index]), float(frequencies[index])
 
 
+def check_port_order(s21, s12, frequencies, f0):
+    """A cascode passes far more forward than back at f0, so |S21| <= |S12| there means ports 1 and 2 are swapped."""
+    index = int(np.argmin(np.abs(np.asarray(frequencies) - f0)))
+    forward, back = abs(s21[index]), abs(s12[index])
+    if not forward > back:
+        raise StabilityError(f"|S21| = {forward:.4g} is not above |S12| = {back:.4g} at "
+                             f"{frequencies[index] / 1e9:g} GHz, so input and output look swapped")
+
+
 def stable(mu, re_zout):
     for values in (mu, re_zout):
         if len(values) == 0 or not np.all(np.isfinite(values)):
@@ -279,6 +288,10 @@ def one_run(case, params, netlist_text, inductances, bench, runs):
     if abs(bias - current) > BIAS_TOLERANCE * current:
         raise StabilityError(f"{folder}: the collector current is {bias:g} mA, not {current:g} mA")
     s = read_sparameters(folder / SWEEP_FILE)
+    try:
+        check_port_order(s["S_2_1"], s["S_1_2"], frequencies(), params["f0_hz"])
+    except StabilityError as error:
+        raise StabilityError(f"{folder / SWEEP_FILE}: {error}") from None
     mu = mu_factor(s["S_1_1"], s["S_1_2"], s["S_2_1"], s["S_2_2"])
     re_zout = output_impedance(s["S_1_1"], s["S_1_2"], s["S_2_1"], s["S_2_2"], s["S_3_3"]).real
     return {"bias_ma": bias, "vb1_v": vb1, "mu": least(mu, frequencies()),
@@ -301,7 +314,7 @@ def table(cases, results):
         corner, scale, current = case
         result = results[case]
         if "error" in result:
-            lines.append(f"{corner:<11}{scale:>5}x{current:9.2f}  failed to run")
+            lines.append(f"{corner:<11}{scale:>5}x{'-':>9}  failed to run at {current:g} mA")
             continue
         (mu, f_mu), (rz, f_rz) = result["mu"], result["re_zout"]
         verdict = "pass" if result["stable"] else "FAIL"
@@ -313,11 +326,13 @@ def table(cases, results):
 
 
 def summary(cases, results):
+    """Details, verdict and the number of runs that did not run. A run that did not run is never taken as
+    measured, whatever its scale."""
     judged = [case for case in cases if case[1] in JUDGED]
-    errors = [case for case in judged if "error" in results[case]]
+    errors = [case for case in cases if "error" in results[case]]
     unstable = [case for case in judged if "error" not in results[case] and not results[case]["stable"]]
     if not errors and not unstable:
-        return [], "stability: PASS"
+        return [], "stability: PASS", 0
     worst = []
     if unstable:
         by_mu = min(unstable, key=lambda case: results[case]["mu"][0])
@@ -337,8 +352,8 @@ def summary(cases, results):
     if unstable:
         counts.append(f"{len(unstable)} of {len(judged)} runs unstable")
     if errors:
-        counts.append(f"{len(errors)} of {len(judged)} runs failed to run")
-    return details, f"stability: FAIL ({'; '.join(counts + worst)})"
+        counts.append(f"{len(errors)} of {len(cases)} runs failed to run")
+    return details, f"stability: FAIL ({'; '.join(counts + worst)})", len(errors)
 
 
 def pending_reason(path, key):
@@ -354,8 +369,11 @@ def pending_reason(path, key):
     return None
 
 
-def verdict_with_pending(verdict, reason, key, path):
-    """Exit status and last line once the open-item list is read, as signoff does with its own items."""
+def verdict_with_pending(verdict, reason, key, path, failed_runs=0):
+    """Exit status and last line once the open-item list is read, as signoff does with its own items. Only
+    measured instability can stand as open; a run that did not run fails whatever the list says."""
+    if failed_runs:
+        return 1, verdict
     if verdict == "stability: PASS":
         if reason is not None:
             return 1, f"stability: FAIL (passes, but {path} still lists {key}; remove the row)"
@@ -418,12 +436,12 @@ def main(argv=None):
     print()
     print(table(cases, results))
     print()
-    details, verdict = summary(cases, results)
+    details, verdict, failed_runs = summary(cases, results)
     for line in details:
         print(line)
-    if verdict != "stability: PASS":
+    if verdict != "stability: PASS" and not failed_runs:
         print(verdict.replace("stability: ", "stability: measured ", 1))
-    status, last = verdict_with_pending(verdict, reason, KEY, args.pending)
+    status, last = verdict_with_pending(verdict, reason, KEY, args.pending, failed_runs)
     print(last)
     return status
 

@@ -68,6 +68,19 @@ def test_a_figure_that_is_not_finite_fails():
         stability.stable(np.array([1.5, np.nan]), np.array([3.0, 3.0]))
 
 
+@pytest.mark.parametrize("s21, s12, swapped", [(0.101, 0.1, False), (0.1, 0.101, True), (0.1, 0.1, True)])
+def test_port_order_just_either_side(s21, s12, swapped):
+    frequencies = stability.frequencies()
+    forward, back = np.full(len(frequencies), 5.0), np.full(len(frequencies), 0.01)
+    at_f0 = int(np.argmin(np.abs(frequencies - PARAMS["f0_hz"])))
+    forward[at_f0], back[at_f0] = s21, s12
+    if swapped:
+        with pytest.raises(stability.StabilityError, match="look swapped"):
+            stability.check_port_order(forward, back, frequencies, PARAMS["f0_hz"])
+    else:
+        stability.check_port_order(forward, back, frequencies, PARAMS["f0_hz"])
+
+
 def test_output_impedance_against_a_hand_calculation():
     # Gout = S22 + S12 S21 Gs / (1 - S11 Gs) = 0.4 x 0.5 / 0.75 = 0.26667, Zout = 50 x 1.26667 / 0.73333 = 86.364
     assert stability.output_impedance(0.5, 0.2, 2.0, 0.0, 0.5) == pytest.approx(86.364, abs=1e-3)
@@ -192,6 +205,43 @@ def test_a_bias_off_its_target_fails(tmp_path, monkeypatch, cell_text, bias, fai
         assert result["mu"] == (pytest.approx(1.25), 1e9) and result["stable"]
 
 
+@pytest.mark.kit
+@pytest.mark.parametrize("s21, s12", [(2.0, 0.1), (0.1, 2.0)], ids=["in order", "swapped"])
+def test_a_run_with_swapped_ports_fails(tmp_path, monkeypatch, cell_text, s21, s12):
+    def fake_run(deck, folder, name):
+        write_table(folder / stability.SWEEP_FILE, s21=s21, s12=s12)
+        return {"bias_ma": IQ, "vb1_v": 0.8}
+
+    monkeypatch.setattr(stability.spice, "run", fake_run)
+    case = ("typical", 1, IQ)
+    if s21 < s12:
+        with pytest.raises(stability.StabilityError, match="look swapped"):
+            stability.one_run(case, PARAMS, cell_text, INDUCTANCES, BENCH, tmp_path)
+    else:
+        assert stability.one_run(case, PARAMS, cell_text, INDUCTANCES, BENCH, tmp_path)["stable"] is True
+
+
+@pytest.mark.kit
+def test_without_ngspice_the_check_fails_though_the_item_is_listed(tmp_path, monkeypatch, capsys):
+    cell = tmp_path / "pa_unit.spice"
+    cell.write_text(netlist.render(design.load(DESIGN), "pa_unit.toml"))
+    pending = tmp_path / "pending"
+    pending.write_text(f"{stability.KEY}  the bypass loop is too inductive\n")
+    (tmp_path / "bin").mkdir()
+    monkeypatch.setenv("PATH", str(tmp_path / "bin"))
+    code = stability.main(["--corners", "typical", "--currents", f"{IQ:g}", "--jobs", "1", "--netlist", str(cell),
+                           "--bench", str(BENCH), "--paths", str(PATHS), "--runs", str(tmp_path / "runs"),
+                           "--pending", str(pending)])
+    lines = capsys.readouterr().out.splitlines()
+    assert code == 1
+    assert lines[-1].startswith("stability: FAIL (3 of 3 runs failed to run")
+    assert "ngspice is not on PATH" in "\n".join(lines)
+    assert not any("measured" in line or "OPEN" in line for line in lines)
+    start = next(i for i, line in enumerate(lines) if line.startswith("corner "))
+    rows = [line.split() for line in lines[start + 1:start + 4]]
+    assert all(row[2] == "-" and "failed to run" in " ".join(row) for row in rows)
+
+
 # ONE REAL RUN
 
 @pytest.mark.kit
@@ -222,6 +272,28 @@ def test_listed_failure_is_open(tmp_path):
     status, last = stability.verdict_with_pending("stability: FAIL (3 of 30 runs unstable)", reason, stability.KEY,
                                                   pending)
     assert status == 0 and last.startswith("stability: OPEN") and "too inductive" in last
+
+
+def test_a_run_that_did_not_run_fails_though_listed(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text(f"{stability.KEY}  the bypass loop is too inductive\n")
+    reason = stability.pending_reason(pending, stability.KEY)
+    verdict = "stability: FAIL (1 of 30 runs failed to run)"
+    assert stability.verdict_with_pending(verdict, reason, stability.KEY, pending, failed_runs=1) == (1, verdict)
+
+
+@pytest.mark.parametrize("errors", [0, 1])
+def test_summary_counts_runs_that_did_not_run(errors):
+    cases = [("typical", 1, 7.6), ("typical", 2, 7.6), ("typical", 0, 7.6)]
+    measured = {"bias_ma": 7.6, "vb1_v": 0.8, "mu": (0.5, 20e9), "re_zout": (-3.0, 31e9), "stable": False}
+    results = {case: dict(measured) for case in cases}
+    if errors:
+        results[cases[2]] = {"error": "ngspice is not on PATH"}
+    details, verdict, failed = stability.summary(cases, results)
+    assert failed == errors
+    assert verdict.startswith("stability: FAIL (2 of 2 runs unstable")
+    assert ("1 of 3 runs failed to run" in verdict) == bool(errors)
+    assert any("ngspice is not on PATH" in line for line in details) == bool(errors)
 
 
 def test_unlisted_failure_fails(tmp_path):
