@@ -1,68 +1,131 @@
 import argparse
+import html
 import json
 import math
 import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 PATHS = ROOT / "build" / "pa_unit" / "paths.json"
 KIT = "ihp-sg13g2"
-STACK = Path("libs.tech") / "parasitics" / "itf" / "sg13g2_typ.itf"
+STACK = Path("libs.tech") / "klayout" / "tech" / "d25" / "sg13g2_beol.lyd25"
 CONNECTIONS = ("bypass", "emitter", "output")
 PH_PER_UM = 0.2         # mu0 / 2 pi in pH per um
-ITF_LAYER = re.compile(r"^\s*(CONDUCTOR|DIELECTRIC)\s+(\w+)\s*\{([^}]*)\}")
+Z_LINE = re.compile(r"^\s*z\(")
 
 
 class InductanceError(ValueError):
     pass
 
 
+@dataclass(frozen=True)
+class Layer:
+    name: str
+    bottom: float       # um
+    thickness: float    # um
+
+    @property
+    def top(self):
+        return self.bottom + self.thickness
+
+    @property
+    def middle(self):
+        return self.bottom + self.thickness / 2
+
+
+@dataclass(frozen=True)
+class Stack:
+    path: Path
+    layers: dict
+
+    def layer(self, name):
+        try:
+            return self.layers[name]
+        except (KeyError, TypeError):
+            raise InductanceError(f"layer {name} is not in the 2.5D stack {self.path}") from None
+
+
 def stack_file():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / STACK
 
 
+def parse_z(line):
+    """Name, zstart and height of one z(...) line of a KLayout 2.5D script."""
+    text = line.strip()
+    if not text.endswith(")"):
+        raise ValueError("no closing parenthesis")
+    _, *fields = text[len("z("):-1].split(",")
+    values = {}
+    for field in fields:
+        key, colon, value = field.partition(":")
+        key, value = key.strip(), value.strip()
+        if not colon or not key or not value:
+            raise ValueError(f"field {field.strip()!r} is not a key and a value")
+        if key in values:
+            raise ValueError(f"{key} is given twice")
+        values[key] = value
+    for key in ("name", "zstart", "height"):
+        if key not in values:
+            raise ValueError(f"no {key}")
+
+    name = values["name"]
+    if len(name) < 3 or name[0] != '"' or name[-1] != '"':
+        raise ValueError(f"name {name} is not a quoted string")
+    # The script is XML text, so names such as Cont-&gt;Gatpoly are unescaped before any lookup.
+    name = html.unescape(name[1:-1])
+
+    numbers = {}
+    for key in ("zstart", "height"):
+        try:
+            numbers[key] = float(values[key])
+        except ValueError:
+            raise ValueError(f"{key} {values[key]!r} is not a number") from None
+        if not math.isfinite(numbers[key]):
+            raise ValueError(f"{key} {values[key]!r} is not a finite number")
+    if numbers["height"] <= 0:
+        raise ValueError(f"height {values['height']} must be above 0")
+    return Layer(name, numbers["zstart"], numbers["height"])
+
+
 def read_stack(path=None):
-    """Layers of the kit's ITF stack from top to bottom, as (name, kind, thickness in um)."""
+    """Every layer of a KLayout 2.5D stack (.lyd25) by name, with its bottom and thickness in um."""
     path = Path(path) if path else stack_file()
     try:
         text = path.read_text()
     except OSError as error:
         raise InductanceError(f"{path}: the layer stack can't be read ({error.strerror})") from None
-    layers = []
-    for line in text.splitlines():
-        match = ITF_LAYER.match(line)
-        if not match:
+    except UnicodeDecodeError as error:
+        raise InductanceError(f"{path}: the layer stack can't be read ({error.reason})") from None
+
+    layers, lines = {}, {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not Z_LINE.match(line):
             continue
-        kind, name, fields = match.groups()
-        thickness = re.search(r"\bTHICKNESS\s*=\s*([0-9.eE+-]+)", fields)
-        if not thickness:
-            raise InductanceError(f"{path}: {kind.lower()} {name} has no THICKNESS")
-        layers.append((name, kind.lower(), float(thickness.group(1))))
-    if not any(kind == "conductor" for _, kind, _ in layers):
-        raise InductanceError(f"{path}: no CONDUCTOR layers")
-    return layers
+        try:
+            layer = parse_z(line)
+        except ValueError as error:
+            raise InductanceError(f"{path}, line {number}: z line not understood ({error})") from None
+        if layer.name in layers:
+            raise InductanceError(f"{path}, line {number}: layer {layer.name} is given again "
+                                  f"(first on line {lines[layer.name]})")
+        layers[layer.name], lines[layer.name] = layer, number
+    if not layers:
+        raise InductanceError(f"{path}: no z(...) layer lines")
+    return Stack(path, layers)
 
 
 def thickness(stack, layer):
-    for name, kind, value in stack:
-        if name == layer and kind == "conductor":
-            return value
-    raise InductanceError(f"layer {layer} is not a conductor of the kit's stack")
+    return stack.layer(layer).thickness
 
 
 def rise_um(stack, lower, upper):
-    # Mid-plane of one metal to mid-plane of the other, counting every listed layer between them once.
-    names = [name if kind == "conductor" else None for name, kind, _ in stack]
-    if lower not in names or upper not in names:
-        missing = lower if lower not in names else upper
-        raise InductanceError(f"layer {missing} is not a conductor of the kit's stack")
-    top, bottom = names.index(upper), names.index(lower)
-    if top >= bottom:
-        raise InductanceError(f"{upper} is not above {lower} in the kit's stack")
-    between = sum(value for _, _, value in stack[top + 1:bottom])
-    return stack[top][2] / 2 + between + stack[bottom][2] / 2
+    low, high = stack.layer(lower), stack.layer(upper)
+    if high.bottom < low.top:
+        raise InductanceError(f"{upper} is not above {lower} in the 2.5D stack {stack.path}")
+    return high.middle - low.middle
 
 
 def bar_ph(length, width, thick):
@@ -139,7 +202,7 @@ def inductances_ph(paths_path=PATHS, stack_path=None):
 
 def report(found, paths_path, stack_path):
     lines = [f"inductance of the drawn paths in {paths_path}",
-             f"metal thicknesses from {stack_path}",
+             f"layer heights and thicknesses from the 2.5D stack {stack_path}",
              "L = (mu0 l / 2 pi) [ln(2 l / (w + t)) + 0.5 + 0.2235 (w + t) / l], self terms only",
              ""]
     for name in CONNECTIONS:
@@ -158,7 +221,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m anole.inductance",
                                      description="Partial inductance of the bypass, emitter and output paths")
     parser.add_argument("--paths", default=str(PATHS), help="path segments written by the layout generator")
-    parser.add_argument("--stack", help="ITF layer stack (default: the kit's typical stack)")
+    parser.add_argument("--stack", help="KLayout 2.5D layer stack, .lyd25 (default: the kit's BEOL stack)")
     args = parser.parse_args(argv)
     stack_path = Path(args.stack) if args.stack else stack_file()
     try:

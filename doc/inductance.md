@@ -20,31 +20,36 @@ with mu0 / 2 pi = 0.2 pH per um. The inductance of a connection is the sum over 
 
 - `layout/pa_unit.py` writes `build/pa_unit/paths.json` next to the GDS. It holds one path per row for each connection, taken from the boxes the generator draws. The GDS is the same with and without this output (every layer's shapes were compared).
 - Lengths run from the centre of the feature the current leaves to the centre of the feature it enters. A Q2 base strip, for example, counts from its middle to the middle of the base bus.
-- A planar segment gives layer, length and width. The thickness comes from the kit's layer stack.
-- A via field is a vertical bar whose cross-section is the drawn footprint (width and depth). Its length is the distance between the mid-planes of the two metals, that is half of each metal plus every layer listed between them in the stack.
+- A planar segment gives layer, length and width. The thickness is that of the layer in the kit's 2.5D stack.
+- A via field is a vertical bar whose cross-section is the drawn footprint (width and depth). Its length is the distance between the mid-planes of the two metals, where a mid-plane lies at the bottom of its metal plus half the thickness.
 - The row with the largest sum is taken for each connection, and it carries the whole current of the connection.
 
-The thicknesses are read from the kit's typical ITF layer stack, `$PDK_ROOT/ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf`. Its sheet resistances agree with those that the IHP SG13G2 notes for pa_unit quote from the kit's process specification (section "Limits from the process specification"). The process specification itself was not read for the thicknesses, because no PDF text tool is installed on this machine.
+Heights and thicknesses are read at run time from the kit's KLayout 2.5D back-end stack, `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/d25/sg13g2_beol.lyd25`. Every `z(...)` line in it gives a layer's name, its bottom (`zstart`) and its thickness (`height`), all in um. The heights are absolute, so a rise is a plain difference and no layer between the two metals enters it. The kit's ITF stack is not used for this, because each dielectric thickness there already includes the metal embedded in it, so adding up the layers between two metals would count the metals twice. The process specification was not read for the heights, because no PDF text tool is installed on this machine.
 
-| layer | thickness (um) | layer below it | thickness (um) |
+The file gives these heights for the metals and for GatPoly.
+
+| layer | bottom (um) | top (um) | thickness (um) |
 |---|---|---|---|
-| GatPoly | 0.16 | | |
-| Metal1 | 0.42 | ox1 | 0.92 |
-| Metal2 | 0.49 | ox2 | 1.03 |
-| Metal3 | 0.49 | ox3 | 1.03 |
-| Metal4 | 0.49 | ox4 | 1.03 |
-| Metal5 | 0.49 | ox5 | 1.34 |
-| TopMetal1 | 2.0 | | |
+| GatPoly | 0.40 | 0.54 | 0.14 |
+| Metal1 | 1.04 | 1.46 | 0.42 |
+| Metal2 | 2.00 | 2.49 | 0.49 |
+| Metal3 | 3.03 | 3.52 | 0.49 |
+| Metal4 | 4.06 | 4.55 | 0.49 |
+| Metal5 | 5.09 | 5.58 | 0.49 |
+| TopMetal1 | 6.43 | 8.43 | 2.00 |
+| TopMetal2 | 11.23 | 14.23 | 3.00 |
+
+A Metal2 to Metal3 field, for example, is 3.275 - 2.245 = 1.03 um long, and the island stack from Metal2 to TopMetal1 is 7.43 - 2.245 = 5.185 um long. A `z(...)` line that does not parse, a file without such lines, a layer given twice and a layer that a segment asks for but the file lacks each stop the estimate with an error that names the file.
 
 ## Results
 
-The figures below were computed by `python -m anole.inductance` on the `build/pa_unit/paths.json` that `make views` wrote from the present layout.
+The figures below are the output of `python -m anole.inductance` on the `build/pa_unit/paths.json` of the present layout.
 
 | connection | worst row | L (pH) | rows 0 to 5 (pH) |
 |---|---|---|---|
-| bypass | row 5 (top) | 41.8 | 15.6, 19.3, 24.2, 29.7, 35.6, 41.8 |
-| emitter | row 5 (top) | 22.5 | 2.9, 6.0, 9.6, 13.6, 17.9, 22.5 |
-| output | row 0 (bottom, row 5 equal) | 20.9 | 20.9, 16.1, 12.4, 12.4, 16.1, 20.9 |
+| bypass | row 5 (top) | 40.6 | 14.3, 18.0, 22.9, 28.4, 34.3, 40.6 |
+| emitter | row 5 (top) | 22.5 | 3.0, 6.0, 9.6, 13.6, 17.9, 22.5 |
+| output | row 0 (bottom, row 5 equal) | 20.9 | 20.9, 16.2, 12.5, 12.5, 16.2, 20.9 |
 
 Row 0 is the lowest device of each column. A segment given as "A to B" is a via field.
 
@@ -53,26 +58,26 @@ Bypass, row 5:
 | segment | layer | l (um) | w (um) | t (um) | L (pH) |
 |---|---|---|---|---|---|
 | base strip and stub | Metal1 | 8.725 | 0.24 | 0.42 | 6.62 |
-| bus foot | Metal1 to Metal3 | 2.895 | 1.30 | 1.00 | 0.93 |
+| bus foot | Metal1 to Metal3 | 2.025 | 1.30 | 1.00 | 0.53 |
 | base strap | Metal3 | 38.27 | 3.345 | 0.49 | 26.91 |
 | base drop | Metal3 | 3.92 | 3.345 | 0.49 | 1.12 |
-| drop vias | Metal2 to Metal3 | 1.52 | 4.96 | 1.50 | 0.21 |
+| drop vias | Metal2 to Metal3 | 1.03 | 4.96 | 1.50 | 0.16 |
 | resistor pad | Metal2 | 1.18 | 4.96 | 0.49 | 0.16 |
-| upper contact vias | Metal1 to Metal2 | 1.375 | 4.96 | 0.26 | 0.19 |
-| damping resistor | GatPoly | 1.40 | 4.96 | 0.16 | 0.20 |
-| lower contact vias | Metal1 to Metal2 | 1.375 | 4.96 | 0.26 | 0.19 |
+| upper contact vias | Metal1 to Metal2 | 0.995 | 4.96 | 0.26 | 0.14 |
+| damping resistor | GatPoly | 1.40 | 4.96 | 0.14 | 0.20 |
+| lower contact vias | Metal1 to Metal2 | 0.995 | 4.96 | 0.26 | 0.14 |
 | island | Metal2 | 2.38 | 4.96 | 0.49 | 0.42 |
-| island stack | Metal2 to TopMetal1 | 7.145 | 4.96 | 3.50 | 1.84 |
+| island stack | Metal2 to TopMetal1 | 5.185 | 4.96 | 3.50 | 1.11 |
 | top plate riser | TopMetal1 | 5.32 | 4.96 | 2.00 | 1.29 |
 | ground tab | Metal5 | 6.53 | 14.20 | 0.49 | 1.16 |
-| tab to ground plate | Metal3 to Metal5 | 3.04 | 14.80 | 10.86 | 0.58 |
-| total | | | | | 41.8 |
+| tab to ground plate | Metal3 to Metal5 | 2.06 | 14.80 | 10.86 | 0.60 |
+| total | | | | | 40.6 |
 
 Emitter return, row 5:
 
 | segment | layer | l (um) | w (um) | t (um) | L (pH) |
 |---|---|---|---|---|---|
-| emitter vias | Metal2 to Metal3 | 1.52 | 14.80 | 1.555 | 0.37 |
+| emitter vias | Metal2 to Metal3 | 1.03 | 14.80 | 1.555 | 0.41 |
 | ground plate | Metal3 | 46.50 | 14.80 | 0.49 | 22.13 |
 | total | | | | | 22.5 |
 
@@ -80,12 +85,12 @@ Output, row 0:
 
 | segment | layer | l (um) | w (um) | t (um) | L (pH) |
 |---|---|---|---|---|---|
-| collector vias | Metal1 to Metal2 | 1.375 | 14.80 | 0.44 | 0.35 |
+| collector vias | Metal1 to Metal2 | 0.995 | 14.80 | 0.44 | 0.38 |
 | collector strap | Metal2 | 14.225 | 0.44 | 0.49 | 11.20 |
 | output bus | Metal2 | 17.775 | 4.00 | 0.49 | 9.33 |
 | total | | | | | 20.9 |
 
-The Metal3 strap of the Q2 base bus is two thirds of the bypass loop, and the top Q1 row sees almost eight times the ground inductance of the bottom row, against the layout rule that every row sees the same return.
+The Metal3 strap of the Q2 base bus is two thirds of the bypass loop, and the top Q1 row sees about seven and a half times the ground inductance of the bottom row, against the layout rule that every row sees the same return.
 
 ## Errors and what is left out
 
@@ -94,7 +99,7 @@ The Metal3 strap of the Q2 base bus is two thirds of the bypass loop, and the to
 - Taking the worst row with the whole current errs high, most of all for the emitter return and the output, where six rows share the plate, the straps and the bus.
 - Parallel layers are left out, so the estimate errs high. The Metal3 strap is taken without the Metal1 bus under it, and the output bus is taken on Metal2 alone, while it is a stack up to TopMetal2.
 - A via field is taken as a solid bar of its footprint, which errs low, because the vias fill only part of it. The contacts from the poly resistor to Metal1 are left out (about 0.1 pH each).
-- The formula assumes a bar much longer than its cross-section. With the thickness set to zero it stays within 8 % of a numerical integration of a thin tape on every planar segment here (run once, not kept). Via fields that are wider than they are tall lie outside its range, and for the emitter vias it gives three times the thin-tape figure, but no such field exceeds 0.6 pH.
+- The formula assumes a bar much longer than its cross-section. With the thickness set to zero it stays within 8 % of a numerical integration of a thin tape on every planar segment here (run once, not kept). Via fields that are wider than they are tall lie outside its range, and for the 14.8 um wide fields the figure even grows as the field gets shorter. For the emitter and collector vias it gives six to seven times the thin-tape figure (run once, not kept), but no such field exceeds 0.6 pH.
 - The device wiring inside the npn13G2 PCell is counted only where it is drawn in Metal1 along the path (the base strip). The emitter and collector fingers are left out.
 
 Note that these errors do not all point to the safe side in the stability check. The emitter inductance degenerates Q1, lowers the gain and raises mu, so an emitter estimate that is too high makes the check optimistic. The bypass inductance is the term that drives Re(Zout) negative.
