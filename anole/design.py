@@ -174,6 +174,8 @@ def check(data):
     out["settle_ns"] = _number(bench, "bench", "settle_ns", 0, 100, low_open=True)
     out["window_periods"] = _count(bench, "bench", "window_periods", 2, 100)
     out["points_per_period"] = _count(bench, "bench", "points_per_period", 16, 400)
+    out["reltol"] = _number(bench, "bench", "reltol", 1e-7, 1e-2)
+    out["overdrive_db"] = _number(bench, "bench", "overdrive_db", 0, 20)
 
     out["drive_currents_ma"] = _numbers(stability, "stability", "drive_currents_ma", 0, CURRENT_MAX_MA,
                                         increasing=True)

@@ -7,7 +7,7 @@ from anole.tables import TableError, post_main, read_table
 
 LOADS = ("peak_y1", "peak_y2", "backoff")
 PEAK_LOADS = ("peak_y1", "peak_y2")
-SETUP_COLUMNS = ("f0", "rs", "periods")
+SETUP_COLUMNS = ("f0", "rs", "periods", "overdrive_db")
 COLUMNS = ("src", "drive", "vout", "iout", "ifeed", "vcc", "vb1", "vb2", "ib1", "ib2", "b1")
 STEP_COLUMNS = ("p_avs_dbm", "p_out_dbm", "gain_db", "compression_db", "eta_pct", "phase_deg", "ifeed_ma",
                 "vcb_peak_v", "b1_v", "ib1_ua", "ib2_ua", "spur_dbc")
@@ -17,6 +17,7 @@ POINTS_PER_PERIOD = 128    # uniform grid of each window
 RAMP_PERIODS_MAX = 2.0     # longest change of drive between two steps
 MIN_STEPS = 3
 SPUR_LIMIT_DBC = -20.0     # non-harmonic content of the output above which no figure is taken
+DRIVE_SLACK_DB = 1e-6      # rounding of a step's available power against the gating drive
 
 
 class LoadpullError(TableError):
@@ -31,12 +32,14 @@ def read_setup(folder):
     _, table = read_table(path, SETUP_COLUMNS)
     if len(table["f0"]) != 1:
         raise LoadpullError(f"{path.name}: {len(table['f0'])} data rows, expected one")
-    f0, rs, periods = (float(table[name][0]) for name in SETUP_COLUMNS)
+    f0, rs, periods, overdrive = (float(table[name][0]) for name in SETUP_COLUMNS)
     if f0 <= 0 or rs <= 0:
         raise LoadpullError(f"{path.name}: f0 = {f0:g} and rs = {rs:g} must both be positive")
     if periods < 1 or periods != round(periods):
         raise LoadpullError(f"{path.name}: periods = {periods:g} is not a whole number of at least 1")
-    return f0, rs, int(periods)
+    if overdrive < 0:
+        raise LoadpullError(f"{path.name}: overdrive_db = {overdrive:g} must not be negative")
+    return f0, rs, int(periods), overdrive
 
 
 # STEPS OF THE STAIRCASE
@@ -157,7 +160,14 @@ def write_steps(path, curve):
         raise LoadpullError(f"{path} can't be written ({error.strerror})") from None
 
 
-# COMPRESSION
+# COMPRESSION AND DRIVE
+
+def between(curve, step, fraction):
+    """The curve interpolated a fraction of the way from the step before `step` to `step`."""
+    if step == 0:
+        return {key: values[0] for key, values in curve.items()}
+    return {key: values[step - 1] + fraction * (values[step] - values[step - 1]) for key, values in curve.items()}
+
 
 def crossing(load, curve, level):
     """Returns the first step at or past `level` dB of compression and the curve interpolated there."""
@@ -168,48 +178,81 @@ def crossing(load, curve, level):
                             f"never by {level:g} dB")
     step = past[0]
     fraction = (level - compression[step - 1]) / (compression[step] - compression[step - 1])
-    point = {key: values[step - 1] + fraction * (values[step] - values[step - 1]) for key, values in curve.items()}
-    return step, point
+    return step, between(curve, step, fraction)
+
+
+def at_drive(load, curve, level):
+    """Returns the first step at or above `level` dBm of available power and the curve interpolated there."""
+    drive = curve["p_avs_dbm"]
+    past = np.flatnonzero(drive >= level - DRIVE_SLACK_DB)
+    if not len(past):
+        raise LoadpullError(f"{load}: the staircase ends at {drive[-1]:.2f} dBm, below the gating drive of "
+                            f"{level:.2f} dBm")
+    step = past[0]
+    if step == 0:
+        if drive[0] > level + DRIVE_SLACK_DB:
+            raise LoadpullError(f"{load}: the staircase starts at {drive[0]:.2f} dBm, above the gating drive of "
+                                f"{level:.2f} dBm")
+        return step, between(curve, 0, 0.0)
+    return step, between(curve, step, (level - drive[step - 1]) / (drive[step] - drive[step - 1]))
+
+
+def largest(values, step, point):
+    """The largest of the steps below `step` and of the interpolated point itself."""
+    return max(np.max(values[:step]), point) if step else point
 
 
 def summary(load, curve):
     step_1db, at_1db = crossing(load, curve, 1.0)
     step_3db, at_3db = crossing(load, curve, 3.0)
-
-    # Maxima run over the steps below the crossing and the interpolated point itself.
-    def largest(values, step, point):
-        return max(np.max(values[:step]), point)
-
-    spurs = curve["spur_dbc"][:step_3db + 1]
-    if np.max(spurs) > SPUR_LIMIT_DBC:
-        step = int(np.argmax(spurs))
-        raise LoadpullError(f"{load}: the output holds {spurs[step]:.1f} dBc between the harmonics of f0 at step "
-                            f"{step}, above {SPUR_LIMIT_DBC:g} dBc, so the cell oscillates or has not settled")
-
     phase = curve["phase_deg"]
     return {
         "gain_ss": curve["gain_db"][0],
         "op1db": at_1db["p_out_dbm"],
         "psat": at_3db["p_out_dbm"],
+        "p3db_avs": at_3db["p_avs_dbm"],
+        "step_3db": step_3db,
         "eta_max": largest(curve["eta_pct"], step_3db, at_3db["eta_pct"]),
         "am_pm": largest(np.abs(phase - phase[0]), step_1db, abs(at_1db["phase_deg"] - phase[0])),
-        "vcb_peak": largest(curve["vcb_peak_v"], step_3db, at_3db["vcb_peak_v"]),
         "droop_b1": 1e3 * (curve["b1_v"][0] - at_3db["b1_v"]),
         "ib1_p3db": at_3db["ib1_ua"],
         "ib2_p3db": at_3db["ib2_ua"],
         "idc_p3db": at_3db["ifeed_ma"],
         "idc_max": np.max(curve["ifeed_ma"]),
-        "spur": np.max(spurs),
     }
 
 
+def gating(load, curve, value, level):
+    """Adds the figures at the gating drive to a load's summary, and refuses an output that is not clean up to the
+    later of its 3 dB step and its gating step."""
+    step, point = at_drive(load, curve, level)
+    spurs = curve["spur_dbc"][:max(step, value["step_3db"]) + 1]
+    if np.max(spurs) > SPUR_LIMIT_DBC:
+        worst = int(np.argmax(spurs))
+        raise LoadpullError(f"{load}: the output holds {spurs[worst]:.1f} dBc between the harmonics of f0 at step "
+                            f"{worst}, above {SPUR_LIMIT_DBC:g} dBc, so the cell oscillates or has not settled")
+    value.update({
+        "vcb_gating": largest(curve["vcb_peak_v"], step, point["vcb_peak_v"]),
+        "vcb_top": np.max(curve["vcb_peak_v"]),
+        "idc_gating": point["ifeed_ma"],
+        "spur": np.max(spurs),
+    })
+
+
 def figures(folder):
-    f0, rs, periods = read_setup(folder)
-    result = {}
+    f0, rs, periods, overdrive = read_setup(folder)
+    curves, result = {}, {}
     for load in LOADS:
-        curve = sweep(load, folder, f0, rs, periods)
-        write_steps(folder / f"loadpull_{load}_steps.csv", curve)
-        result[load] = summary(load, curve)
+        curves[load] = sweep(load, folder, f0, rs, periods)
+        write_steps(folder / f"loadpull_{load}_steps.csv", curves[load])
+        result[load] = summary(load, curves[load])
+
+    # The gating drive comes from the peak-power load with the lower saturated power, the one whose figures the
+    # rows take; every load's V_CB is read at that drive.
+    worse = min(PEAK_LOADS, key=lambda load: result[load]["psat"])
+    drive = result[worse]["p3db_avs"] + overdrive
+    for load in LOADS:
+        gating(load, curves[load], result[load], drive)
 
     def peak(key, pick):
         return pick(result[load][key] for load in PEAK_LOADS)
@@ -223,7 +266,10 @@ def figures(folder):
         "eta_backoff_pct": result["backoff"]["eta_max"],
         "psat_dbm": peak("psat", min),
         "am_pm_deg": peak("am_pm", max),
-        "vcb_peak_v": every("vcb_peak", max),
+        "gating_dbm": drive,
+        "vcb_peak_v": every("vcb_gating", max),
+        "vcb_top_v": every("vcb_top", max),
+        "idc_gating_ma": every("idc_gating", max),
         "droop_b1_mv": peak("droop_b1", max),
         "ib1_p3db_ua": every("ib1_p3db", max),
         "ib2_p3db_max_ua": every("ib2_p3db", max),
@@ -237,9 +283,12 @@ def figures(folder):
             f"gain_ss_{load}_db": value["gain_ss"],
             f"op1db_{load}_dbm": value["op1db"],
             f"psat_{load}_dbm": value["psat"],
+            f"p3db_avs_{load}_dbm": value["p3db_avs"],
             f"eta_max_{load}_pct": value["eta_max"],
             f"am_pm_{load}_deg": value["am_pm"],
-            f"vcb_peak_{load}_v": value["vcb_peak"],
+            f"vcb_peak_{load}_v": value["vcb_gating"],
+            f"vcb_top_{load}_v": value["vcb_top"],
+            f"idc_gating_{load}_ma": value["idc_gating"],
             f"droop_b1_{load}_mv": value["droop_b1"],
             f"idc_p3db_{load}_ma": value["idc_p3db"],
             f"spur_{load}_dbc": value["spur"],

@@ -51,7 +51,7 @@ meas dc vb1_q find v(base1) when collector=iq_target
 set bias1 = $&vb1_q
 alterparam vb1 = $bias1
 echo "vb1_v = $bias1"
-wrdata loadpull_setup.txt f0 rs periods
+wrdata loadpull_setup.txt f0 rs periods overdrive_db
 
 * PEAK-POWER LOAD Y1
 alterparam l_feed = $&l_feed_peak_y1

@@ -17,11 +17,14 @@ R_LOAD = 20.0
 VCC = PARAMS["vcc_v"]
 VB2 = PARAMS["vb2_v"]
 PERIODS = 8
+OVERDRIVE = 2.0
+NO_MARGIN = (F0, RS, PERIODS, 0.0)  # for short staircases that end soon after 3 dB
 SAMPLES_PER_PERIOD = 80
 LOADS = ("peak_y1", "peak_y2", "backoff")
 NAMES = ("src", "drive", "vout", "iout", "ifeed", "vcc", "vb1", "vb2", "ib1", "ib2", "b1")
 
-# Compression 0, 0, 0, 0.5, 1.5, 2.5, 3.5, 4.5 dB, so 1 dB and 3 dB fall halfway between two steps
+# Compression 0, 0, 0, 0.5, 1.5, 2.5, 3.5, 4.5 dB, so 1 dB and 3 dB fall halfway between two steps. 3 dB falls at
+# 6 dBm of available power, so the gating drive is 8 dBm, halfway between steps 6 and 7.
 PINS = [-5.0, -3.0, -1.0, 1.0, 3.0, 5.0, 7.0, 9.0]
 GAINS = [15.0, 15.0, 15.0, 14.5, 13.5, 12.5, 11.5, 10.5]
 ETA = [0.05, 0.08, 0.12, 0.18, 0.25, 0.32, 0.38, 0.42]
@@ -112,11 +115,11 @@ def write_table(path, table, scale="time", drop=(), flip=()):
     np.savetxt(path, data, fmt="%.8e", header=" ".join([scale] + names[1:]), comments="")
 
 
-def write_run(folder, loads=None, setup=(F0, RS, PERIODS)):
+def write_run(folder, loads=None, setup=(F0, RS, PERIODS, OVERDRIVE)):
     """Writes the setup and three load tables. A load is given as keyword arguments of curve(),
     optionally with holds, ramp, drop, flip and scale."""
     loads = {name: dict(BASE) for name in LOADS} | (loads or {})
-    write_table(folder / "loadpull_setup.txt", dict(zip(("time", "f0", "rs", "periods"),
+    write_table(folder / "loadpull_setup.txt", dict(zip(("time", "f0", "rs", "periods", "overdrive_db"),
                                                         (np.zeros(1), *(np.array([value]) for value in setup)))))
     for name, options in loads.items():
         path = folder / f"loadpull_{name}.txt"
@@ -190,11 +193,17 @@ def test_tone_between_the_harmonics(tmp_path, capsys, spur, fails):
         assert figures(tmp_path, capsys)["spur_dbc"] == pytest.approx(20 * math.log10(spur), abs=0.2)
 
 
-def test_tone_past_the_3db_step_is_not_judged(tmp_path, capsys):
+@pytest.mark.parametrize("overdrive, fails", [(0.5, False), (2.0, True)])
+def test_tone_is_judged_up_to_the_gating_step(tmp_path, capsys, overdrive, fails):
+    # The tone sits at step 7 (9 dBm), past the 3 dB step. A gating drive of 6.5 dBm ends the judged steps at
+    # step 6 (7 dBm); one of 8 dBm takes in step 7.
     tones = [0.0] * len(GAINS)
     tones[-1] = 0.5
-    write_run(tmp_path, {"peak_y1": BASE | dict(spur=tones)})
-    assert figures(tmp_path, capsys)["spur_dbc"] < -40
+    write_run(tmp_path, {"peak_y1": BASE | dict(spur=tones)}, setup=(F0, RS, PERIODS, overdrive))
+    if fails:
+        failure(tmp_path, capsys, "peak_y1", "step 7", "dBc")
+    else:
+        assert figures(tmp_path, capsys)["spur_dbc"] < -40
 
 
 # OUTPUT POWER
@@ -230,9 +239,13 @@ def test_figures_against_hand_values(tmp_path, capsys):
         assert found[f"psat_{load}_dbm"] == pytest.approx(18.0, abs=0.01)
         assert found[f"eta_max_{load}_pct"] == pytest.approx(35.0, abs=0.05)
         assert found[f"am_pm_{load}_deg"] == pytest.approx(2.5, abs=0.05)
-        assert found[f"vcb_peak_{load}_v"] == pytest.approx(halfway(vcb, 6), abs=0.005)
+        assert found[f"vcb_peak_{load}_v"] == pytest.approx(halfway(vcb, 7), abs=0.005)
+        assert found[f"vcb_top_{load}_v"] == pytest.approx(vcb[-1], abs=0.005)
+        assert found[f"idc_gating_{load}_ma"] == pytest.approx(1e3 * halfway(ifeed, 7), rel=1e-3)
+        assert found[f"p3db_avs_{load}_dbm"] == pytest.approx(6.0, abs=0.01)
         assert found[f"droop_b1_{load}_mv"] == pytest.approx(16.0, abs=0.01)
         assert found[f"idc_p3db_{load}_ma"] == pytest.approx(1e3 * halfway(ifeed, 6), rel=1e-3)
+    assert found["gating_dbm"] == pytest.approx(6.0 + OVERDRIVE, abs=0.01)
     assert found["ib1_p3db_ua"] == pytest.approx(115.0, abs=0.01)
     assert found["ib2_p3db_max_ua"] == found["ib2_p3db_min_ua"] == pytest.approx(10.0, abs=0.01)
     assert found["idc_max_ma"] == pytest.approx(1e3 * max(ifeed), rel=1e-3)
@@ -296,7 +309,7 @@ def test_worse_peak_load_is_picked(tmp_path, capsys, figure, per_load, kind, wor
 
 THREE_PICKS = [
     ("vcb_peak_v", "vb2", lambda strength: halfway([VCC + math.sqrt(2 * hand_pout(pin, gain) * R_LOAD)
-                                                    for pin, gain in zip(PINS, GAINS)], 6) - VB2 + 0.3 * strength),
+                                                    for pin, gain in zip(PINS, GAINS)], 7) - VB2 + 0.3 * strength),
     ("ib1_p3db_ua", "ib1", lambda strength: 115.0 * (1 + strength)),
     ("ib2_p3db_max_ua", "ib2_high", lambda strength: 10.0 + 20.0 * strength),
     ("ib2_p3db_min_ua", "ib2_low", lambda strength: 10.0 - 20.0 * strength),
@@ -322,6 +335,106 @@ def test_ib2_extremes_come_from_different_loads(tmp_path, capsys):
     assert found["ib2_p3db_min_ua"] == pytest.approx(-10.0, abs=0.01)
 
 
+# PICKS OVER DRIVE
+# Compression 1 dB falls halfway between steps 3 and 4, and 3 dB halfway between steps 5 and 6.
+
+@pytest.mark.parametrize("order", ["peak_y1 lower", "peak_y2 lower"])
+def test_efficiency_peak_below_the_3db_crossing(tmp_path, capsys, order):
+    # Efficiency peaks at step 4 (1.5 dB of compression) and falls after it, so the figure is a step's value and
+    # not the value at the crossing (28.5 %) or at the last step.
+    lower = [0.05, 0.08, 0.12, 0.20, 0.30, 0.29, 0.28, 0.27]
+    higher = [0.05, 0.08, 0.12, 0.20, 0.33, 0.32, 0.31, 0.30]
+    first, second = (lower, higher) if order == "peak_y1 lower" else (higher, lower)
+    found = figures(write_run(tmp_path, {"peak_y1": BASE | dict(eta=first), "peak_y2": BASE | dict(eta=second)}),
+                    capsys)
+    assert found["eta_peak_pct"] == pytest.approx(30.0, abs=0.05)
+    assert found["eta_max_peak_y1_pct"] == pytest.approx(100 * max(first), abs=0.05)
+    assert found["eta_max_peak_y2_pct"] == pytest.approx(100 * max(second), abs=0.05)
+
+
+def test_back_off_efficiency_peak_below_the_3db_crossing(tmp_path, capsys):
+    eta = [0.05, 0.10, 0.41, 0.39, 0.37, 0.36, 0.35, 0.34]
+    found = figures(write_run(tmp_path, {"backoff": BASE | dict(eta=eta)}), capsys)
+    assert found["eta_backoff_pct"] == pytest.approx(41.0, abs=0.05)
+
+
+def test_efficiency_past_the_3db_step_is_not_taken(tmp_path, capsys):
+    # Step 6 holds 3.5 dB of compression, so its 45 % lies past the limit, and the crossing reads 35 %.
+    eta = [0.05, 0.08, 0.12, 0.20, 0.25, 0.30, 0.40, 0.45]
+    found = figures(write_run(tmp_path, {"peak_y1": BASE | dict(eta=eta)}), capsys)
+    assert found["eta_max_peak_y1_pct"] == pytest.approx(35.0, abs=0.05)
+
+
+@pytest.mark.parametrize("order", ["peak_y1 larger", "peak_y2 larger"])
+def test_am_pm_of_a_phase_that_falls_with_drive(tmp_path, capsys, order):
+    # From 180 degrees the phase falls to 178 (step 3) and 176 (step 4), so 177 at 1 dB: 3 degrees. The other
+    # load falls twice as far, to 174 at 1 dB: 6 degrees.
+    smaller = [180.0, 179.5, 179.0, 178.0, 176.0, 173.0, 169.0, 164.0]
+    larger = [180.0, 179.0, 178.0, 176.0, 172.0, 166.0, 158.0, 148.0]
+    first, second = (larger, smaller) if order == "peak_y1 larger" else (smaller, larger)
+    found = figures(write_run(tmp_path, {"peak_y1": BASE | dict(phase_deg=first),
+                                         "peak_y2": BASE | dict(phase_deg=second)}), capsys)
+    assert found["am_pm_deg"] == pytest.approx(6.0, abs=0.05)
+    assert found["am_pm_peak_y1_deg"] == pytest.approx(6.0 if order == "peak_y1 larger" else 3.0, abs=0.05)
+
+
+def test_am_pm_largest_below_the_1db_crossing(tmp_path, capsys):
+    # The phase swings up by 3 degrees at step 1 and comes back, so the crossing alone would read 0.5 degrees.
+    phase = [180.0, 183.0, 181.0, 180.5, 180.5, 181.0, 182.0, 190.0]
+    found = figures(write_run(tmp_path, {"peak_y2": BASE | dict(phase_deg=phase)}), capsys)
+    assert found["am_pm_peak_y2_deg"] == pytest.approx(3.0, abs=0.05)
+
+
+# GATING DRIVE
+
+EARLY = [15.0, 15.0, 15.0, 14.5, 13.5, 12.5, 11.5, 10.5]      # 3 dB at 6 dBm, 18 dBm out
+LATE_LOW = [12.0, 12.0, 12.0, 12.0, 11.5, 10.5, 9.5, 8.5]      # 3 dB at 8 dBm, 17 dBm out
+
+
+@pytest.mark.parametrize("early_load", ["peak_y1", "peak_y2"])
+def test_gating_drive_comes_from_the_peak_load_with_less_power(tmp_path, capsys, early_load):
+    # The load that saturates lower reaches 3 dB at 8 dBm, so with 0.5 dB of margin the gating drive is 8.5 dBm,
+    # not the 6.5 dBm of the other load.
+    late_load = "peak_y2" if early_load == "peak_y1" else "peak_y1"
+    loads = {early_load: BASE | dict(gains=EARLY), late_load: BASE | dict(gains=LATE_LOW)}
+    found = figures(write_run(tmp_path, loads, setup=(F0, RS, PERIODS, 0.5)), capsys)
+    assert found[f"psat_{late_load}_dbm"] == pytest.approx(17.0, abs=0.01)
+    assert found[f"psat_{early_load}_dbm"] == pytest.approx(18.0, abs=0.01)
+    assert found["gating_dbm"] == pytest.approx(8.5, abs=0.01)
+
+
+@pytest.mark.parametrize("overdrive, error", [(2.99, None), (3.01, "below the gating drive of 9.01 dBm")])
+def test_staircase_just_short_of_the_gating_drive(tmp_path, capsys, overdrive, error):
+    # 3 dB at 6 dBm and a staircase that ends at 9 dBm
+    write_run(tmp_path, setup=(F0, RS, PERIODS, overdrive))
+    if error:
+        failure(tmp_path, capsys, "staircase ends at 9.00 dBm", error)
+    else:
+        assert figures(tmp_path, capsys)["gating_dbm"] == pytest.approx(8.99, abs=0.001)
+
+
+def test_back_off_v_cb_is_read_at_the_gating_drive(tmp_path, capsys):
+    # The back-off load reaches 3 dB at -1 dBm, far below the gating drive of 8 dBm, and V_CB goes on rising.
+    pins = [-12.0 + 2 * number for number in range(12)]
+    gains = [15.0, 15.0, 15.0, 14.5, 13.5, 12.5, 11.5, 10.5, 9.5, 8.5, 7.5, 6.5]
+    found = figures(write_run(tmp_path, {"backoff": dict(gains=gains, pins=pins)}), capsys)
+    outputs = [VCC + math.sqrt(2 * hand_pout(pin, gain) * R_LOAD) - VB2 for pin, gain in zip(pins, gains)]
+    assert found["p3db_avs_backoff_dbm"] == pytest.approx(-1.0, abs=0.01)
+    assert found["vcb_peak_backoff_v"] == pytest.approx(outputs[pins.index(8.0)], abs=0.005)
+    assert found["vcb_peak_backoff_v"] > halfway(outputs, 6) + 0.1
+    assert found["vcb_top_backoff_v"] == pytest.approx(outputs[-1], abs=0.005)
+    assert found["vcb_top_backoff_v"] > found["vcb_peak_backoff_v"]
+
+
+def test_v_cb_that_peaks_below_the_gating_drive(tmp_path, capsys):
+    # The cascode base rises with drive faster than the output from step 5, so V_CB peaks at step 5.
+    vb2 = [VB2] * 6 + [VB2 + 1.0, VB2 + 2.0]
+    outputs = [VCC + math.sqrt(2 * hand_pout(pin, gain) * R_LOAD) - base for pin, gain, base in zip(PINS, GAINS, vb2)]
+    found = figures(write_run(tmp_path, {"peak_y2": BASE | dict(vb2=vb2)}), capsys)
+    assert max(outputs[6], outputs[7]) < outputs[5]
+    assert found["vcb_peak_peak_y2_v"] == pytest.approx(outputs[5], abs=0.005)
+
+
 # COMPRESSION
 
 @pytest.mark.parametrize("pins, gains, hand", [
@@ -331,7 +444,7 @@ def test_ib2_extremes_come_from_different_loads(tmp_path, capsys):
     ([-5.0, 0.0, 1.5, 2.0, 4.0, 6.0], [15.0, 15.0, 14.9, 14.6, 13.4, 11.8], 16.6 + 0.5 * (17.4 - 16.6)),
 ], ids=["coarse_then_fine", "fine_then_coarse"])
 def test_op1db_between_unequal_steps(tmp_path, capsys, pins, gains, hand):
-    found = figures(write_run(tmp_path, {"peak_y1": dict(gains=gains, pins=pins)}), capsys)
+    found = figures(write_run(tmp_path, {"peak_y1": dict(gains=gains, pins=pins)}, setup=NO_MARGIN), capsys)
     assert found["op1db_peak_y1_dbm"] == pytest.approx(hand, abs=0.01)
 
 
@@ -353,7 +466,7 @@ def test_no_1db_compression_fails(tmp_path, capsys, gains, reached):
 
 
 def test_1db_compression_just_reached(tmp_path, capsys):
-    found = figures(write_run(tmp_path, {"peak_y2": dict(gains=[15.0, 15.0, 13.99, 11.5])}), capsys)
+    found = figures(write_run(tmp_path, {"peak_y2": dict(gains=[15.0, 15.0, 13.99, 11.5])}, setup=NO_MARGIN), capsys)
     assert found["op1db_peak_y2_dbm"] == pytest.approx(-3.0 + 15.0 + (2.0 - 1.01) / 1.01, abs=0.01)
 
 
@@ -363,8 +476,9 @@ def test_no_3db_compression_fails(tmp_path, capsys):
 
 
 def test_3db_compression_just_reached(tmp_path, capsys):
-    found = figures(write_run(tmp_path, {"backoff": dict(gains=[15.0, 15.0, 13.5, 11.99])}), capsys)
-    assert found["psat_backoff_dbm"] == pytest.approx(12.5 + 1.5 / 1.51 * (12.99 - 12.5), abs=0.01)
+    loads = {"backoff": dict(gains=[15.0, 15.0, 13.5, 11.99], pins=[1.0, 3.0, 5.0, 7.0])}
+    found = figures(write_run(tmp_path, loads, setup=NO_MARGIN), capsys)
+    assert found["psat_backoff_dbm"] == pytest.approx(18.5 + 1.5 / 1.51 * (18.99 - 18.5), abs=0.01)
 
 
 # STAIRCASE
@@ -375,7 +489,7 @@ def test_fewer_than_three_steps_fails(tmp_path, capsys):
 
 
 def test_three_steps_pass(tmp_path, capsys):
-    found = figures(write_run(tmp_path, {"peak_y1": dict(gains=[15.0, 13.5, 11.5])}), capsys)
+    found = figures(write_run(tmp_path, {"peak_y1": dict(gains=[15.0, 13.5, 11.5])}, setup=NO_MARGIN), capsys)
     assert found["op1db_peak_y1_dbm"] == pytest.approx(-5.0 + 15.0 + (2.0 - 1.5) / 1.5, abs=0.01)
 
 
@@ -401,7 +515,7 @@ def test_long_ramp(tmp_path, capsys, excess, error):
 
 @pytest.mark.parametrize("extra, error", [(0, None), (1, "the drive still changes")])
 def test_table_cut_after_a_step(tmp_path, capsys, extra, error):
-    write_run(tmp_path)
+    write_run(tmp_path, setup=NO_MARGIN)
     path = tmp_path / "loadpull_peak_y2.txt"
     lines = path.read_text().splitlines()
     drive = [float(line.split()[2]) for line in lines[1:]]
@@ -443,7 +557,7 @@ def test_missing_column_fails(tmp_path, capsys, column):
     failure(tmp_path, capsys, "loadpull_peak_y2.txt", f"column {column} is missing")
 
 
-@pytest.mark.parametrize("column", ["f0", "rs", "periods"])
+@pytest.mark.parametrize("column", ["f0", "rs", "periods", "overdrive_db"])
 def test_missing_setup_column_fails(tmp_path, capsys, column):
     write_run(tmp_path)
     path = tmp_path / "loadpull_setup.txt"
@@ -474,10 +588,11 @@ def test_empty_table_fails(tmp_path, capsys, text, words):
 
 
 @pytest.mark.parametrize("setup, words", [
-    ((F0, 0.0, PERIODS), "rs = 0"),
-    ((-F0, RS, PERIODS), "f0 = -2.8e+10"),
-    ((F0, RS, 8.5), "periods = 8.5"),
-    ((F0, RS, 0), "periods = 0"),
+    ((F0, 0.0, PERIODS, OVERDRIVE), "rs = 0"),
+    ((-F0, RS, PERIODS, OVERDRIVE), "f0 = -2.8e+10"),
+    ((F0, RS, 8.5, OVERDRIVE), "periods = 8.5"),
+    ((F0, RS, 0, OVERDRIVE), "periods = 0"),
+    ((F0, RS, PERIODS, -0.01), "overdrive_db = -0.01"),
 ])
 def test_bad_setup_fails(tmp_path, capsys, setup, words):
     write_run(tmp_path, setup=setup)

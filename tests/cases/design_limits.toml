@@ -380,6 +380,32 @@ set = { "bench.points_per_period" = 15 }
 error = "bench.points_per_period"
 
 [[case]]
+name = "transient tolerance just over its range"
+set = { "bench.reltol" = 0.0101 }
+error = "bench.reltol"
+says = "must be at most"
+
+[[case]]
+name = "transient tolerance just under its range"
+set = { "bench.reltol" = 9.9e-8 }
+error = "bench.reltol"
+
+[[case]]
+name = "overdrive margin just under zero"
+set = { "bench.overdrive_db" = -0.01 }
+error = "bench.overdrive_db"
+
+[[case]]
+name = "overdrive margin just over its range"
+set = { "bench.overdrive_db" = 20.01 }
+error = "bench.overdrive_db"
+says = "must be at most"
+
+[[case]]
+name = "no overdrive margin"
+set = { "bench.overdrive_db" = 0.0 }
+
+[[case]]
 name = "drive current just over its range"
 set = { "stability.drive_currents_ma" = [20.0, 200.1] }
 error = "stability.drive_currents_ma"
