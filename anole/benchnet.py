@@ -179,7 +179,8 @@ def two_port_deck(params, netlist, corner="typical", templates=netlist_module.TE
     omega = 2 * math.pi * params["f0_hz"]
     return netlist_module.fill(
         "two_port.sp.j2", templates, header=spice.header(corner, limits), netlist=str(Path(netlist).resolve()),
-        f0=params["f0_hz"], vb2=params["vb2_v"], iq=params["q1_quiescent_ma"] * 1e-3, tee_l=BIAS_TEE_H,
+        f0=params["f0_hz"], vb2=params["vb2_v"], iq=params["q1_quiescent_ma"] * 1e-3,
+        feed_l=params["cascode_feed_nh"] * 1e-9, feed_r=params["cascode_feed_ohm"], tee_l=BIAS_TEE_H,
         tee_c=BIAS_TEE_F,
         tee_rl=params["bench_q"] * omega * BIAS_TEE_H, tee_rc=1 / (params["bench_q"] * omega * BIAS_TEE_F))
 

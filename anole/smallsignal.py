@@ -2,7 +2,7 @@ import sys
 
 import numpy as np
 
-from anole.stability import StabilityError, least, mu_factor
+from anole.stability import StabilityError, check_port_order, least, mu_factor
 from anole.tables import TableError, post_main, read_table
 
 SPAN_HZ = (1e9, 100e9)
@@ -39,6 +39,7 @@ def figures(folder):
     s = {name: table[f"{name}r"] + 1j * table[f"{name}i"] for name in ("s11", "s12", "s21", "s22")}
     mu = mu_factor(s["s11"], s["s12"], s["s21"], s["s22"])
     try:
+        check_port_order(s["s21"], s["s12"], hz, f0)
         mu_min, mu_min_hz = least(mu, hz)
     except StabilityError as error:
         raise SmallSignalError(f"smallsignal_sp.txt: {error}") from None

@@ -65,6 +65,22 @@ def header(corner, limits=LIMITS):
     return "\n".join(lines) + "\n"
 
 
+def bench(deck, corner, netlist, root=ROOT, limits=LIMITS):
+    """A bench deck as signoff runs it, for a run outside signoff: the corner's models and the cell netlist go
+    after the title line, and $ROOT becomes the project's root."""
+    try:
+        lines = Path(deck).read_text().splitlines()
+    except OSError as error:
+        raise SpiceError(f"{deck}: the deck can't be read ({error.strerror})") from None
+    if not lines:
+        raise SpiceError(f"{deck}: the deck is empty")
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise SpiceError(f"{netlist}: no such netlist")
+    body = [line.replace("$ROOT", str(Path(root).resolve())) for line in lines[1:]]
+    return "\n".join([lines[0], header(corner, limits).rstrip(), f".include {netlist.resolve()}", *body]) + "\n"
+
+
 def run(deck, folder, name="run"):
     """Runs one ngspice deck in its own folder and returns its figures and output."""
     folder = Path(folder)
@@ -77,12 +93,17 @@ def run(deck, folder, name="run"):
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
                             env=environment)
     (folder / f"{name}.out").write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if re.match(r"\s*(Error|ERROR)\b", line) or "simulation(s) aborted" in line]
+    errors = problems(result.stdout + result.stderr)
     if result.returncode != 0 or errors:
         detail = errors[0].strip() if errors else f"exit {result.returncode}"
         raise SpiceError(f"ngspice failed in {folder / (name + '.sp')}: {detail}")
     return figures(result.stdout, folder / f"{name}.out")
+
+
+def problems(text):
+    """The lines of an ngspice log that void its run."""
+    return [line for line in text.splitlines()
+            if re.match(r"\s*(Error|ERROR)\b", line) or "simulation(s) aborted" in line]
 
 
 def figures(text, source="ngspice output"):

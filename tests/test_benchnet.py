@@ -39,6 +39,16 @@ def test_every_load_meets_its_target_and_shorts_the_harmonics(params):
             assert abs(z_pin) < 1.1 * params["trap_ohm"], (name, harmonic)
 
 
+@pytest.mark.parametrize("load", design.LOAD_NAMES)
+def test_network_and_cell_output_add_up_to_the_load(params, load):
+    # The cell's output admittance sits in parallel with the network at the pin, so the two must sum to the load at
+    # the intrinsic collector. A network sized for load + y_out would miss it by twice |y_out|.
+    result = benchnet.design_benches(params, CELL)
+    network = benchnet.network_admittance(result["networks"][load], params["f0_hz"])
+    assert abs(network + result["y_out"] - params["loads"][load]) < 1e-6 * abs(params["loads"][load])
+    assert abs(result["y_out"]) > 0.1 * abs(params["loads"][load])
+
+
 def test_capacitive_target_is_tuned_by_a_capacitor_beside_the_choke(params):
     network = benchnet.load_network("test", complex(0.02, 0.03), params)
     assert network["kind"] == "C" and network["c_tune"] > 0
@@ -77,27 +87,6 @@ def test_conductance_just_past_the_tuning_loss(params):
     assert abs(benchnet.network_admittance(network, params["f0_hz"]) - target) < 1e-8
 
 
-@pytest.mark.kit
-def test_networks_alone_present_their_targets_in_ngspice(params, tmp_path):
-    report = json.loads(built(BENCH_JSON).read_text())
-    deck = f"network admittance at the pin\n.include {built(BENCH_INC)}\n"
-    for name in design.LOAD_NAMES:
-        deck += (f"I{name} 0 pin_{name} dc 0 ac 1\nXT{name} pin_{name} traps\n"
-                 f"LF{name} 0 pin_{name} {{l_feed_{name}}}\nRF{name} 0 pin_{name} {{r_feed_{name}}}\n"
-                 f"CT{name} pin_{name} 0 {{c_tune_{name}}}\nRT{name} pin_{name} 0 {{r_tune_{name}}}\n"
-                 f"CB{name} pin_{name} b_{name} {{c_block}}\nRB{name} b_{name} l_{name} {{r_block}}\n"
-                 f"RL{name} l_{name} 0 {{r_load_{name}}}\n")
-    deck += f".control\nac lin 1 {params['f0_hz']} {params['f0_hz']}\n"
-    for name in design.LOAD_NAMES:
-        deck += (f"let g = real(1 / v(pin_{name})) * 1e3\nlet b = imag(1 / v(pin_{name})) * 1e3\n"
-                 f'echo "g_{name} = $&g"\necho "b_{name} = $&b"\n')
-    found = spice.run(deck + ".endc\n.end\n", tmp_path)
-    for name in design.LOAD_NAMES:
-        target = complex(*report["loads"][name]["target_ms"])
-        measured = complex(*spice.need(found, [f"g_{name}", f"b_{name}"]))
-        assert abs(measured - target) < 0.01 * abs(target), (name, measured, target)
-
-
 # INPUT MATCH
 
 @pytest.mark.parametrize("z_in", [complex(8.7, -17.9), complex(3.3, -19.1), complex(120, 40), complex(20, 15)])
@@ -119,15 +108,20 @@ def test_match_loss_grows_as_q_falls():
     assert 1 > gains[0] > gains[1] > gains[2] > 0
 
 
-def source_and_cell_deck(params, netlist, load="peak_y1"):
+def biased_cell(netlist):
+    # VB2 comes through the load-pull's feed, as in the tool's two-port run.
     return spice.header("typical") + f""".include {netlist}
 .include {built(BENCH_INC)}
 VCC supply 0 {{vcc}}
 VB2 cascode 0 {{vb2}}
-LVB2 cascode base2 1e-6
-RVB2 cascode base2 {{bench_q * omega0 * 1e-6}}
+LVB2 cascode base2 {{feed_l}}
+RVB2 cascode base2 {{feed_r}}
 VB1 base1 0 {{vb1}}
-VSRC emf 0 dc 0 ac 1
+"""
+
+
+def source_and_cell_deck(params, netlist, load="peak_y1"):
+    return biased_cell(netlist) + f"""VSRC emf 0 dc 0 ac 1
 RSRC emf source {{source_ohm}}
 XMATCH source rfin input_match
 XPA rfin rfout base1 base2 0 pa_unit
@@ -165,7 +159,9 @@ def test_match_return_loss_into_the_extracted_core(params, tmp_path):
     assert found["return_loss_db"] > 20
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: miss:benchnet:match_into_schematic in signoff/pending")
+@pytest.mark.kit
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: miss:benchnet:match_into_schematic in signoff/pending")
 def test_match_return_loss_into_the_schematic_core(params, tmp_path):
     # The match is designed on the extracted core, whose input wiring the schematic lacks.
     found = run_source_and_cell(params, built(SCHEMATIC), tmp_path)
@@ -177,6 +173,40 @@ def test_gain_prediction_against_a_direct_ac_run(params, tmp_path):
     report = json.loads(built(BENCH_JSON).read_text())
     found = run_source_and_cell(params, built(EXTRACTED), tmp_path)
     assert found["gain_db"] == pytest.approx(report["gain_db"]["peak_y1"], abs=0.05)
+
+
+@pytest.mark.kit
+def test_networks_alone_present_their_targets_in_ngspice(params, tmp_path):
+    # One run reads each load network alone at its pin, and the cell's output admittance at RF_OUT with the source
+    # and match at its input and the load-pull's cascode base feed. The two must sum to the load.
+    report = json.loads(built(BENCH_JSON).read_text())
+    deck = biased_cell(built(EXTRACTED)) + f"""RSRC source 0 {{source_ohm}}
+XMATCH source rfin input_match
+XPA rfin rfout base1 base2 0 pa_unit
+LTEE supply rfout {benchnet.BIAS_TEE_H}
+IOUT 0 rfout dc 0 ac 1
+"""
+    for name in design.LOAD_NAMES:
+        deck += (f"I{name} 0 pin_{name} dc 0 ac 1\nXT{name} pin_{name} traps\n"
+                 f"LF{name} 0 pin_{name} {{l_feed_{name}}}\nRF{name} 0 pin_{name} {{r_feed_{name}}}\n"
+                 f"CT{name} pin_{name} 0 {{c_tune_{name}}}\nRT{name} pin_{name} 0 {{r_tune_{name}}}\n"
+                 f"CB{name} pin_{name} b_{name} {{c_block}}\nRB{name} b_{name} l_{name} {{r_block}}\n"
+                 f"RL{name} l_{name} 0 {{r_load_{name}}}\n")
+    deck += f".control\nac lin 1 {params['f0_hz']} {params['f0_hz']}\n"
+    for node, name in [("rfout", "cell")] + [(f"pin_{name}", name) for name in design.LOAD_NAMES]:
+        deck += (f"let g = real(1 / v({node})) * 1e3\nlet b = imag(1 / v({node})) * 1e3\n"
+                 f'echo "g_{name} = $&g"\necho "b_{name} = $&b"\n')
+    found = spice.run("load networks and output admittance\n" + deck + ".endc\n.end\n", tmp_path)
+
+    # The bias tee's 1 uH is 5.7 uS at f0, far below the 1 % allowed.
+    cell = complex(*spice.need(found, ["g_cell", "b_cell"]))
+    assert abs(cell - complex(*report["y_out_ms"])) < 0.01 * abs(cell), (cell, report["y_out_ms"])
+    for name in design.LOAD_NAMES:
+        target = complex(*report["loads"][name]["target_ms"])
+        network = complex(*spice.need(found, [f"g_{name}", f"b_{name}"]))
+        load = params["loads"][name] * 1e3
+        assert abs(network - target) < 0.01 * abs(target), (name, network, target)
+        assert abs(cell + network - load) < 0.01 * abs(load), (name, cell, network, load)
 
 
 # TWO-PORT RUN

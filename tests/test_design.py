@@ -62,3 +62,30 @@ def test_mim_estimate_against_the_kit_model(tmp_path):
 def test_the_design_vcc_is_the_typical_corners():
     # VCC of the benches comes from the locked corners; the design's own value must not drift from the typical one
     assert design.load(DESIGN)["vcc_v"] == CORNERS["typical"]["params"]["vcc"]
+
+
+# BENCH DECKS OUTSIDE SIGNOFF
+
+@pytest.mark.kit
+def test_a_bench_deck_gets_the_corner_and_the_netlist_after_its_title(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("title of the bench\n.include $ROOT/build/pa_unit/bench.inc\nVCC supply 0 {vcc}\n")
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt pa_unit a b\n.ends\n")
+    lines = spice.bench(deck, "slow_hot", netlist, root=tmp_path).splitlines()
+    assert lines[0] == "title of the bench"
+    assert ".temp 85" in lines and f".param vcc={CORNERS['slow_hot']['params']['vcc']:g}" in lines
+    assert lines.index(f".include {netlist.resolve()}") < lines.index(f".include {tmp_path.resolve()}/build/pa_unit/bench.inc")
+    assert not any("$ROOT" in line for line in lines)
+
+
+@pytest.mark.parametrize("problem", ["no deck", "empty deck", "no netlist"])
+def test_a_bench_deck_without_its_files_fails(tmp_path, problem):
+    deck, netlist = tmp_path / "bench.sp", tmp_path / "cell.spice"
+    if problem != "no deck":
+        deck.write_text("" if problem == "empty deck" else "title\n")
+    if problem != "no netlist":
+        netlist.write_text(".subckt pa_unit a b\n.ends\n")
+    with pytest.raises(spice.SpiceError, match={"no deck": "can't be read", "empty deck": "is empty",
+                                                  "no netlist": "no such netlist"}[problem]):
+        spice.bench(deck, "typical", netlist, root=tmp_path)

@@ -1,11 +1,17 @@
+import json
 import math
 
 import numpy as np
 import pytest
+import skrf
 
-from anole import smallsignal
+from anole import smallsignal, spice, stability
+from conftest import ROOT
 
 F0 = 28e9
+DECK = ROOT / "benches" / "smallsignal.sp"
+EXTRACTED = ROOT / "build" / "extracted" / "pa_unit.spice"
+BENCH_JSON = ROOT / "build" / "pa_unit" / "bench.json"
 
 
 def write(folder, gains=(12.5, 12.8), frequencies=None, s=None, f0=F0, extra_gain_row=False):
@@ -107,3 +113,47 @@ def test_no_run_folder_fails(capsys, monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert smallsignal.main([]) == 1
     assert "no run folder" in capsys.readouterr().err
+
+
+def test_swapped_ports_fail(tmp_path, capsys):
+    frequencies = np.arange(1, 101) * 1e9
+    s = {"s11": np.full(100, 0.3 + 0j), "s12": np.full(100, 4 + 0j), "s21": np.full(100, 0.01 + 0j),
+         "s22": np.full(100, 0.5 + 0j)}
+    status, figures, error = run(write(tmp_path, s=s, frequencies=frequencies), capsys)
+    assert status == 1 and not figures and "look swapped" in error
+
+
+# THE DECK ITSELF
+
+def mu_from_stability_circle(s11, s12, s21, s22):
+    """Load-side mu as the distance from the origin to scikit-rf's load stability circle, negative when the
+    origin itself is unstable (|S11| > 1)."""
+    network = skrf.Network(frequency=skrf.Frequency(1, 1, 1, unit="ghz"),
+                           s=np.array([[[s11, s12], [s21, s22]]]))
+    distance = np.min(np.abs(network.stability_circle(target_port=1, npoints=7201)))
+    return distance if abs(s11) < 1 else -distance
+
+
+@pytest.mark.kit
+def test_the_bench_deck_at_typical(tmp_path):
+    for path in (EXTRACTED, BENCH_JSON):
+        if not path.is_file():
+            pytest.fail(f"{path.relative_to(ROOT)} is missing; run make views first")
+    spice.run(spice.bench(DECK, "typical", EXTRACTED), tmp_path, "smallsignal")
+    found = smallsignal.figures(tmp_path)
+
+    # Second computation of the least mu from the same table
+    table = np.loadtxt(tmp_path / "smallsignal_sp.txt", skiprows=1)
+    hz = table[:, 1]
+    at = int(np.flatnonzero(np.isclose(hz, found["mu_min_ghz"] * 1e9, rtol=1e-9))[0])
+    s11, s12, s21, s22 = (table[at, column] + 1j * table[at, column + 1] for column in (2, 4, 6, 8))
+    assert mu_from_stability_circle(s11, s12, s21, s22) == pytest.approx(found["mu_min"], abs=1e-4)
+    assert found["mu_min"] == pytest.approx(stability.mu_factor(s11, s12, s21, s22), abs=1e-9)
+
+    # Port order, and the gain against the tool's prediction, whose two-port feeds VB2 through the load-pull's
+    # feed rather than the 1 uH choke of this deck
+    f0 = int(np.argmin(np.abs(hz - F0)))
+    assert abs(table[f0, 6] + 1j * table[f0, 7]) > 10 * abs(table[f0, 4] + 1j * table[f0, 5])
+    predicted = json.loads(BENCH_JSON.read_text())["gain_db"]
+    assert found["gain_peak_y1_db"] == pytest.approx(predicted["peak_y1"], abs=0.3)
+    assert found["gain_peak_y2_db"] == pytest.approx(predicted["peak_y2"], abs=0.3)
