@@ -50,8 +50,9 @@ Rules from the first review
        mirror on VDD passes only its own current, at most 92.6 uA, and Q1's
        base fell from 0.73 V to 0.04 V under drive.
      - The ballast is built. At 3 dB compression the load-pull reads 472 uA of
-       Q1 base current and 98.9 mV of droop at slow_hot. Follower and buffer
-       belong to the bias network issue.
+       Q1 base current and 98.9 mV of droop at slow_hot in its first runs
+       (544 uA and 114.4 mV after the repairs of its measurement code).
+       Follower and buffer are not built.
    * - DR-2
      - Sleep opens only the microamp branches, through narrow switches, and
        pulls the inputs of the follower and the buffer low. No RF base
@@ -86,8 +87,9 @@ Rules from the first review
        in five thermal time constants (5.4 ns). Twenty-step transients at
        every corner and fault came to 34 to 63 minutes.
      - Built for the three load points: ``bench.settle_ns`` plus ten periods
-       per step. One load-pull run (three transients) took about 65 s on one
-       core, as ``signoff/pa_unit.toml`` records.
+       per step. One load-pull run (three transients) took about 130 s on one
+       core at the bench's tolerance of 1e-5, as ``signoff/pa_unit.toml``
+       records.
        ``release1:loadpull:corners``.
    * - DR-6
      - The load network is computed from its whole admittance at f0, traps
@@ -184,6 +186,38 @@ Rules from the second review
        inductances.
      - The DC currents are built (20 to 90 mA). The transient is
        ``release1:loadpull:corners:stability_under_drive``.
+
+Rules from the review of the stability study
+============================================
+
+.. list-table:: Findings R3-1 to R3-5 built so far
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Finding
+     - Severity
+     - What the design does
+     - The case that breaks the alternative
+     - Where it stands
+   * - R3-4
+     - major
+     - The gating drive of each corner is the available power at which the
+       peak-power load with the lower saturated power reaches 3 dB
+       compression, plus the overdrive margin of the design inputs
+       (``bench.overdrive_db``, 2 dB). Every staircase reaches it, the
+       back-off load's too, and the load-pull reports the peak V_CB of every
+       load at or below that drive. Higher steps are printed for information
+       only.
+     - At fast_cold the back-off load read 3.30 V at its own 3.4 dB
+       compression and 3.80 V at 2 dBm, still rising, while the top step
+       drew 108 mA, beyond the model's stated validity of 3 mA per emitter.
+     - Built in ``anole.loadpull``. ``test_back_off_v_cb_is_read_at_the_gating_drive``,
+       ``test_gating_drive_comes_from_the_peak_load_with_less_power`` and
+       ``test_staircase_just_short_of_the_gating_drive`` hold it. The sign-off
+       run reads 3.86 V at fast_cold at the back-off load, past the least
+       BVCBO of 3.8 V (``miss:stretch:collector_base_breakdown``). The
+       project's own V_CB gate is not built yet
+       (``release1:loadpull:corners:collector_base``).
 
 Short decks
 ===========

@@ -12,28 +12,32 @@ The sizing rests on the current-mode Chireix theory of the outphasing PA dissert
 | `make test` | runs pytest, the stability check and `signoff run signoff/pa_unit.toml`, and fails when any of them fails. A sign-off verdict of SIGNOFF OPEN exits 0 (see below). |
 | `make theory` | prints the Chireix and SILC figures at the design's B_CH R_L into `build/theory/theory.txt` and draws the theory plots there |
 | `make stability` | the stability check alone |
-| `make review` | the short decks behind the second review (`doc/design_review.rst`), one folder each under `build/review`, with corner includes written by `anole corner` |
+| `make review` | the short decks behind the second review (`doc/design_review.rst`) and the one that shows the device model's drift with the time step (`doc/characterisation.md`), one folder each under `build/review`, with corner includes written by `anole corner` |
 
 `anole build pa_unit` renders `build/pa_unit/pa_unit.spice` from `cells/pa_unit.toml` and `templates/pa_unit.spice.j2`, and runs `layout/pa_unit.py`, which writes `build/gds/pa_unit.gds` and `build/pa_unit/paths.json`. Both views are made in a temporary folder and moved into `build/` only when both succeed. When the build fails, no view of the cell is left in `build/`, not even an older one, so sign-off never reads a netlist and a layout of different inputs. A successful build prints the devices, the emitter count, the MIM values and the layout's bounding box. `--root DIR` builds the tree at DIR, its templates and layout generator included.
 
 Every design input has a range: the PCells' own limits for sizes (1.14 um to 1 mm for a cmim side, 0.5 um to 1 mm for an rsil or rppd side, Nx from 1 to 10), up to 32 devices per column, and a physical range for f0 (1 GHz to 200 GHz), VCC (up to 5 V) and the target power (-30 dBm to 40 dBm). The `cell` key must equal the file's name. A missing key, a value out of range or a value that is not a number stops the build with a message that names the key, for example `anole: cells/pa_unit.toml: bypass.damping_l_um: 1000000000.0 out of range, must be at most 1000.0` (the message gives the full path). A conflict found while drawing names the keys that cause it, for example `anole: layout: bypass.damping_w_um, bypass.mim_w_um: the bypass top plate does not reach under the damping resistor`, and the generator refuses any shape more than 1 mm from the cell's origin.
 
-`anole benches pa_unit` runs an AC analysis of the extracted cell (`build/extracted/pa_unit.spice`, written by `signoff extract`) at the typical corner. From it the tool sizes the load network of each load point (traps at 2 f0 and 3 f0, feed, DC block and the stated Q of every reactance counted at f0) and the lossy L-section input match. It writes `build/pa_unit/bench.inc` for the benches and `build/pa_unit/bench.json` for people and tests. `--netlist` characterises another netlist, such as the schematic.
+`anole benches pa_unit` runs an AC analysis of the extracted cell (`build/extracted/pa_unit.spice`, written by `signoff extract`) at the typical corner. From it the tool sizes the load network of each load point (traps at 2 f0 and 3 f0, feed, DC block and the stated Q of every reactance counted at f0) and the lossy L-section input match. The AC run feeds the cascode base through the load-pull's feed (`bench.cascode_feed_nh` in parallel with `bench.cascode_feed_ohm`), so that the cell in the load-pull sees each load at its intrinsic collector. It writes `build/pa_unit/bench.inc` for the benches and `build/pa_unit/bench.json` for people and tests. `--netlist` characterises another netlist, such as the schematic.
 
 `anole theory` prints the special points of the Chireix combiner (the resistive crossings, x_switch, and theta and phi at each), Z_A and PF_A, and the two SILC end points with their load-modulation ratio, systematic AM-AM and AM-PM, in closed form and from a pair of idealised VCCS cells with a knee. `--b` and `--rl` replace the design's B_CH R_L and R_L, `--json` prints the same figures as JSON, and `--plots DIR` (or `none`) chooses where the plots go. A value out of range stops it with the name and range of the input.
 
 `anole corner pa_unit CORNER` prints the include that the short decks of `make review` run with: the models, temperature, VDD and VCC of the locked corner in `signoff/pa_unit.limits.toml`, with VB2 and Q1's quiescent current from the design inputs.
 
-`python -m anole.stability` inserts the connection inductances estimated from the drawn paths (`doc/inductance.md`), and twice them, into the schematic. It requires mu > 1 and a positive output resistance from 1 GHz to 100 GHz at the three RF corners, at rest and at DC currents up to that at 3 dB compression. While it fails, `make test` fails unless its item stands in `signoff/pending`. Then it prints OPEN, as signoff does.
+`python -m anole.stability` inserts the connection inductances estimated from the drawn paths (`doc/inductance.md`), and twice them, into the schematic. It requires mu > 1 and a positive output resistance from 1 GHz to 100 GHz at the three RF corners, at rest and at DC currents up to that at 3 dB compression. While it fails, `make test` fails unless its item stands in `signoff/pending`. Then it prints OPEN, as signoff does. Only measured instability can stand as OPEN. A run that fails to start, crashes, prints no figure, misses its collector current by more than 2 % or shows |S21| no larger than |S12| at f0 (input and output swapped) makes the check FAIL whatever the list says, and its row of the table prints no measured figure.
+
+`python -m anole.convergence` runs the load-pull deck of one corner (slow_hot unless `--corner` names another) on the extracted cell at a grid of largest time steps and transient tolerances, one run folder each under `build/convergence`, and prints OP1dB, Psat, both efficiencies, AM-PM, V_CB and the gating drive of each setting with the change at the next finer step and tolerance. `--out FILE` also writes the table. `doc/convergence.txt` is its output for the bench settings of the design inputs.
 
 ## Benches
 
 | bench | deck | post script | figures |
 |---|---|---|---|
 | smallsignal | `benches/smallsignal.sp` | `anole.smallsignal` | gain_db (the worse of the two peak-power loads), mu_min from 1 GHz to 100 GHz |
-| loadpull | `benches/loadpull.sp` | `anole.loadpull` | op1db_dbm, eta_peak_pct, eta_backoff_pct, psat_dbm, am_pm_deg, vcb_peak_v, with the base currents and the droop of Q1's base node at 3 dB compression |
+| loadpull | `benches/loadpull.sp` | `anole.loadpull` | op1db_dbm, eta_peak_pct, eta_backoff_pct, psat_dbm, am_pm_deg, vcb_peak_v at the gating drive, with the base currents and the droop of Q1's base node at 3 dB compression |
 
-Both run inside `signoff run` on the extracted cell. The load-pull holds each drive step for `bench.settle_ns` plus ten periods and reads the last eight periods. Compression counts from the highest gain at any lower step. The post script refuses a sweep that never compresses by 3 dB, a window that is too short, and an output with content between the harmonics of f0 above -20 dBc.
+Both run inside `signoff run` on the extracted cell. The load-pull holds each drive step for `bench.settle_ns` plus ten periods and reads the last eight periods, with the largest time step and the tolerance that the design inputs give (`bench.points_per_period`, `bench.reltol`), chosen by the convergence study in `doc/characterisation.md`. Compression counts from the highest gain at any lower step. The largest efficiency is taken over every step up to 3 dB compression and the largest phase change over every step up to 1 dB, each including the interpolated crossing.
+
+The gating drive of a corner is the available power at which the peak-power load with the lower saturated power reaches 3 dB compression, plus `bench.overdrive_db`. Every staircase must reach it, the back-off load's too, since an outphasing cell sees that load at full drive. vcb_peak_v is the largest collector-base voltage of the cascode device at or below the gating drive over the three loads, and vcb_top_v, from all steps, is printed for information only. The post script refuses a sweep that never compresses by 3 dB, a staircase that ends below the gating drive, a window that is too short, and an output with content between the harmonics of f0 above -20 dBc up to the later of the 3 dB step and the gating step.
 
 ## Tools
 
