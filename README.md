@@ -26,7 +26,7 @@ Every design input has a range: the PCells' own limits for sizes (1.14 um to 1 m
 
 `python -m anole.stability` inserts the connection inductances estimated from the drawn paths (`doc/inductance.md`), and twice them, into the schematic. It requires mu > 1 and a positive output resistance from 1 GHz to 100 GHz at the three RF corners, at rest and at DC currents up to that at 3 dB compression. While it fails, `make test` fails unless its item stands in `signoff/pending`. Then it prints OPEN, as signoff does. Only measured instability can stand as OPEN. A run that fails to start, crashes, prints no figure, misses its collector current by more than 2 % or shows |S21| no larger than |S12| at f0 (input and output swapped) makes the check FAIL whatever the list says, and its row of the table prints no measured figure.
 
-`python -m anole.convergence` runs the load-pull deck of one corner (slow_hot unless `--corner` names another) on the extracted cell at a grid of largest time steps and transient tolerances, one run folder each under `build/convergence`, and prints OP1dB, Psat, both efficiencies, AM-PM, V_CB and the gating drive of each setting with the change at the next finer step and tolerance. `--out FILE` also writes the table. `doc/convergence.txt` is its output for the bench settings of the design inputs.
+`python -m anole.convergence` runs the load-pull deck of one corner (slow_hot unless `--corner` names another) on the extracted cell at a grid of largest time steps and transient tolerances, one run folder each under `build/convergence`, and prints OP1dB, Psat, both efficiencies, AM-PM, V_CB and the gating drive of each setting with the change at the next finer step and tolerance. `--out FILE` also writes the table. `doc/convergence.txt` (slow_hot) and `doc/convergence_fast_cold.txt` are its output for the present cell, and a test holds the bench's step and tolerance against the first.
 
 ## Benches
 
