@@ -46,8 +46,9 @@ stability: views
 signoff: views
 	signoff run signoff/pa_unit.toml
 
-# Short decks behind the second review's cases, one folder each under build/review. Each corner include holds the
-# locked corner's models and supplies with the design's cascode base voltage and quiescent current.
+# Short decks behind the second review's cases and the device model's drift with the time step, one folder each
+# under build/review. Each corner include holds the locked corner's models and supplies with the design's cascode
+# base voltage and quiescent current.
 REVIEW_RUNS := follower_headroom:typical follower_headroom:slow_hot follower_headroom:leaky_hot sleep_decay:typical sleep_decay:leaky_hot \
 	step_drift:slow_hot
 SPICEINIT := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/ngspice/.spiceinit

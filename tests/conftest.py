@@ -14,6 +14,12 @@ from anole import design, netlist, spice  # noqa: E402
 DESIGN = ROOT / "cells" / "pa_unit.toml"
 CASES = ROOT / "tests" / "cases"
 
+# VIEWS THAT MAKE VIEWS WRITES
+BENCH_INC = ROOT / "build" / "pa_unit" / "bench.inc"
+BENCH_JSON = ROOT / "build" / "pa_unit" / "bench.json"
+EXTRACTED = ROOT / "build" / "extracted" / "pa_unit.spice"
+SCHEMATIC = ROOT / "build" / "pa_unit" / "pa_unit.spice"
+
 # The design inputs and the locked corners, which tests read instead of retyping their values
 PARAMS = design.load(DESIGN)
 CORNERS = spice.corners()
@@ -77,3 +83,9 @@ def limit_cases():
 @pytest.fixture(scope="session")
 def root():
     return ROOT
+
+
+def built(path):
+    if not path.is_file():
+        pytest.fail(f"{path.relative_to(ROOT)} is missing; run make views first")
+    return path

@@ -4,12 +4,7 @@ import math
 import pytest
 
 from anole import benchnet, cli, design, spice
-from conftest import DESIGN, ROOT
-
-BENCH_INC = ROOT / "build" / "pa_unit" / "bench.inc"
-BENCH_JSON = ROOT / "build" / "pa_unit" / "bench.json"
-EXTRACTED = ROOT / "build" / "extracted" / "pa_unit.spice"
-SCHEMATIC = ROOT / "build" / "pa_unit" / "pa_unit.spice"
+from conftest import BENCH_INC, BENCH_JSON, DESIGN, EXTRACTED, SCHEMATIC, built
 
 # A cascode-like two-port at f0, in S, for the tests that need no simulator
 CELL = {"y11": complex(0.022, 0.044), "y12": complex(0.00025, -0.00016), "y21": complex(0.11, -0.105),
@@ -19,12 +14,6 @@ CELL = {"y11": complex(0.022, 0.044), "y12": complex(0.00025, -0.00016), "y21": 
 @pytest.fixture(scope="module")
 def params():
     return design.load(DESIGN)
-
-
-def built(path):
-    if not path.is_file():
-        pytest.fail(f"{path.relative_to(ROOT)} is missing; run make views first")
-    return path
 
 
 # LOAD NETWORK

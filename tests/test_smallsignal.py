@@ -6,12 +6,10 @@ import pytest
 import skrf
 
 from anole import smallsignal, spice, stability
-from conftest import ROOT
+from conftest import BENCH_JSON, EXTRACTED, ROOT, built
 
 F0 = 28e9
 DECK = ROOT / "benches" / "smallsignal.sp"
-EXTRACTED = ROOT / "build" / "extracted" / "pa_unit.spice"
-BENCH_JSON = ROOT / "build" / "pa_unit" / "bench.json"
 
 
 def write(folder, gains=(12.5, 12.8), frequencies=None, s=None, f0=F0, extra_gain_row=False):
@@ -136,10 +134,7 @@ def mu_from_stability_circle(s11, s12, s21, s22):
 
 @pytest.mark.kit
 def test_the_bench_deck_at_typical(tmp_path):
-    for path in (EXTRACTED, BENCH_JSON):
-        if not path.is_file():
-            pytest.fail(f"{path.relative_to(ROOT)} is missing; run make views first")
-    spice.run(spice.bench(DECK, "typical", EXTRACTED), tmp_path, "smallsignal")
+    spice.run(spice.bench(DECK, "typical", built(EXTRACTED)), tmp_path, "smallsignal")
     found = smallsignal.figures(tmp_path)
 
     # Second computation of the least mu from the same table
@@ -154,6 +149,6 @@ def test_the_bench_deck_at_typical(tmp_path):
     # feed rather than the 1 uH choke of this deck
     f0 = int(np.argmin(np.abs(hz - F0)))
     assert abs(table[f0, 6] + 1j * table[f0, 7]) > 10 * abs(table[f0, 4] + 1j * table[f0, 5])
-    predicted = json.loads(BENCH_JSON.read_text())["gain_db"]
+    predicted = json.loads(built(BENCH_JSON).read_text())["gain_db"]
     assert found["gain_peak_y1_db"] == pytest.approx(predicted["peak_y1"], abs=0.3)
     assert found["gain_peak_y2_db"] == pytest.approx(predicted["peak_y2"], abs=0.3)
