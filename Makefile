@@ -29,11 +29,14 @@ theory: $(BIN)/anole
 	$(BIN)/anole theory --plots build/theory > build/theory/theory.txt
 	cat build/theory/theory.txt
 
-# Every step runs even when one before it fails, so a run always shows the sign-off verdict.
+# Every step runs even when one before it fails, so a run always shows the sign-off verdict. One sign-off run took
+# 397 s pinned to two cores.
+SIGNOFF_MINUTES := about 7 minutes
 test: views theory
 	status=0; \
 	$(BIN)/python -m pytest -q || status=1; \
 	$(BIN)/python -m anole.stability --jobs 2 || status=1; \
+	echo "make: signoff run signoff/pa_unit.toml: DRC, LVS, extraction and the smallsignal and loadpull benches at every corner, $(SIGNOFF_MINUTES) on two cores; the verdict is its last line"; \
 	signoff run signoff/pa_unit.toml || status=1; \
 	exit $$status
 

@@ -219,7 +219,7 @@ def design_benches(params, y):
     for iteration in range(1, ITERATIONS + 1):
         y_out = output_admittance(y, y_source)
         networks = {name: load_network(name, load - y_out, params) for name, load in params["loads"].items()}
-        y_load = network_admittance(networks["peak_y1"], params["f0_hz"])
+        y_load = network_admittance(networks[design.PEAK_LOADS[0]], params["f0_hz"])
         z_in = 1 / input_admittance(y, y_load)
         match = input_match(z_in, rs, params["bench_q"])
         y_next = 1 / match_looking_back(match, rs)
@@ -231,7 +231,7 @@ def design_benches(params, y):
 
     gains = {}
     match_gain = match_available_gain(match, rs)
-    for name in ("peak_y1", "peak_y2"):
+    for name in design.PEAK_LOADS:
         y_load = network_admittance(networks[name], params["f0_hz"])
         gains[name] = 10 * math.log10(match_gain * transducer_gain(y, y_source, y_load))
     return {"iterations": iteration, "y_out": y_out, "z_in": z_in, "y_source": y_source, "networks": networks,
@@ -260,7 +260,7 @@ def render(params, result, source, netlist, templates=netlist_module.TEMPLATES):
     return netlist_module.fill(
         "bench.inc.j2", templates, source=source, netlist=netlist, params=params, result=result, series=series,
         shunt=shunt, shunt_at=result["match"]["shunt_at"], networks=result["networks"], staircases=staircases,
-        tmax=period / params["points_per_period"], pi=math.pi, traps=result["networks"]["peak_y1"]["traps"],
+        tmax=period / params["points_per_period"], pi=math.pi, tee_l=BIAS_TEE_H, tee_c=BIAS_TEE_F, traps=result["networks"]["peak_y1"]["traps"],
         first=result["networks"]["peak_y1"])
 
 
@@ -286,9 +286,13 @@ def write(design_path, netlist, out_dir, corner="typical", root=spice.ROOT):
     # templates and corners come from the project tree root
     params = design.load(design_path)
     netlist = Path(netlist)
-    if not netlist.is_file():
-        raise BenchError(f"{netlist}: no netlist to characterise (run signoff extract first)")
     out_dir = Path(out_dir)
+    # a failed run leaves no include of an earlier run in place
+    for name in ("bench.inc", "bench.json"):
+        (out_dir / name).unlink(missing_ok=True)
+    if not netlist.is_file():
+        raise BenchError(f"{netlist}: no netlist to characterise")
+    out_dir.mkdir(parents=True, exist_ok=True)
     templates, limits = Path(root) / "templates", Path(root) / "signoff" / f"{params['cell']}.limits.toml"
     y, vb1 = measure_two_port(params, netlist, out_dir / "two_port", corner, templates, limits)
     result = design_benches(params, y)

@@ -2,47 +2,59 @@ import math
 
 import numpy as np
 
+from anole import design
 
-def _finite(name, value):
+
+def _span(low, high, low_open=False):
+    return f"in {'(' if low_open else '['}{low:g}, {high:.6g}]"
+
+
+def _finite(name, value, span):
     array = np.asarray(value, dtype=float)
     if np.any(np.isnan(array)):
-        raise ValueError(f"{name} is NaN")
+        raise ValueError(f"{name} is NaN, must be {span}")
+    return array
+
+
+def _within(name, value, low, high, low_open=False):
+    span = _span(low, high, low_open)
+    array = _finite(name, value, span)
+    below = array <= low if low_open else array < low
+    if np.any(below | (array > high)):
+        raise ValueError(f"{name} = {value} out of range, must be {span}")
     return array
 
 
 def check_b(b):
-    value = _finite("b", b)
-    if np.any((value <= 0) | (value > 1)):
-        raise ValueError(f"b = {b} out of range, must be in (0, 1]")
-    return value
+    return _within("b", b, *design.B_CH_RL_RANGE, low_open=True)
 
 
 def check_x(x):
-    value = _finite("x", x)
-    if np.any((value < 0) | (value > 1)):
-        raise ValueError(f"x = {x} out of range, must be in [0, 1]")
-    return value
+    return _within("x", x, 0.0, 1.0)
 
 
 def check_r_load(r_load):
-    value = _finite("r_load", r_load)
-    if np.any(value <= 0) or not np.all(np.isfinite(value)):
-        raise ValueError(f"r_load = {r_load} out of range, must be a finite value above 0 ohm")
-    return value
+    """R_L in ohm, or 1.0 where the combiner is normalised, within the bound of design.r_load_ohm."""
+    return _within("r_load", r_load, *design.R_LOAD_RANGE_OHM, low_open=True)
+
+
+def check_power(power):
+    """P_PA / P_PA,MAX."""
+    return _within("power", power, 0.0, 1.0, low_open=True)
 
 
 def check_real(name, value, low=None, high=None, low_open=False):
     """One finite real number, with the name and range of the input in every refusal."""
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise ValueError(f"{name} = {value!r} is not a number")
-    if math.isnan(value):
-        raise ValueError(f"{name} is NaN")
     if low is not None and high is not None:
-        span = f"in {'(' if low_open else '['}{low:g}, {high:.6g}]"
+        span = _span(low, high, low_open)
     elif low is not None:
         span = f"{'above' if low_open else 'at least'} {low:g}"
     else:
         span = "finite"
+    if math.isnan(value):
+        raise ValueError(f"{name} is NaN, must be {span}")
     below = low is not None and (value < low or (low_open and value == low))
     if not math.isfinite(value) or below or (high is not None and value > high):
         raise ValueError(f"{name} = {value} out of range, must be {span}")
@@ -171,9 +183,7 @@ def outphasing_term(x, b):
 
 def optimal_control(power, b):
     """x and |V|_norm that optimal control applies at a normalised power P_PA / P_PA,MAX in (0, 1]."""
-    power = _finite("power", power)
-    if np.any((power <= 0) | (power > 1)):
-        raise ValueError(f"power = {power} out of range, must be in (0, 1] of the peak")
+    power = check_power(power)
     x = np.maximum(power, x_switch(b))
     return _scalar(x), _scalar(np.sqrt(power / x))
 
@@ -186,9 +196,7 @@ def efficiency_optimal(power, b):
 
 def efficiency_standard(power, b):
     """eta / eta_max when power is set by outphasing alone down to any x (Eq. 2.9 with x = P_PA,norm)."""
-    power = _finite("power", power)
-    if np.any((power <= 0) | (power > 1)):
-        raise ValueError(f"power = {power} out of range, must be in (0, 1] of the peak")
+    power = check_power(power)
     return efficiency_norm(power, b)
 
 

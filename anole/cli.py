@@ -23,12 +23,26 @@ def build(args):
 
 def benches(args):
     root = project(args)
+    spice.kit_root()
     source = root / "cells" / f"{args.cell}.toml"
-    extracted = root / "build" / "extracted" / f"{args.cell}.spice"
-    netlist_path = Path(args.netlist).resolve() if args.netlist else extracted
-    out_dir = root / "build" / args.cell
+    extracted = views.derived(root, args.cell)["extracted"]
+    signed = root / "build" / args.cell
+    chosen = args.netlist is not None and Path(args.netlist).resolve() != extracted.resolve()
+    if chosen:
+        netlist_path = Path(args.netlist).resolve()
+        if not netlist_path.is_file():
+            raise benchnet.BenchError(f"--netlist {args.netlist}: no such file")
+        out_dir = Path(args.out).resolve() if args.out else signed / f"benches_{netlist_path.stem}"
+    else:
+        views.check_current(root, args.cell)
+        netlist_path = extracted
+        out_dir = Path(args.out).resolve() if args.out else signed
+
+    def shown(path):
+        return path.relative_to(root) if path.is_relative_to(root) else path
+
     report = benchnet.write(source, netlist_path, out_dir, root=root)
-    print(f"anole: {args.cell} at typical from {netlist_path.relative_to(root) if netlist_path.is_relative_to(root) else netlist_path}: "
+    print(f"anole: {args.cell} at typical from {shown(netlist_path)}: "
           f"output {report['y_out_ms'][0]:.2f} {report['y_out_ms'][1]:+.2f}j mS, "
           f"input {report['z_in_ohm'][0]:.2f} {report['z_in_ohm'][1]:+.2f}j ohm, VB1 {report['vb1_v']:.4f} V")
     for name, load in report["loads"].items():
@@ -38,7 +52,12 @@ def benches(args):
     print(f"anole:   match {match['series']['kind']} in series, {match['shunt']['kind']} in shunt at the "
           f"{match['shunt_at']} side, loss {report['match_loss_db']:.2f} dB, "
           f"gain {min(report['gain_db'].values()):.2f} dB into the peak-power loads")
-    print(f"anole: wrote {(out_dir / 'bench.inc').relative_to(root)}")
+    print(f"anole: wrote {shown(out_dir / 'bench.inc')} and {shown(out_dir / 'bench.json')}")
+    if chosen and out_dir == signed:
+        print(f"anole: replaced the bench include that signoff's benches read with networks sized on "
+              f"{shown(netlist_path)}; anole benches {args.cell} sizes them on the extracted cell again")
+    elif chosen:
+        print(f"anole: the benches read {shown(signed / 'bench.inc')}, which this run left as it was")
 
 
 def corner(args):
@@ -65,7 +84,7 @@ def theory_command(args):
     print(theory.as_json(data) if args.json else theory.text(data))
     if args.plots != "none":
         folder = Path(args.plots) if Path(args.plots).is_absolute() else root / args.plots
-        for path in theory.plots(folder):
+        for path in theory.plots(folder, b):
             print(f"anole: wrote {path}", file=sys.stderr if args.json else sys.stdout)
 
 
@@ -79,7 +98,10 @@ def main(argv=None):
     command = commands.add_parser("benches", help="size the bench networks and the input match of a cell")
     command.add_argument("cell")
     command.add_argument("--root", default=".", help="project root (default: the current folder)")
-    command.add_argument("--netlist", help="netlist to characterise (default: build/extracted/CELL.spice)")
+    command.add_argument("--netlist", help="netlist to characterise (default: build/extracted/CELL.spice, which must "
+                         "be newer than the built cell)")
+    command.add_argument("--out", help="folder for bench.inc and bench.json (default: build/CELL, or "
+                         "build/CELL/benches_NAME for a --netlist NAME.spice)")
     command.set_defaults(run=benches)
     command = commands.add_parser("corner", help="print the corner include of a cell's short decks outside sign-off")
     command.add_argument("cell")
@@ -88,11 +110,11 @@ def main(argv=None):
     command.set_defaults(run=corner)
     command = commands.add_parser("theory", help="print the Chireix and SILC figures of a combiner and plot them")
     command.add_argument("--b", type=float, help="B_CH R_L in (0, 1] (default: the design's)")
-    command.add_argument("--rl", type=float, help="R_L in ohm (default: the design's)")
+    command.add_argument("--rl", type=float, help="R_L in ohm, in (0, 1000] (default: the design's)")
     command.add_argument("--json", action="store_true", help="print the figures as JSON")
     command.add_argument("--no-pair", action="store_true", help="leave out the VCCS pair simulation")
-    command.add_argument("--plots", default="build/theory", help="folder for the plots, drawn at the dissertation's b of 0.6 and 0.8, or none "
-                         "(default: build/theory)")
+    command.add_argument("--plots", default="build/theory", help="folder for the plots, drawn at the b in use and at the "
+                         "dissertation's published b values, or none (default: build/theory)")
     command.add_argument("--root", default=".", help="project root (default: the current folder)")
     command.set_defaults(run=theory_command)
     args = parser.parse_args(argv)
@@ -100,6 +122,9 @@ def main(argv=None):
         args.run(args)
     except (design.DesignError, benchnet.BenchError, spice.SpiceError, vccs.SolverError, ValueError) as error:
         print(f"anole: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"anole: {error.filename or ''}: {error.strerror or error}", file=sys.stderr)
         return 1
     return 0
 

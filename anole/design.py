@@ -1,9 +1,12 @@
+import difflib
 import math
+import os
 import re
 import tomllib
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
+KIT_MISSING = "the {kit} kit is not under {folder} (set PDK_ROOT to the folder that holds it)"
 
 # CMIM, POLY RESISTOR AND NPN13G2 LIMITS OF THE KIT'S PCELLS (sg13g2_tech.json and npn13G2_code.py)
 MIM_SIDE_UM = (1.14, 1000.0)
@@ -12,6 +15,10 @@ MIM_PF_PER_UM2 = 1.5e-3
 MIM_PF_PER_UM = 40e-6
 RES_SIDE_UM = (0.5, 1000.0)
 NX_RANGE = (1, 10)
+
+# The Nx = 1 PCell has a collector strip 0.24 um high, too low for a Via1 with its Metal1 enclosure, so the core's
+# collector straps need Nx of 2 or more.
+CORE_NX_RANGE = (2, NX_RANGE[1])
 
 # The PCell has no device count limit. layout/pa_unit.py draws each of Q1 and Q2 as one column of devices,
 # and 32 rows make a column of about 210 um.
@@ -26,14 +33,63 @@ BYPASS_MIN_PF = 2.2
 F0_RANGE_HZ = (1e9, 200e9)
 VCC_MAX_V = 5.0
 POWER_RANGE_DBM = (-30.0, 40.0)
+R_LOAD_RANGE_OHM = (0.0, 1000.0)  # lower bound open
+B_CH_RL_RANGE = (0.0, 1.0)  # lower bound open
 LOAD_MAX_MS = 1000.0
 CURRENT_MAX_MA = 200.0
 LOAD_NAMES = ("peak_y1", "peak_y2", "backoff")
+PEAK_LOADS = LOAD_NAMES[:2]
+STAIRCASE_MIN_STEPS = 3
 CELL_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+
+
+# KEYS OF A CELL FILE
+TOP_KEYS = ("kit", "cell")
+SECTIONS = {
+    "design": ("f0_hz", "r_load_ohm", "b_ch_rl", "vcc_v", "p_peak_dbm", "bench_q"),
+    "core": ("q1_devices", "q2_devices", "nx"),
+    "bypass": ("mim_w_um", "mim_l_um", "damping_w_um", "damping_l_um"),
+    "dc_block": ("mim_w_um", "mim_l_um"),
+    "ballast": ("rppd_w_um", "rppd_l_um"),
+    "bias": ("q1_quiescent_ma", "vb2_v"),
+    "loads": tuple(f"{name}_ms" for name in LOAD_NAMES),
+    "bench": ("source_ohm", "trap_ohm", "block_ohm", "choke_ohm", "cascode_feed_nh", "cascode_feed_ohm",
+              "staircase_dbm", "backoff_staircase_dbm", "settle_ns", "window_periods", "points_per_period", "reltol",
+              "overdrive_db"),
+    "stability": ("drive_currents_ma",),
+}
 
 
 class DesignError(ValueError):
     pass
+
+
+def _numbers_word(count):
+    return f"{count} number" if count == 1 else f"{count} numbers"
+
+
+def _guess(name, known):
+    close = difflib.get_close_matches(name, known, n=1)
+    return f" (did you mean {close[0]}?)" if close else ""
+
+
+def _unknown(data):
+    """Refuses a key or section that the loader does not read, which would otherwise be ignored."""
+    for name, value in data.items():
+        if name in SECTIONS:
+            if not isinstance(value, dict):
+                raise DesignError(f"{name}: must be a table")
+            known = SECTIONS[name]
+            for key in value:
+                if key not in known:
+                    raise DesignError(f"{name}.{key}: unknown key in section [{name}], which takes "
+                                      f"{', '.join(known)}{_guess(key, known)}")
+        elif name not in TOP_KEYS:
+            if isinstance(value, dict):
+                raise DesignError(f"[{name}]: unknown section, the sections are {', '.join(SECTIONS)}"
+                                  f"{_guess(name, list(SECTIONS))}")
+            raise DesignError(f"{name}: unknown key at the top of the file, before any section, which takes "
+                              f"{', '.join(TOP_KEYS)}{_guess(name, list(TOP_KEYS) + list(SECTIONS))}")
 
 
 def _number(table, section, key, low, high, low_open=False):
@@ -75,9 +131,9 @@ def _numbers(table, section, key, low, high, length=None, least=1, increasing=Fa
     if not isinstance(values, list):
         raise DesignError(f"{name}: {values!r} is not a list of numbers")
     if length is not None and len(values) != length:
-        raise DesignError(f"{name}: holds {len(values)} numbers, must hold {length}")
+        raise DesignError(f"{name}: holds {_numbers_word(len(values))}, must hold {length}")
     if len(values) < least:
-        raise DesignError(f"{name}: holds {len(values)} numbers, must hold at least {least}")
+        raise DesignError(f"{name}: holds {_numbers_word(len(values))}, must hold at least {least}")
     checked = [_number({key: value}, section, key, low, high) for value in values]
     if increasing and any(b <= a for a, b in zip(checked, checked[1:])):
         raise DesignError(f"{name}: must rise from one value to the next")
@@ -99,6 +155,11 @@ def _section(data, name):
     return data[name]
 
 
+def kit_path():
+    """Where the kit should be, whether or not it is there."""
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT
+
+
 def mim_pf(w_um, l_um):
     return MIM_PF_PER_UM2 * w_um * l_um + MIM_PF_PER_UM * 2 * (w_um + l_um)
 
@@ -113,6 +174,7 @@ def _mim(table, section):
 
 
 def check(data):
+    _unknown(data)
     if "kit" not in data:
         raise DesignError("kit: missing key")
     if data["kit"] != KIT:
@@ -134,15 +196,15 @@ def check(data):
 
     out = {"kit": data["kit"], "cell": data["cell"]}
     out["f0_hz"] = _number(design, "design", "f0_hz", *F0_RANGE_HZ)
-    out["r_load_ohm"] = _number(design, "design", "r_load_ohm", 0, 1000, low_open=True)
-    out["b_ch_rl"] = _number(design, "design", "b_ch_rl", 0, 1, low_open=True)
+    out["r_load_ohm"] = _number(design, "design", "r_load_ohm", *R_LOAD_RANGE_OHM, low_open=True)
+    out["b_ch_rl"] = _number(design, "design", "b_ch_rl", *B_CH_RL_RANGE, low_open=True)
     out["vcc_v"] = _number(design, "design", "vcc_v", 0, VCC_MAX_V, low_open=True)
     out["p_peak_dbm"] = _number(design, "design", "p_peak_dbm", *POWER_RANGE_DBM)
     out["bench_q"] = _number(design, "design", "bench_q", 1, 1000)
 
     out["q1_devices"] = _count(core, "core", "q1_devices", *DEVICES_RANGE)
     out["q2_devices"] = _count(core, "core", "q2_devices", *DEVICES_RANGE)
-    out["nx"] = _count(core, "core", "nx", *NX_RANGE)
+    out["nx"] = _count(core, "core", "nx", *CORE_NX_RANGE)
     if out["q2_devices"] > out["q1_devices"]:
         raise DesignError(f"core.q2_devices: {out['q2_devices']} out of range, "
                           f"the cascode device must not be larger than core.q1_devices ({out['q1_devices']})")
@@ -168,9 +230,10 @@ def check(data):
     out["choke_ohm"] = _number(bench, "bench", "choke_ohm", 50, 1e5)
     out["cascode_feed_nh"] = _number(bench, "bench", "cascode_feed_nh", 0, 1e4, low_open=True)
     out["cascode_feed_ohm"] = _number(bench, "bench", "cascode_feed_ohm", 0, 1e6, low_open=True)
-    out["staircase_dbm"] = _numbers(bench, "bench", "staircase_dbm", *POWER_RANGE_DBM, least=3, increasing=True)
-    out["backoff_staircase_dbm"] = _numbers(bench, "bench", "backoff_staircase_dbm", *POWER_RANGE_DBM, least=3,
-                                            increasing=True)
+    out["staircase_dbm"] = _numbers(bench, "bench", "staircase_dbm", *POWER_RANGE_DBM, least=STAIRCASE_MIN_STEPS,
+                                    increasing=True)
+    out["backoff_staircase_dbm"] = _numbers(bench, "bench", "backoff_staircase_dbm", *POWER_RANGE_DBM,
+                                            least=STAIRCASE_MIN_STEPS, increasing=True)
     out["settle_ns"] = _number(bench, "bench", "settle_ns", 0, 100, low_open=True)
     out["window_periods"] = _count(bench, "bench", "window_periods", 2, 100)
     out["points_per_period"] = _count(bench, "bench", "points_per_period", 16, 400)
@@ -188,10 +251,14 @@ def load(path):
         text = path.read_text()
     except OSError as error:
         raise DesignError(f"{path}: can't be read ({error.strerror})") from None
+    if not text.strip():
+        raise DesignError(f"{path}: the file is empty")
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path}: not valid TOML ({error})") from None
+    if not data:
+        raise DesignError(f"{path}: the file holds only comments and no key")
     try:
         params = check(data)
         if params["cell"] != path.stem:

@@ -2,15 +2,15 @@ import argparse
 import html
 import json
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from anole import design
+
 ROOT = Path(__file__).resolve().parent.parent
 PATHS = ROOT / "build" / "pa_unit" / "paths.json"
-KIT = "ihp-sg13g2"
 STACK = Path("libs.tech") / "klayout" / "tech" / "d25" / "sg13g2_beol.lyd25"
 CONNECTIONS = ("bypass", "emitter", "output")
 PH_PER_UM = 0.2         # mu0 / 2 pi in pH per um
@@ -49,7 +49,10 @@ class Stack:
 
 
 def stack_file():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / STACK
+    kit = design.kit_path()
+    if not kit.is_dir():
+        raise InductanceError(design.KIT_MISSING.format(kit=design.KIT, folder=kit.parent))
+    return kit / STACK
 
 
 def parse_z(line):
@@ -223,8 +226,8 @@ def main(argv=None):
     parser.add_argument("--paths", default=str(PATHS), help="path segments written by the layout generator")
     parser.add_argument("--stack", help="KLayout 2.5D layer stack, .lyd25 (default: the kit's BEOL stack)")
     args = parser.parse_args(argv)
-    stack_path = Path(args.stack) if args.stack else stack_file()
     try:
+        stack_path = Path(args.stack) if args.stack else stack_file()
         found = estimate(read_paths(args.paths), read_stack(stack_path))
     except InductanceError as error:
         print(f"inductance: {error}", file=sys.stderr)

@@ -3,10 +3,11 @@ import sys
 
 import numpy as np
 
+from anole.design import LOAD_NAMES as LOADS
+from anole.design import PEAK_LOADS
+from anole.design import STAIRCASE_MIN_STEPS as MIN_STEPS
 from anole.tables import TableError, post_main, read_table
 
-LOADS = ("peak_y1", "peak_y2", "backoff")
-PEAK_LOADS = ("peak_y1", "peak_y2")
 SETUP_COLUMNS = ("f0", "rs", "periods", "overdrive_db")
 COLUMNS = ("src", "drive", "vout", "iout", "ifeed", "vcc", "vb1", "vb2", "ib1", "ib2", "b1")
 STEP_COLUMNS = ("p_avs_dbm", "p_out_dbm", "gain_db", "compression_db", "eta_pct", "phase_deg", "ifeed_ma",
@@ -15,7 +16,6 @@ STEP_COLUMNS = ("p_avs_dbm", "p_out_dbm", "gain_db", "compression_db", "eta_pct"
 LEVEL_TOLERANCE = 1e-6     # relative, for a constant drive level
 POINTS_PER_PERIOD = 128    # uniform grid of each window
 RAMP_PERIODS_MAX = 2.0     # longest change of drive between two steps
-MIN_STEPS = 3
 SPUR_LIMIT_DBC = -20.0     # non-harmonic content of the output above which no figure is taken
 DRIVE_SLACK_DB = 1e-6      # rounding of a step's available power against the gating drive
 

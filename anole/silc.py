@@ -54,10 +54,21 @@ def root(qt):
     return math.sqrt(1.0 - qt ** -2)
 
 
+def _beside_root(qt, sign):
+    """1 + sign sqrt(1 - Qt^-2).
+
+    The difference is taken as Qt^-2 / (1 + root), because 1 - root cancels at large Qt and keeps only about
+    four digits at b = 1e-6.
+    """
+    return 1.0 + root(qt) if sign > 0 else qt ** -2 / (1.0 + root(qt))
+
+
 def z_b(qt, end, r_load=1.0):
     """Resistive end point: low by Eq. 4.3 read with sqrt(1 - Qt^-2), high by Eq. 4.7."""
-    sign = -1.0 if check_end(end) == "low" else 1.0
-    return float(chireix.check_r_load(r_load)) * qt * qt * (1.0 + sign * root(qt))
+    r_load = float(chireix.check_r_load(r_load))
+    if check_end(end) == "low":
+        return r_load / (1.0 + root(qt))   # Qt^2 (1 - root) = 1 / (1 + root)
+    return r_load * qt * qt * (1.0 + root(qt))
 
 
 def end_angle(qt, end):
@@ -91,7 +102,7 @@ def z_b_of_current_angle(theta, qt, r_load=1.0):
 def lmr(qt, end):
     """Eq. 4.4 (low) and Eq. 4.8 (high)."""
     sign = 1.0 if check_end(end) == "low" else -1.0
-    return (1.0 + qt * qt) * (1.0 + sign * root(qt))
+    return (1.0 + qt * qt) * _beside_root(qt, sign)
 
 
 def lmr_general(z_start, z_end):
@@ -102,7 +113,7 @@ def lmr_general(z_start, z_end):
 def am_am(qt, end):
     """Eq. 4.5 (low) and Eq. 4.9 (high), as a power ratio."""
     sign = -1.0 if check_end(end) == "low" else 1.0
-    return 2.0 * (1.0 + sign * root(qt))
+    return 2.0 * _beside_root(qt, sign)
 
 
 def am_am_ratio(qt, end, r_load=1.0):

@@ -6,9 +6,11 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+from anole import design
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "pa_unit.limits.toml"
-KIT = "ihp-sg13g2"
+KIT = design.KIT
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
 
@@ -17,9 +19,9 @@ class SpiceError(RuntimeError):
 
 
 def kit_root():
-    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT
+    path = design.kit_path()
     if not (path / "libs.tech" / "ngspice" / ".spiceinit").is_file():
-        raise SpiceError(f"the {KIT} kit is not under {path.parent} (set PDK_ROOT)")
+        raise SpiceError(design.KIT_MISSING.format(kit=KIT, folder=path.parent))
     return path
 
 

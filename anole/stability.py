@@ -401,6 +401,7 @@ def main(argv=None):
         parser.error("--jobs must be at least 1")
 
     try:
+        spice.kit_root()
         params = design.load(args.design)
         bench = check_bench(args.bench)
         try:

@@ -16,11 +16,43 @@ def targets(root, cell):
             "paths": build / cell / "paths.json"}
 
 
+def derived(root, cell):
+    """Views made from the built ones by signoff extract and anole benches, which a new build makes stale."""
+    build = Path(root) / "build"
+    return {"extracted": build / "extracted" / f"{cell}.spice", "bench include": build / cell / "bench.inc",
+            "bench summary": build / cell / "bench.json"}
+
+
+def check_current(root, cell):
+    """Refuses derived views that may belong to an older cell than the design inputs describe."""
+    root = Path(root)
+    built, extracted = targets(root, cell), derived(root, cell)["extracted"]
+    source = root / "cells" / f"{cell}.toml"
+    rebuild = f"run anole build {cell}, signoff extract signoff/{cell}.toml and anole benches {cell}, or make views"
+    for path in (built["netlist"], built["gds"]):
+        if not path.is_file():
+            raise design.DesignError(f"{path.relative_to(root)}: no built view of {cell} ({rebuild})")
+    params = design.load(source)
+    if netlist.render(params, source.name, templates=root / "templates") != built["netlist"].read_text():
+        raise design.DesignError(f"{built['netlist'].relative_to(root)} was not rendered from the present "
+                                 f"{source.relative_to(root)} ({rebuild})")
+    if not extracted.is_file():
+        raise design.DesignError(f"{extracted.relative_to(root)}: no extracted netlist of {cell} (run signoff extract "
+                                 f"signoff/{cell}.toml, or make views)")
+    newest = max((built["netlist"], built["gds"]), key=lambda path: path.stat().st_mtime_ns)
+    if extracted.stat().st_mtime_ns < newest.stat().st_mtime_ns:
+        raise design.DesignError(f"{extracted.relative_to(root)} is older than {newest.relative_to(root)}, so it may "
+                                 f"be of an older cell (run signoff extract signoff/{cell}.toml, or make views)")
+
+
 def build(root, cell, python=sys.executable):
     """Renders the netlist and draws the layout of a cell into a temporary folder, and moves both into build/ only
     when both succeed. On any failure no view of the cell is left in build/, not even an older one."""
     root = Path(root)
     final = targets(root, cell)
+    stale = [path for path in derived(root, cell).values() if path.is_file()]
+    for path in stale:
+        path.unlink()
     try:
         source = root / "cells" / f"{cell}.toml"
         params = design.load(source)
@@ -42,6 +74,7 @@ def build(root, cell, python=sys.executable):
             path.unlink(missing_ok=True)
         raise
     summary["wrote"] = [path.relative_to(root) for path in final.values()]
+    summary["removed"] = [path.relative_to(root) for path in stale]
     return summary
 
 
@@ -89,4 +122,5 @@ def report(summary):
         f"  MIM      {mims}, from the kit's area and edge capacitance",
         f"  layout   {width:.2f} um x {height:.2f} um, {width * height:.0f} um2 (bounding box of the GDS)",
         f"  wrote    {', '.join(str(path) for path in summary['wrote'])}",
-    ]
+    ] + ([f"  removed  {', '.join(str(path) for path in summary['removed'])}, which a new build makes "
+          f"stale (signoff extract and anole benches write them again)"] if summary.get("removed") else [])

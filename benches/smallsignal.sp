@@ -4,15 +4,15 @@ pa_unit small-signal gain into the peak-power loads and stability factor
 
 * SUPPLIES AND IDEAL BIAS
 * Q1's base current comes from VDD, as it will through the base follower, so VB1 hangs from the VDD rail.
-* At rest the buffer runs on microamps, so each cell's VB2 comes through a choke and the bypass alone
-* holds the cascode base at RF.
+* At rest the buffer runs on microamps, so each cell's VB2 comes through a choke (the bias tee's inductor)
+* and the bypass alone holds the cascode base at RF.
 VCC supply 0 {vcc}
 VDD control 0 {vdd}
 VB2 cascode 0 {vb2}
-LVB2 cascode base2 1u
-RVB2 cascode base2 {bench_q * omega0 * 1e-6}
-LVB2P cascode base2p 1u
-RVB2P cascode base2p {bench_q * omega0 * 1e-6}
+LVB2 cascode base2 {tee_l}
+RVB2 cascode base2 {bench_q * omega0 * tee_l}
+LVB2P cascode base2p {tee_l}
+RVB2P cascode base2p {bench_q * omega0 * tee_l}
 VB1 control base1 {vdd - vb1}
 VB1P control base1p {vdd - vb1}
 
@@ -36,10 +36,10 @@ RLOAD load 0 {r_load}
 VP1 port1 0 dc 0 ac 0 portnum 1 z0 50
 XPB port1 rfoutp base1p base2p 0 pa_unit
 VFEEDP supply feedp 0
-LTEE feedp rfoutp 1u
-RTEE feedp rfoutp {bench_q * omega0 * 1e-6}
-CTEE rfoutp tee 1n
-RTEEC tee port2 {1 / (bench_q * omega0 * 1e-9)}
+LTEE feedp rfoutp {tee_l}
+RTEE feedp rfoutp {bench_q * omega0 * tee_l}
+CTEE rfoutp tee {tee_c}
+RTEEC tee port2 {1 / (bench_q * omega0 * tee_c)}
 VP2 port2 0 dc 0 ac 0 portnum 2 z0 50
 
 .control

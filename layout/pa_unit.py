@@ -1,6 +1,5 @@
 import argparse
 import json
-import os
 import shutil
 import sys
 import tempfile
@@ -407,9 +406,12 @@ def main(argv=None):
 
 
 def load_kit():
-    tech = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
+    kit = design.kit_path()
+    if not kit.is_dir():
+        sys.exit("layout: " + design.KIT_MISSING.format(kit=design.KIT, folder=kit.parent))
+    tech = kit / "libs.tech" / "klayout" / "python"
     if not tech.is_dir():
-        sys.exit(f"layout: the ihp-sg13g2 KLayout library is not at {tech} (set PDK_ROOT)")
+        sys.exit(f"layout: the {design.KIT} KLayout library is not at {tech}")
     sys.path += [str(tech), str(tech / "pycell4klayout-api" / "source" / "python")]
 
     # The kit's library writes and deletes fixed file names in the temporary folder while it loads, so two

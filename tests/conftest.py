@@ -1,5 +1,4 @@
 import copy
-import os
 import sys
 import tomllib
 from pathlib import Path
@@ -30,7 +29,7 @@ CORNERS = spice.corners()
 # test fails before it starts, with one line that says so.
 
 def kit_problem():
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / spice.KIT
+    kit = design.kit_path()
     for part in ("libs.tech/ngspice/.spiceinit", "libs.tech/ngspice/models", "libs.tech/klayout/python"):
         if not (kit / part).exists():
             return (f"the {spice.KIT} kit is not under {kit.parent} ({part} is missing); "

@@ -3,8 +3,8 @@ import math
 
 import pytest
 
-from anole import benchnet, cli, design, spice
-from conftest import BENCH_INC, BENCH_JSON, DESIGN, EXTRACTED, SCHEMATIC, built
+from anole import benchnet, design, spice
+from conftest import BENCH_INC, BENCH_JSON, DESIGN, EXTRACTED, ROOT, SCHEMATIC, built
 
 # A cascode-like two-port at f0, in S, for the tests that need no simulator
 CELL = {"y11": complex(0.022, 0.044), "y12": complex(0.00025, -0.00016), "y21": complex(0.11, -0.105),
@@ -172,7 +172,7 @@ def test_networks_alone_present_their_targets_in_ngspice(params, tmp_path):
     deck = biased_cell(built(EXTRACTED)) + f"""RSRC source 0 {{source_ohm}}
 XMATCH source rfin input_match
 XPA rfin rfout base1 base2 0 pa_unit
-LTEE supply rfout {benchnet.BIAS_TEE_H}
+LTEE supply rfout {{tee_l}}
 IOUT 0 rfout dc 0 ac 1
 """
     for name in design.LOAD_NAMES:
@@ -187,7 +187,7 @@ IOUT 0 rfout dc 0 ac 1
                  f'echo "g_{name} = $&g"\necho "b_{name} = $&b"\n')
     found = spice.run("load networks and output admittance\n" + deck + ".endc\n.end\n", tmp_path)
 
-    # The bias tee's 1 uH is 5.7 uS at f0, far below the 1 % allowed.
+    # The bias tee's inductor (1 uH) is 5.7 uS at f0, far below the 1 % allowed.
     cell = complex(*spice.need(found, ["g_cell", "b_cell"]))
     assert abs(cell - complex(*report["y_out_ms"])) < 0.01 * abs(cell), (cell, report["y_out_ms"])
     for name in design.LOAD_NAMES:
@@ -209,12 +209,18 @@ def test_two_port_with_a_missing_figure_fails(params, monkeypatch, tmp_path):
 
 
 @pytest.mark.kit
-def test_two_port_at_the_wrong_current_fails(params, monkeypatch, tmp_path):
+@pytest.mark.parametrize("ratio, fails", [(0.989, True), (0.991, False), (1.009, False), (1.011, True)],
+                         ids=["just under 1 % low", "just inside low", "just inside high", "just over 1 % high"])
+def test_two_port_current_within_one_percent(params, monkeypatch, tmp_path, ratio, fails):
     figures = {f"y{i}{j}_{part}": 0.01 for i in (1, 2) for j in (1, 2) for part in ("re", "im")}
-    monkeypatch.setattr(spice, "run", lambda deck, folder, name: {**figures, "iq_ma": 0.98 * params["q1_quiescent_ma"],
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: {**figures, "iq_ma": ratio * params["q1_quiescent_ma"],
                                                                   "vb1_v": 0.8})
-    with pytest.raises(benchnet.BenchError, match="quiescent current"):
-        benchnet.measure_two_port(params, EXTRACTED, tmp_path)
+    if fails:
+        with pytest.raises(benchnet.BenchError, match="quiescent current"):
+            benchnet.measure_two_port(params, EXTRACTED, tmp_path)
+    else:
+        y, vb1 = benchnet.measure_two_port(params, EXTRACTED, tmp_path)
+        assert vb1 == 0.8 and y["y21"] == complex(0.01, 0.01)
 
 
 def test_garbled_simulator_line_fails():
@@ -222,8 +228,10 @@ def test_garbled_simulator_line_fails():
         spice.figures("y11_re = 1.2.3\n")
 
 
-def test_benches_without_a_netlist_stop_with_its_name(tmp_path, capsys):
-    (tmp_path / "cells").mkdir()
-    (tmp_path / "cells" / "pa_unit.toml").write_text(DESIGN.read_text())
-    assert cli.main(["benches", "pa_unit", "--root", str(tmp_path)]) == 1
-    assert "extracted" in capsys.readouterr().err
+def test_bench_include_carries_the_bias_tee_of_the_sizing():
+    text = built(BENCH_INC).read_text()
+    assert f".param tee_l={benchnet.BIAS_TEE_H} tee_c={benchnet.BIAS_TEE_F}" in text.splitlines()
+    deck = (ROOT / "benches" / "smallsignal.sp").read_text()
+    tee = [line for line in deck.splitlines() if line.split()[:1] and line.split()[0] in
+           ("LVB2", "LVB2P", "LTEE", "CTEE", "RVB2", "RVB2P", "RTEE", "RTEEC")]
+    assert len(tee) == 8 and all("tee_" in line for line in tee)

@@ -6,8 +6,8 @@ import sys
 import klayout.db as db
 import pytest
 
-from anole import cli, design
-from conftest import CORNERS, PARAMS, ROOT, edited
+from anole import cli, design, stability, views
+from conftest import CORNERS, PARAMS, ROOT, SCHEMATIC, built, edited
 from test_netlist import write_design
 
 
@@ -64,6 +64,117 @@ def test_a_failed_build_leaves_no_view(tmp_path, capsys, case, says):
     assert code == 1
     assert says in err and "Traceback" not in err
     assert views_left(root) == []
+
+
+# DERIVED VIEWS
+
+def plant_derived(root):
+    # stand-ins for what signoff extract and anole benches write after a build
+    paths = views.derived(root, "pa_unit")
+    for path in paths.values():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("* of the earlier cell\n")
+    return paths
+
+
+@pytest.mark.kit
+def test_a_failed_build_leaves_no_derived_view_of_the_older_cell(tmp_path, capsys):
+    root = tree(tmp_path)
+    assert build(root, capsys)[0] == 0
+    plant_derived(root)
+    write_design(root, edited({"set": {"bypass.damping_w_um": 60.0}}))
+    assert build(root, capsys)[0] == 1
+    assert views_left(root) == []
+
+
+@pytest.mark.kit
+def test_a_new_build_removes_the_derived_views_and_says_so(tmp_path, capsys):
+    root = tree(tmp_path)
+    assert build(root, capsys)[0] == 0
+    plant_derived(root)
+    write_design(root, edited({"set": {"core.q1_devices": 7}}))
+    code, out, _ = build(root, capsys)
+    assert code == 0
+    assert views_left(root) == ["build/gds/pa_unit.gds", "build/pa_unit/pa_unit.spice", "build/pa_unit/paths.json"]
+    assert "removed  build/extracted/pa_unit.spice, build/pa_unit/bench.inc, build/pa_unit/bench.json" in out
+
+    # benches then refuse to size on the older extraction
+    assert cli.main(["benches", "pa_unit", "--root", str(root)]) == 1
+    assert "build/extracted/pa_unit.spice: no extracted netlist of pa_unit" in capsys.readouterr().err
+
+
+def age(path, seconds):
+    stamp = path.stat().st_mtime_ns - int(seconds * 1e9)
+    os.utime(path, ns=(stamp, stamp))
+
+
+@pytest.mark.kit
+@pytest.mark.parametrize("older, says", [
+    ("", None),
+    ("extracted", "build/extracted/pa_unit.spice is older than build/gds/pa_unit.gds"),
+    ("gds, extracted", "build/extracted/pa_unit.spice is older than build/pa_unit/pa_unit.spice"),
+    ("netlist, extracted", "build/extracted/pa_unit.spice is older than build/gds/pa_unit.gds"),
+], ids=["extracted newest", "extracted oldest", "netlist newest", "GDS newest"])
+def test_benches_refuse_an_extraction_older_than_the_cell(tmp_path, capsys, older, says):
+    root = tree(tmp_path)
+    assert build(root, capsys)[0] == 0
+    extracted = plant_derived(root)["extracted"]
+    paths = {**views.targets(root, "pa_unit"), "extracted": extracted}
+    for step, name in enumerate(part for part in older.split(", ") if part):
+        age(paths[name], 10 * (step + 1))
+    if says is None:
+        views.check_current(root, "pa_unit")
+    else:
+        with pytest.raises(design.DesignError) as caught:
+            views.check_current(root, "pa_unit")
+        assert says in str(caught.value) and "signoff extract signoff/pa_unit.toml" in str(caught.value)
+
+
+@pytest.mark.kit
+def test_benches_refuse_a_build_of_other_design_inputs(tmp_path, capsys):
+    root = tree(tmp_path)
+    assert build(root, capsys)[0] == 0
+    plant_derived(root)
+    write_design(root, edited({"set": {"core.q1_devices": 32}}))
+    assert cli.main(["benches", "pa_unit", "--root", str(root)]) == 1
+    assert "build/pa_unit/pa_unit.spice was not rendered from the present cells/pa_unit.toml" in capsys.readouterr().err
+
+
+def test_benches_without_a_build_name_the_missing_view(tmp_path, capsys):
+    write_design(tmp_path, edited({}))
+    assert cli.main(["benches", "pa_unit", "--root", str(tmp_path)]) == 1
+    assert "build/pa_unit/pa_unit.spice: no built view of pa_unit (run anole build pa_unit" in capsys.readouterr().err
+
+
+def test_benches_at_a_missing_netlist_name_the_path_given(tmp_path, capsys):
+    write_design(tmp_path, edited({}))
+    given = tmp_path / "no_such.spice"
+    assert cli.main(["benches", "pa_unit", "--root", str(tmp_path), "--netlist", str(given)]) == 1
+    assert f"--netlist {given}: no such file" in capsys.readouterr().err
+
+
+@pytest.mark.kit
+@pytest.mark.parametrize("out, says", [
+    (None, "the benches read build/pa_unit/bench.inc, which this run left as it was"),
+    ("build/pa_unit", "replaced the bench include that signoff's benches read with networks sized on"),
+], ids=["default folder", "the benches' folder"])
+def test_benches_of_a_chosen_netlist_leave_the_signed_include_or_say_so(tmp_path, capsys, out, says):
+    root = tree(tmp_path)
+    shutil.copytree(ROOT / "signoff", root / "signoff")
+    netlist = root / "schematic.spice"
+    shutil.copy(built(SCHEMATIC), netlist)
+    signed = root / "build" / "pa_unit" / "bench.inc"
+    signed.parent.mkdir(parents=True)
+    signed.write_text("* sized on the extracted cell\n")
+    argv = ["benches", "pa_unit", "--root", str(root), "--netlist", str(netlist)]
+    assert cli.main(argv + (["--out", str(root / out)] if out else [])) == 0
+    text = capsys.readouterr().out
+    assert says in text
+    if out is None:
+        assert signed.read_text() == "* sized on the extracted cell\n"
+        assert "schematic.spice at typical" in (root / "build" / "pa_unit" / "benches_schematic" / "bench.inc").read_text()
+    else:
+        assert "schematic.spice at typical" in signed.read_text()
 
 
 @pytest.mark.kit
@@ -125,6 +236,20 @@ def test_pytest_without_the_kit_names_it(tmp_path):
     assert result.returncode != 0
     assert f"the ihp-sg13g2 kit is not under {tmp_path}" in result.stdout
     assert "FileNotFoundError" not in result.stdout and "Traceback" not in result.stdout
+
+
+@pytest.mark.parametrize("command", ["build", "benches", "stability"])
+def test_each_command_without_the_kit_names_pdk_root(tmp_path, capsys, monkeypatch, command):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    root = tree(tmp_path / "tree")
+    if command == "stability":
+        code = stability.main(["--jobs", "1", "--runs", str(tmp_path / "runs")])
+    else:
+        code = cli.main([command, "pa_unit", "--root", str(root)])
+    out = capsys.readouterr()
+    assert code == 1
+    assert f"the ihp-sg13g2 kit is not under {tmp_path / 'nokit'} (set PDK_ROOT to the folder that holds it)" in out.err
+    assert "Traceback" not in out.err + out.out
 
 
 # MAKE

@@ -4,7 +4,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from anole import chireix
+from anole import chireix, design
 from conftest import DESIGN
 
 
@@ -124,19 +124,53 @@ def test_optimal_control_below_and_above_the_switch_point():
     (lambda: chireix.admittances(0.5, 0.0), "b = 0.0 out of range, must be in (0, 1]"),
     (lambda: chireix.admittances(0.5, 1.0001), "b = 1.0001 out of range"),
     (lambda: chireix.x_switch(-0.5), "b = -0.5 out of range"),
-    (lambda: chireix.x_switch(float("nan")), "b is NaN"),
+    (lambda: chireix.x_switch(float("nan")), "b is NaN, must be in (0, 1]"),
     (lambda: chireix.admittances(-0.01, 0.6), "x = -0.01 out of range, must be in [0, 1]"),
     (lambda: chireix.power_factor(1.0001, 0.6), "x = 1.0001 out of range"),
-    (lambda: chireix.input_angle(float("nan"), 0.6), "x is NaN"),
-    (lambda: chireix.admittances(0.5, 0.6, 0.0), "r_load = 0.0 out of range, must be a finite value above 0 ohm"),
+    (lambda: chireix.input_angle(float("nan"), 0.6), "x is NaN, must be in [0, 1]"),
+    (lambda: chireix.admittances(0.5, 0.6, 0.0), "r_load = 0.0 out of range, must be in (0, 1000]"),
     (lambda: chireix.admittances(0.5, 0.6, -50.0), "r_load = -50.0 out of range"),
+    (lambda: chireix.admittances(0.5, 0.6, 1000.001), "r_load = 1000.001 out of range, must be in (0, 1000]"),
+    (lambda: chireix.admittances(0.5, 0.6, 1e9), "r_load = 1000000000.0 out of range, must be in (0, 1000]"),
     (lambda: chireix.admittances(0.5, 0.6, float("inf")), "r_load = inf out of range"),
-    (lambda: chireix.admittances(0.5, 0.6, float("nan")), "r_load is NaN"),
+    (lambda: chireix.admittances(0.5, 0.6, float("nan")), "r_load is NaN, must be in (0, 1000]"),
     (lambda: chireix.efficiency_optimal(0.0, 0.6), "power = 0.0 out of range, must be in (0, 1]"),
     (lambda: chireix.efficiency_optimal(1.01, 0.6), "power = 1.01 out of range"),
+    (lambda: chireix.efficiency_standard(float("nan"), 0.6), "power is NaN, must be in (0, 1]"),
+    (lambda: chireix.check_real("theta", float("nan"), 0.0, math.pi, low_open=True),
+     "theta is NaN, must be in (0, 3.14159]"),
+    (lambda: chireix.check_real("qt", float("nan"), 1.0), "qt is NaN, must be at least 1"),
     (lambda: chireix.admittances(np.array([0.5, 1.2]), 0.6), "out of range, must be in [0, 1]"),
 ])
 def test_bad_inputs_name_the_input_and_its_range(call, message):
     with pytest.raises(ValueError) as error:
         call()
     assert message in str(error.value)
+
+
+def test_ranges_are_those_of_the_design_file(monkeypatch):
+    monkeypatch.setattr(design, "R_LOAD_RANGE_OHM", (0.0, 500.0))
+    monkeypatch.setattr(design, "B_CH_RL_RANGE", (0.0, 0.9))
+    with pytest.raises(ValueError, match=r"r_load = 600.0 out of range, must be in \(0, 500\]"):
+        chireix.check_r_load(600.0)
+    with pytest.raises(ValueError, match=r"b = 0.95 out of range, must be in \(0, 0.9\]"):
+        chireix.check_b(0.95)
+
+
+@pytest.mark.parametrize("r_load", [1000.0, 1e-3, 1.0])
+def test_r_load_just_inside_its_range_is_taken(r_load):
+    assert chireix.check_r_load(r_load) == r_load
+    assert chireix.admittances(1.0, 0.6, r_load)[0] == pytest.approx(2 / r_load * (1 + 0.3j))
+
+
+def test_r_load_just_past_its_range_is_refused():
+    past = math.nextafter(1000.0, math.inf)
+    with pytest.raises(ValueError, match=r"must be in \(0, 1000\]"):
+        chireix.check_r_load(past)
+
+
+def test_b_at_its_upper_bound_is_taken_and_just_past_it_refused():
+    assert chireix.x_switch(1.0) == pytest.approx(0.2)
+    with pytest.raises(ValueError, match=r"must be in \(0, 1\]"):
+        chireix.x_switch(math.nextafter(1.0, 2.0))
+

@@ -3,13 +3,71 @@ import math
 import pytest
 
 from anole import design, spice
-from conftest import CASES, CORNERS, DESIGN, edited, limit_cases
+from conftest import CASES, CORNERS, DESIGN, PARAMS, edited, limit_cases
 from test_netlist import write_design
 
 
 def test_default_design_loads():
-    params = design.load(DESIGN)
-    assert design.mim_pf(params["bypass_w_um"], params["bypass_l_um"]) >= design.BYPASS_MIN_PF
+    assert design.load(DESIGN)["cell"] == "pa_unit"
+
+
+# KEYS AND SECTIONS
+
+@pytest.mark.parametrize("case, says", [
+    ({"set": {"design.vdd_v": 1.2}}, "design.vdd_v: unknown key in section [design]"),
+    ({"set": {"bench.settle_time_ns": 50.0}}, "bench.settle_time_ns: unknown key in section [bench]"),
+    ({"set": {"biass": {"vb2_v": 1.5}}}, "[biass]: unknown section"),
+    ({"set": {"vdd_v": 1.2}}, "vdd_v: unknown key at the top of the file"),
+    ({"set": {"loads": 3}}, "loads: must be a table"),
+], ids=["unknown key", "misspelt key", "unknown section", "unknown top key", "section not a table"])
+def test_a_key_or_section_the_loader_does_not_read_fails(case, says):
+    with pytest.raises(design.DesignError) as caught:
+        design.check(edited(case))
+    assert says in str(caught.value)
+
+
+def test_a_misspelt_key_names_the_likely_one():
+    with pytest.raises(design.DesignError, match=r"did you mean settle_ns\?"):
+        design.check(edited({"set": {"bench.settle_time_ns": 50.0}}))
+    with pytest.raises(design.DesignError, match=r"did you mean bias\?"):
+        design.check(edited({"set": {"biass": {"vb2_v": 1.5}}}))
+
+
+@pytest.mark.parametrize("key", [f"{section}.{key}" for section, keys in design.SECTIONS.items() for key in keys])
+def test_every_listed_key_is_read(key):
+    # a key listed but never read would pass the unknown-key check and still be ignored
+    with pytest.raises(design.DesignError, match=f"{key.replace('.', '[.]')}: missing key"):
+        design.check(edited({"drop": key}))
+
+
+def test_the_design_file_holds_every_listed_key_and_no_other():
+    data = edited({})
+    assert sorted(key for key in data if key not in design.SECTIONS) == sorted(design.TOP_KEYS)
+    assert {section: set(data[section]) for section in design.SECTIONS} == \
+        {section: set(keys) for section, keys in design.SECTIONS.items()}
+
+
+@pytest.mark.parametrize("text, says", [
+    ("", "the file is empty"),
+    ("\n  \n", "the file is empty"),
+    ("# only a comment\n", "the file holds only comments and no key"),
+], ids=["empty", "blank lines", "comments"])
+def test_an_empty_cell_file_says_so(tmp_path, text, says):
+    path = tmp_path / "pa_unit.toml"
+    path.write_text(text)
+    with pytest.raises(design.DesignError, match=says):
+        design.load(path)
+
+
+@pytest.mark.parametrize("values, says", [
+    ([40.0], "holds 1 number, must hold 2"),
+    ([40.0, 1.0, 2.0], "holds 3 numbers, must hold 2"),
+    ([], "holds 0 numbers, must hold 2"),
+])
+def test_a_load_of_the_wrong_length_counts_in_words_that_fit(values, says):
+    with pytest.raises(design.DesignError) as caught:
+        design.check(edited({"set": {"loads.peak_y1_ms": values}}))
+    assert str(caught.value).endswith(says)
 
 
 def test_a_cell_key_unlike_the_file_name_fails(tmp_path):
@@ -47,6 +105,16 @@ def simulate_mim(tmp_path, section, w_um, l_um, f0_hz):
         deck = deck.replace(key, value)
     found = spice.run(deck, tmp_path / section, "mim")
     return spice.need(found, ["c_pf", "x_ohm"], tmp_path / section / "mim.out")
+
+
+@pytest.mark.kit
+def test_the_least_bypass_stays_under_3_ohm_at_bcs(tmp_path):
+    # square MIM of exactly BYPASS_MIN_PF by the estimate, simulated at the corner of least capacitance
+    side = (-4 * design.MIM_PF_PER_UM + math.sqrt(16 * design.MIM_PF_PER_UM ** 2 + 4 * design.MIM_PF_PER_UM2
+                                                   * design.BYPASS_MIN_PF)) / (2 * design.MIM_PF_PER_UM2)
+    assert design.mim_pf(side, side) == pytest.approx(design.BYPASS_MIN_PF, rel=1e-9)
+    _, reactance = simulate_mim(tmp_path, "cap_bcs", round(side, 3), round(side, 3), PARAMS["f0_hz"])
+    assert reactance < 3.0
 
 
 @pytest.mark.kit

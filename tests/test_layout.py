@@ -83,6 +83,7 @@ def test_device_count_equals_the_netlist(drawn):
     ({"set": {"core.q1_devices": 0}}, "core.q1_devices"),
     ({"set": {"ballast.rppd_w_um": "wide"}}, "ballast.rppd_w_um"),
     ({"drop": "bypass.mim_l_um"}, "bypass.mim_l_um"),
+    ({"set": {"core.nx": 1}}, "core.nx: 1 out of range, must be at least 2"),
 ])
 def test_generator_stops_with_the_key(tmp_path, case, key):
     assert key in refused(tmp_path, case)
@@ -98,14 +99,13 @@ def test_counts_follow_a_smaller_design(tmp_path):
     ({"set": {"bypass.damping_w_um": 60.0}}, "bypass.damping_w_um, bypass.mim_w_um: the bypass top plate"),
     ({"set": {"bypass.damping_w_um": 20.0}}, "bypass.damping_w_um, core.nx: the ground tab"),
     ({"set": {"bypass.damping_w_um": 0.5}}, "bypass.damping_w_um, bypass.damping_l_um: no room for TopVia1"),
-    ({"set": {"core.nx": 1}}, "core.nx: no room for Via1"),
     # the bypass hangs below the damping resistor, so both devices reach out and both are named
     ({"set": {"bypass.damping_l_um": 1000.0}},
      "bypass.damping_w_um, bypass.damping_l_um, bypass.mim_w_um, bypass.mim_l_um: the drawing spans"),
     ({"set": {"ballast.rppd_l_um": 1000.0}}, "ballast.rppd_w_um, ballast.rppd_l_um: the drawing spans"),
     ({"set": {"dc_block.mim_w_um": 1000.0, "dc_block.mim_l_um": 1.14}}, "dc_block.mim_w_um, dc_block.mim_l_um: the"),
 ], ids=["damping wider than the bypass", "damping into the ground tab", "damping too narrow for its vias",
-        "one emitter", "damping beyond reach", "ballast beyond reach", "DC block beyond reach"])
+        "damping beyond reach", "ballast beyond reach", "DC block beyond reach"])
 def test_a_geometry_conflict_names_its_keys(tmp_path, case, keys):
     message = refused(tmp_path, case)
     assert message.startswith(f"layout: {keys}") and "Traceback" not in message

@@ -19,8 +19,9 @@ def test_default_netlist():
 
 def test_counts_follow_the_design():
     params = design.check(edited({"set": {"core.q1_devices": 3, "core.q2_devices": 2, "core.nx": 4}}))
-    counts = instances(netlist.render(params, "test"))
+    counts, emitters = netlist.devices(netlist.render(params, "test"))
     assert counts["npn13G2"] == 5
+    assert emitters == 5 * 4
 
 
 def write_design(root, data):

@@ -54,7 +54,7 @@ def test_misprinted_z_a_would_fail_the_ratio_check():
 
 # END POINTS
 
-@pytest.mark.parametrize("qt", [1.0, 1.25, 2.0])
+@pytest.mark.parametrize("qt", [1.0, 1.25, 2.0, 1e6])
 def test_end_points_are_the_resistive_crossings(qt):
     x_low, x_high = chireix.crossing_x(1 / qt)
     y_at_low_x, _ = chireix.admittances(x_low, 1 / qt, 50.0)
@@ -85,7 +85,7 @@ def test_end_selection_in_both_orders():
         assert silc.am_pm(qt, "low") > silc.am_pm(qt, "high")
 
 
-@pytest.mark.parametrize("qt", [1.1, 1.25, 2.0])
+@pytest.mark.parametrize("qt", [1.1, 1.25, 2.0, 1e6])
 @pytest.mark.parametrize("end", silc.ENDS)
 def test_general_forms_reduce_to_the_end_point_forms(qt, end):
     z_a, z_b = silc.z_a(qt, 50.0), silc.z_b(qt, end, 50.0)
@@ -97,14 +97,15 @@ def test_general_forms_reduce_to_the_end_point_forms(qt, end):
 
 @pytest.mark.parametrize("call, message", [
     (lambda: silc.z_a(0.99), "qt = 0.99 out of range, must be at least 1"),
-    (lambda: silc.power_factor_a(float("nan")), "qt is NaN"),
+    (lambda: silc.power_factor_a(float("nan")), "qt is NaN, must be at least 1"),
     (lambda: silc.lmr(float("inf"), "low"), "qt = inf out of range"),
     (lambda: silc.am_am(True, "low"), "is not a number"),
     (lambda: silc.z_b(1.25, "middle"), "end = 'middle' is not one of low, high"),
     (lambda: silc.z_a(1.25, -50.0), "r_load = -50.0 out of range"),
+    (lambda: silc.z_b(1.25, "low", 1000.5), "r_load = 1000.5 out of range, must be in (0, 1000]"),
     (lambda: silc.z_b_of_angle(0.0, 1.25), "theta = 0.0 out of range, must be in (0, 3.14159]"),
     (lambda: silc.z_b_of_angle(3.2, 1.25), "theta = 3.2 out of range"),
-    (lambda: silc.z_b_of_angle(float("nan"), 1.25), "theta is NaN"),
+    (lambda: silc.z_b_of_angle(float("nan"), 1.25), "theta is NaN, must be in (0, 3.14159]"),
     (lambda: silc.qt_of(1.2), "b = 1.2 out of range, must be in (0, 1]"),
     (lambda: silc.z_b_of_current_angle(2.5, 1.25), "theta = 2.5 out of range, must be in (0, 2.38"),
     (lambda: silc.z_b_of_current_angle(-0.1, 1.25), "theta = -0.1 out of range"),

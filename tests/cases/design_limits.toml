@@ -31,6 +31,16 @@ set = { "core.nx" = 0 }
 error = "core.nx"
 
 [[case]]
+name = "Nx just under the core's range"
+set = { "core.nx" = 1 }
+error = "core.nx"
+says = "must be at least 2"
+
+[[case]]
+name = "Nx at the bottom of the core's range"
+set = { "core.nx" = 2 }
+
+[[case]]
 name = "Nx just over the model range"
 set = { "core.nx" = 11 }
 error = "core.nx"

@@ -2,25 +2,25 @@
 
 anole-drive sizes one unit cell of a current-mode outphasing power amplifier. It takes the cell's design inputs, writes the schematic from Jinja2 templates and draws the layout with klayout.db, so that both views come from one source. It then sizes the testbench networks on the extracted cell and load-pulls it at every corner. The method is proved on pa_unit, a 28 GHz npn13G2 cascode on IHP SG13G2.
 
-The sizing rests on the current-mode Chireix theory of the outphasing PA dissertation, which `anole theory` prints and plots (`doc/theory.md`). Today the tool builds the RF core of pa_unit: Q1 and Q2 with 48 emitters each, the cascode base bypass with its damping resistor, the input DC block and the Q1 ballast. The small-signal and load-pull benches measure it, with ideal stand-ins for the bias network. The bias circuits and the register follow. What is still open stands in `signoff/pending`, and `doc/characterisation.md` holds the measured figures.
+The sizing rests on the current-mode Chireix theory of the outphasing PA dissertation, which `anole theory` prints and plots (`doc/theory.md`). Today the tool builds the RF core of pa_unit: Q1 and Q2 with 48 emitters each, the cascode base bypass with its damping resistor, the input DC block and the Q1 ballast. The small-signal and load-pull benches measure it, with ideal stand-ins for the bias network. The bias network, the sleep switches and the power-down register are not built yet. What is still open stands in `signoff/pending`. After `make test`, `build/signoff/pa_unit/spec/table.md` holds every row of the specification with its worst figure, corner and status, and `doc/characterisation.md` holds the measured figures with the runs that made them.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | creates `.venv` and installs the `anole` package (pip's output goes to `.venv/pip.log`), builds every view of every cell into `build/` with a summary of each, extracts the cell and sizes its bench networks |
-| `make test` | runs pytest, the stability check and `signoff run signoff/pa_unit.toml`, and fails when any of them fails. A sign-off verdict of SIGNOFF OPEN exits 0 (see below). |
+| `make` | creates `.venv` and installs the `anole` package (pip's output goes to `.venv/pip.log`), builds every view of every cell into `build/` with a summary of each, extracts the cell and sizes its bench networks, then runs `make theory` |
+| `make test` | runs pytest, the stability check and `signoff run signoff/pa_unit.toml`, and fails when any of them fails. It prints a line before sign-off, which then runs for about seven minutes on two cores without output. A sign-off verdict of SIGNOFF OPEN exits 0 (see below). |
 | `make theory` | prints the Chireix and SILC figures at the design's B_CH R_L into `build/theory/theory.txt` and draws the theory plots there |
 | `make stability` | the stability check alone |
 | `make review` | the short decks behind the second review (`doc/design_review.rst`) and the one that shows the device model's drift with the time step (`doc/characterisation.md`), one folder each under `build/review`, with corner includes written by `anole corner` |
 
-`anole build pa_unit` renders `build/pa_unit/pa_unit.spice` from `cells/pa_unit.toml` and `templates/pa_unit.spice.j2`, and runs `layout/pa_unit.py`, which writes `build/gds/pa_unit.gds` and `build/pa_unit/paths.json`. Both views are made in a temporary folder and moved into `build/` only when both succeed. When the build fails, no view of the cell is left in `build/`, not even an older one, so sign-off never reads a netlist and a layout of different inputs. A successful build prints the devices, the emitter count, the MIM values and the layout's bounding box. `--root DIR` builds the tree at DIR, its templates and layout generator included.
+`anole build pa_unit` renders `build/pa_unit/pa_unit.spice` from `cells/pa_unit.toml` and `templates/pa_unit.spice.j2`, and runs `layout/pa_unit.py`, which writes `build/gds/pa_unit.gds` and `build/pa_unit/paths.json`. Both views are made in a temporary folder and moved into `build/` only when both succeed. When the build fails, no view of the cell is left in `build/`, not even an older one, so sign-off never reads a netlist and a layout of different inputs. Every build, good or failed, first removes the views derived from the older cell (`build/extracted/pa_unit.spice`, `bench.inc` and `bench.json`) and names them, so `signoff extract` and `anole benches` must run again, as `make` does. A successful build prints the devices, the emitter count, the MIM values and the layout's bounding box. `--root DIR` builds the tree at DIR, its templates and layout generator included.
 
-Every design input has a range: the PCells' own limits for sizes (1.14 um to 1 mm for a cmim side, 0.5 um to 1 mm for an rsil or rppd side, Nx from 1 to 10), up to 32 devices per column, and a physical range for f0 (1 GHz to 200 GHz), VCC (up to 5 V) and the target power (-30 dBm to 40 dBm). The `cell` key must equal the file's name. A missing key, a value out of range or a value that is not a number stops the build with a message that names the key, for example `anole: cells/pa_unit.toml: bypass.damping_l_um: 1000000000.0 out of range, must be at most 1000.0` (the message gives the full path). A conflict found while drawing names the keys that cause it, for example `anole: layout: bypass.damping_w_um, bypass.mim_w_um: the bypass top plate does not reach under the damping resistor`, and the generator refuses any shape more than 1 mm from the cell's origin.
+Every design input has a range: the PCells' own limits for sizes (1.14 um to 1 mm for a cmim side, 0.5 um to 1 mm for an rsil or rppd side), Nx from 2 to 10 (the PCell takes Nx = 1, but its collector strip is too low for the Via1 of the core's collector straps), up to 32 devices per column, and a physical range for f0 (1 GHz to 200 GHz), VCC (up to 5 V) and the target power (-30 dBm to 40 dBm). The `cell` key must equal the file's name. A key or section that the loader does not read stops the build with its name and the names it expected, for example `anole: cells/pa_unit.toml: design.vdd_v: unknown key in section [design], which takes f0_hz, r_load_ohm, b_ch_rl, vcc_v, p_peak_dbm, bench_q (did you mean vcc_v?)` (the message gives the full path). An empty file says so. A missing key, a value out of range or a value that is not a number stops the build with a message that names the key, for example `anole: cells/pa_unit.toml: bypass.damping_l_um: 1000000000.0 out of range, must be at most 1000.0` (the message gives the full path). A conflict found while drawing names the keys that cause it, for example `anole: layout: bypass.damping_w_um, bypass.mim_w_um: the bypass top plate does not reach under the damping resistor`, and the generator refuses any shape more than 1 mm from the cell's origin.
 
-`anole benches pa_unit` runs an AC analysis of the extracted cell (`build/extracted/pa_unit.spice`, written by `signoff extract`) at the typical corner. From it the tool sizes the load network of each load point (traps at 2 f0 and 3 f0, feed, DC block and the stated Q of every reactance counted at f0) and the lossy L-section input match. The AC run feeds the cascode base through the load-pull's feed (`bench.cascode_feed_nh` in parallel with `bench.cascode_feed_ohm`), so that the cell in the load-pull sees each load at its intrinsic collector. It writes `build/pa_unit/bench.inc` for the benches and `build/pa_unit/bench.json` for people and tests. `--netlist` characterises another netlist, such as the schematic.
+`anole benches pa_unit` runs an AC analysis of the extracted cell (`build/extracted/pa_unit.spice`, written by `signoff extract`) at the typical corner. From it the tool sizes the load network of each load point (traps at 2 f0 and 3 f0, feed, DC block and the stated Q of every reactance counted at f0) and the lossy L-section input match. The AC run feeds the cascode base through the load-pull's feed (`bench.cascode_feed_nh` in parallel with `bench.cascode_feed_ohm`), so that the cell in the load-pull sees each load at its intrinsic collector. It writes `build/pa_unit/bench.inc` for the benches and `build/pa_unit/bench.json` for people and tests, and removes both first, so a failed run leaves neither. It refuses to run when the built netlist was not rendered from the present design inputs, when the extracted netlist is missing, or when it is older than the built netlist or GDS, and names the command that makes the missing view. `--netlist` characterises another netlist, such as the schematic, and writes into `build/pa_unit/benches_NAME` for a netlist NAME.spice, so the include that sign-off reads stays as it was. `--out` chooses the folder. When it is `build/pa_unit`, the command says that it replaced the include of the benches.
 
-`anole theory` prints the special points of the Chireix combiner (the resistive crossings, x_switch, and theta and phi at each), Z_A and PF_A, and the two SILC end points with their load-modulation ratio, systematic AM-AM and AM-PM, in closed form and from a pair of idealised VCCS cells with a knee. `--b` and `--rl` replace the design's B_CH R_L and R_L, `--json` prints the same figures as JSON, and `--plots DIR` (or `none`) chooses where the plots go. A value out of range stops it with the name and range of the input.
+`anole theory` prints the special points of the Chireix combiner (the resistive crossings, x_switch, and theta and phi at each), Z_A and PF_A, and the two SILC end points with their load-modulation ratio, systematic AM-AM and AM-PM, in closed form and from a pair of idealised VCCS cells with a knee. `--b` and `--rl` replace the design's B_CH R_L and R_L, within the ranges of the design file (b in (0, 1], R_L in (0, 1000] ohm), `--json` prints the same figures as JSON, and `--plots DIR` (or `none`) chooses where the plots go. The plots are drawn at the b in use and beside it at the b of the dissertation's figures (`doc/theory.md`). A value out of range or NaN stops it with the name and range of the input, a pair run that does not converge names b, R_L and the run, and a plot folder that can't be made is named with the reason.
 
 `anole corner pa_unit CORNER` prints the include that the short decks of `make review` run with: the models, temperature, VDD and VCC of the locked corner in `signoff/pa_unit.limits.toml`, with VB2 and Q1's quiescent current from the design inputs.
 
@@ -47,9 +47,8 @@ The gating drive of a corner is the available power at which the peak-power load
 | KLayout | layout generation (Python module) and the kit's DRC deck | the `klayout` package in `.venv`, `klayout` on PATH |
 | Magic | extraction inside sign-off | `magic` on PATH |
 | Netgen | LVS inside sign-off | `netgen` on PATH |
-| Verilator | the control register in benches, through d_cosim | `verilator` on PATH |
 | signoff | sign-off of the cell, and the extraction that `make` uses | the installed `signoff` command on PATH |
-| IHP SG13G2 | PDK: models, PCells, rule decks | `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`) |
+| IHP SG13G2 | PDK: models, PCells, rule decks, the 2.5D layer stack of the inductance estimate | `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`) |
 | Python packages | numpy, scipy, jinja2, klayout, psutil, matplotlib and scikit-rf (plots), pytest | installed into `.venv` by `make` from `pyproject.toml` |
 
 The sign-off command is a tool the project needs, like the PDK, and is not part of this repository. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN exits 0 and means that every failing item is listed in `signoff/pending` with its reason, so a cell with open items is never signed off even though `make test` passes. A missing tool or kit stops `.ci/run` with the names of what does not answer, for example `ci: these tools do not answer: magic netgen` or `ci: the ihp-sg13g2 kit is not under /opt/pdk`. The kit's absence stops `anole build`, `anole benches` and the stability check with a message that names `PDK_ROOT`. In pytest every test that simulates or draws with the kit then fails before it starts, with `the ihp-sg13g2 kit is not under DIR (...); set PDK_ROOT to the folder holding it`, and the header of the pytest run says the same.

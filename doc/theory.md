@@ -108,17 +108,33 @@ The tolerances of the pair tests (`tests/test_vccs.py`) follow from where the kn
 
 ## Plots
 
-`make` writes the plots to `build/theory`, and the copies below were made by `anole theory --plots doc/theory` on 2026-12-20. They are drawn at the dissertation's b of 0.6 and 0.8, whatever `--b` is given.
+`anole theory` draws three charts at the b it is given, which is the design's B_CH R_L unless `--b` is set, and beside it at the b of the dissertation's figures. When the given b is one of the published values, that panel is drawn once. The charts are written at 150 dpi, and their PNG metadata marks them as generated.
 
-![Y1' and Y2' on a Smith chart normalised to R_L/2 at b = 0.6 and 0.8](theory/chireix_smith.png)
+| file | content | dissertation's b |
+|---|---|---|
+| `chireix_smith.png` | port impedances Z1' = 1/Y1' and Z2' = 1/Y2' of Eq. 2.4 for x from 1 to 0, on an impedance Smith chart normalised to R_L/2, with the peak (x = 1) and x_switch marked | 0.6, 0.8 |
+| `chireix_efficiency.png` | eta / eta_max against back-off under standard outphasing (Eq. 2.9) and optimal control (Eq. 2.14b), with class B and x_switch | 0.6 |
+| `silc_pair.png` | collector efficiency, systematic AM-AM and AM-PM of the VCCS pair at R_L = 50 ohm against output power, for the low end, the high end and the 90 degree design | 0.8 |
 
-![Normalised efficiency against back-off at b = 0.6 under standard and optimal control](theory/chireix_efficiency.png)
+Every chart is computed before the first file is written, so a b at which the closed form or the pair fails leaves no plots behind. A folder that can't be created, or a file that can't be written, stops the command with the folder and the reason given by the OS. `make` writes the plots to `build/theory`. The copies below were made on 2026-12-20 at the design's b = 0.866 with `.venv/bin/python -c "from anole import theory, design; theory.plots('doc/theory', design.load('cells/pa_unit.toml')['b_ch_rl'])"`.
 
-![Efficiency, systematic AM-AM and AM-PM of the VCCS pair against output power at b = 0.8](theory/silc_pair.png)
+![Z1' and Z2' on an impedance Smith chart normalised to R_L/2 at b = 0.866, 0.6 and 0.8](theory/chireix_smith.png)
+
+![Normalised efficiency against back-off under standard and optimal control at b = 0.866 and 0.6](theory/chireix_efficiency.png)
+
+![Efficiency, systematic AM-AM and AM-PM of the VCCS pair against output power at b = 0.866 and 0.8](theory/silc_pair.png)
 
 ## At the design point
 
 At the design's b = 0.866 and R_L = 50 ohm (`anole theory`, the output of `make theory` in `build/theory/theory.txt`), the crossings fall at 1.25 dB and 6.02 dB of back-off and x_switch at 0.1579 (8.02 dB), with Y1' = 6.32 + j2.73 mS there. The low SILC end point would give an LMR of 5.44 dB with no systematic AM-AM, and the high one 0.67 dB and 4.77 dB.
+
+## Input ranges and failures
+
+`anole theory` holds b and R_L to the ranges of the design file, b in (0, 1] and R_L in (0, 1000] ohm (`design.B_CH_RL_RANGE` and `design.R_LOAD_RANGE_OHM`). A value out of range or NaN is refused with its name and range, for example `b is NaN, must be in (0, 1]`.
+
+The closed form keeps its precision at small b, because `silc` takes 1 - sqrt(1 - Qt^-2) as Qt^-2 / (1 + sqrt(1 - Qt^-2)). The direct difference keeps only about four digits at b = 1e-6. Below about b = 1e-80 double precision gives out, and the command stops with a message that names b and R_L.
+
+The VCCS pair covers less. With the example cells at R_L = 50 ohm it converged at every b we tried from 0.05 to 1, and it failed at the three smaller values we tried (0.01, 1e-3 and 1e-6). At R_L = 1 ohm it fails even at b = 0.866, because the auxiliary swing never reaches the main swing within the 10 V drive scan. The message then names b, R_L and the run (low end, high end or the 90 degree design) and adds that `--no-pair` leaves the pair out. The pair chart always runs the pair, so at such a b the plots are left out with `--plots none`.
 
 ## Not covered
 
