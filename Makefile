@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 CELLS := pa_unit
 
-.PHONY: all views theory test pytest stability signoff review clean
+.PHONY: all views theory test pytest stability signoff density review clean
 
 all: views theory
 
@@ -38,6 +38,7 @@ test: views theory
 	$(BIN)/python -m anole.stability --jobs 2 || status=1; \
 	echo "make: signoff run signoff/pa_unit.toml: DRC, LVS, extraction and the smallsignal and loadpull benches at every corner, $(SIGNOFF_MINUTES) on two cores; the verdict is its last line"; \
 	signoff run signoff/pa_unit.toml || status=1; \
+	$(BIN)/python -m anole.density || status=1; \
 	exit $$status
 
 pytest: views
@@ -48,6 +49,10 @@ stability: views
 
 signoff: views
 	signoff run signoff/pa_unit.toml
+
+# The current comes from the load-pull of the last sign-off run.
+density: views
+	$(BIN)/python -m anole.density
 
 # Short decks behind the second review's cases and the device model's drift with the time step, one folder each
 # under build/review. Each corner include holds the locked corner's models and supplies with the design's cascode

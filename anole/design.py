@@ -8,6 +8,15 @@ from pathlib import Path
 KIT = "ihp-sg13g2"
 KIT_MISSING = "the {kit} kit is not under {folder} (set PDK_ROOT to the folder that holds it)"
 
+# GDS LAYERS OF THE KIT (layer, datatype)
+GDS_LAYERS = {
+    "Activ": (1, 0), "pSD": (14, 0), "Cont": (6, 0), "Metal1": (8, 0),
+    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
+    "NBL": (26, 0),
+}
+
 # CMIM, POLY RESISTOR AND NPN13G2 LIMITS OF THE KIT'S PCELLS (sg13g2_tech.json and npn13G2_code.py)
 MIM_SIDE_UM = (1.14, 1000.0)
 MIM_MAX_PF = 8.0

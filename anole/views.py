@@ -13,7 +13,7 @@ def targets(root, cell):
     """The views of a cell in build/: netlist, GDS and the drawn paths for the inductance estimate."""
     build = Path(root) / "build"
     return {"netlist": build / cell / f"{cell}.spice", "gds": build / "gds" / f"{cell}.gds",
-            "paths": build / cell / "paths.json"}
+            "paths": build / cell / "paths.json", "currents": build / cell / "currents.json"}
 
 
 def derived(root, cell):
@@ -64,7 +64,7 @@ def build(root, cell, python=sys.executable):
             made = {kind: Path(folder) / path.name for kind, path in final.items()}
             text = netlist.render(params, source.name, templates=root / "templates")
             made["netlist"].write_text(text)
-            draw(python, generator, source, made["gds"], made["paths"])
+            draw(python, generator, source, made["gds"], made["paths"], made["currents"])
             summary = summarise(params, text, made["gds"])
             for kind, path in final.items():
                 path.parent.mkdir(parents=True, exist_ok=True)
@@ -78,16 +78,16 @@ def build(root, cell, python=sys.executable):
     return summary
 
 
-def draw(python, generator, source, gds, paths):
-    result = subprocess.run([python, str(generator), "--design", str(source), "--out", str(gds), "--paths", str(paths)],
-                            capture_output=True, text=True)
+def draw(python, generator, source, gds, paths, currents):
+    result = subprocess.run([python, str(generator), "--design", str(source), "--out", str(gds), "--paths", str(paths),
+                             "--currents", str(currents)], capture_output=True, text=True)
     lines = [line for line in result.stderr.splitlines() if line.strip()]
     if result.returncode != 0:
         detail = lines[-1] if lines else "no message"
         if len(lines) == 1 and detail.startswith("layout: "):
             raise design.DesignError(detail)
         raise design.DesignError(f"the layout generator {generator} failed (exit {result.returncode}): {detail}")
-    for path in (gds, paths):
+    for path in (gds, paths, currents):
         if not path.is_file():
             raise design.DesignError(f"the layout generator {generator} exited 0 but wrote no {path.name}")
 

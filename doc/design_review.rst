@@ -219,6 +219,34 @@ Rules from the review of the stability study
        project's own V_CB gate is not built yet
        (``release1:loadpull:corners:collector_base``).
 
+Rules from the feasibility review
+=================================
+
+.. list-table:: Findings F-1 and F-2 built so far
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Finding
+     - Severity
+     - What the design does
+     - The case that breaks the alternative
+     - Where it stands
+   * - F-1
+     - critical
+     - The core is eight npn13G2 of Nx = 8 in each of Q1 and Q2 (64 emitters
+       per device), with Q1 at 11 mA and the cascode base at 1.4 V, the point
+       of the feasibility probe on the schematic. It is drawn with bands of
+       stacked metal that carry the gating drive's DC current within the
+       limits of the process specification.
+     - 48 emitters read 39.2 to 39.3 % peak efficiency at slow_hot on the
+       schematic at 7.6 and 9 mA, and 39.30 % on the extracted cell in the
+       sign-off run, against 40 %.
+     - Built in ``cells/pa_unit.toml`` and ``layout/pa_unit.py``. The
+       sign-off run on the extracted 64-emitter cell does not meet the row
+       either (``doc/characterisation.md``, the 64-emitter core), so
+       ``pa_unit:spec:peak_efficiency`` stays open. The density check
+       (``python -m anole.density`` in ``make test``) covers the drawing.
+
 Short decks
 ===========
 

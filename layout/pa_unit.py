@@ -1,5 +1,6 @@
 import argparse
 import json
+import math
 import shutil
 import sys
 import tempfile
@@ -13,13 +14,7 @@ from anole import design  # noqa: E402
 
 GRID = 0.005
 
-LAYER = {
-    "Activ": (1, 0), "pSD": (14, 0), "Cont": (6, 0), "Metal1": (8, 0),
-    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
-    "NBL": (26, 0),
-}
+LAYER = design.GDS_LAYERS
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
 # cut layer between metal k and k+1: size, least spacing inside an array, enclosure below and above
@@ -39,6 +34,18 @@ RING_WIDTH = 1.0
 RING_CLEAR = 0.8        # device pSD to the ring's Activ
 COLUMN_GAP = 3.2        # nBuLay to nBuLay between the Q1 and Q2 columns, different nets
 BUS_WIDTH = 1.3
+
+# BANDS OF THE HIGH-CURRENT PATHS
+BAND_SPACE = 0.3        # Metal2 to Metal4 band to the next row's emitter
+COLLECTOR_RISE = 1.1    # Metal1 drawn above each collector strip for more Via1 rows
+Q2_FEED_DROP = 1.5      # Q2 emitter feed drawn this far below the emitter plate, over the base strip
+ISLAND_LIFT = 0.58      # Q2 collector islands on Metal2 and Metal3 start this far above the strip's bottom
+Q2_BAND_SPACE = 0.5     # Q2 collector band to the next row's emitter feed
+BAND_SPACE_UPPER = 0.5  # Q1 collector band on Metal3, further back from the next row's emitter stack
+OUT_WIDTH = 4.0
+TOP_SPACE = 2.1         # TopMetal2 space (2.0 um), also used for TopMetal1
+TOP_PLATE_MAX = 28.0    # TopMetal1 plate height, under the 30 um width that needs slits
+GROUND_BAR = 4.0
 
 
 class GeometryError(ValueError):
@@ -79,8 +86,9 @@ class Canvas:
         rows = int((height - size) // pitch) + 1 if height >= size else 0
         if columns < 1 or rows < 1:
             raise GeometryError(self.sizes, f"no room for {layer} in {area}")
-        x0 = area.left + (area.width() - (columns - 1) * pitch - size) / 2
-        y0 = area.bottom + (area.height() - (rows - 1) * pitch - size) / 2
+        # the corner is snapped once, so that every cut of the array keeps the full spacing
+        x0 = snap(area.left + (area.width() - (columns - 1) * pitch - size) / 2)
+        y0 = snap(area.bottom + (area.height() - (rows - 1) * pitch - size) / 2)
         for i in range(columns):
             for j in range(rows):
                 x = snap(x0 + i * pitch)
@@ -158,7 +166,16 @@ def rise(name, lower, upper, area):
     return {"name": name, "rise": [lower, upper], "width": round(area.width(), 4), "depth": round(area.height(), 4)}
 
 
-def draw(params, gds_path, paths_path=None):
+def leg(layers, start, end):
+    return {"layers": list(layers), "from": [round(start[0], 4), round(start[1], 4)],
+            "to": [round(end[0], 4), round(end[1], 4)]}
+
+
+def cut(layer, area):
+    return {"cut": layer, "box": [round(area.left, 4), round(area.bottom, 4), round(area.right, 4), round(area.top, 4)]}
+
+
+def draw(params, gds_path, paths_path=None, currents_path=None):
     layout = db.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
@@ -174,15 +191,25 @@ def draw(params, gds_path, paths_path=None):
     row_pitch = snap(psd.height())
 
     # HBT COLUMNS
-    # Q1 sits at x = 0, Q2 to its right with a PWell gap between the buried layers.
+    # Q1 sits at x = 0, Q2 to its right with a PWell gap between the buried layers. Q2's rows sit half a pitch
+    # higher, so that each Q2 emitter faces the collector band of the Q1 row below it and the mid node runs
+    # straight across.
     x2 = snap(nbl.right + COLUMN_GAP - nbl.left)
+    shift = snap(row_pitch / 2)
     q1_at = [(0.0, snap(i * row_pitch)) for i in range(rows)]
-    q2_at = [(x2, snap(i * row_pitch)) for i in range(params["q2_devices"])]
+    q2_at = [(x2, snap(i * row_pitch + shift)) for i in range(params["q2_devices"])]
     for x, y in q1_at + q2_at:
         top.insert(db.DCellInstArray(npn.cell.cell_index(), db.DTrans(db.DVector(x, y))))
 
     y_low = q1_at[0][1]
     y_high = q1_at[-1][1]
+
+    # bands of one row, relative to its device: the collector band reaches up to the next row's emitter
+    band_top = snap(row_pitch + emitter.bottom - BAND_SPACE)
+    feed_bottom = snap(emitter.bottom - Q2_FEED_DROP)
+    q2_band_top = snap(row_pitch + feed_bottom - Q2_BAND_SPACE)
+    island_bottom = snap(collector.bottom + ISLAND_LIFT)
+    gap_right = snap(x2 + emitter.left - BAND_SPACE)
 
     # Q1 BASE BUS
     canvas.sizes = ("core.nx",)
@@ -194,43 +221,73 @@ def draw(params, gds_path, paths_path=None):
     for x, y in q1_at:
         canvas.rect("Metal1", box(b1_right - 0.1, y + base.bottom, base.left + 0.1, y + base.top))
 
-    # Q1 EMITTERS TO GROUND
-    gnd_plate = box(emitter.left, y_low + psd.bottom - RING_CLEAR - RING_WIDTH, emitter.right,
-                    y_high + psd.top + RING_CLEAR + RING_WIDTH)
-    canvas.rect("Metal3", gnd_plate)
+    # Q1 EMITTERS UP TO GROUND ON METAL5 AND TOPMETAL1
     for x, y in q1_at:
         plate = emitter.moved(db.DVector(x, y))
-        canvas.via("Metal2", plate)
+        for metal in ("Metal3", "Metal4"):
+            canvas.rect(metal, plate)
+        for metal in ("Metal2", "Metal3", "Metal4"):
+            canvas.via(metal, plate)
 
-    # Q1 COLLECTORS AND Q2 EMITTERS
+    # COLLECTOR LANDINGS
+    # Metal1 is drawn up from each collector strip, so that three rows of Via1 fit where the strip takes one.
+    def collector_landing(x, y):
+        landing = box(x + collector.left, y + collector.bottom, x + collector.right,
+                      y + collector.top + COLLECTOR_RISE)
+        canvas.rect("Metal1", landing)
+        canvas.via("Metal1", landing)
+        return landing
+
+    # Q1 COLLECTORS TO Q2 EMITTERS
+    # Each Q1 row's collector band runs on Metal2 and Metal3 across the gap and narrows onto the Q2 emitter that
+    # faces it. Its Metal3 keeps back from the Q1 emitter stack, and the Q2 collector leaves on Metal4 and above,
+    # to avoid walls of stacked metal facing each other: they load the mid node and couple RF_OUT back into it.
+    # The Q2 emitter feed reaches down over the Q2 base strip to widen its neck.
     mid_left = snap(emitter.right + 0.33)
-    mid_bus = box(mid_left, y_low + emitter.bottom, mid_left + 1.4, y_high + collector.top)
+    mid_bus = box(mid_left, y_low + collector.bottom, mid_left + 1.4, y_high + band_top)
     canvas.rect("Metal2", mid_bus)
-    for x, y in q1_at:
-        strap = box(collector.left, y + collector.bottom, mid_bus.right, y + collector.top)
-        canvas.rect("Metal2", strap)
-        canvas.via("Metal1", box(collector.left, y + collector.bottom, collector.right, y + collector.top))
-    for x, y in q2_at:
-        canvas.rect("Metal2", box(mid_left, y + emitter.bottom, x + emitter.left + 0.2, y + emitter.top))
+    q1_landings, q2_feeds, mid_bands = [], [], []
+    for (x, y), (qx, qy) in zip(q1_at, q2_at):
+        q1_landings.append(collector_landing(x, y))
+        band = box(x + collector.left, y + collector.bottom, gap_right, y + band_top)
+        upper = box(band.left, y + island_bottom, band.right, y + band_top - BAND_SPACE_UPPER)
+        feed = box(gap_right - 0.5, qy + feed_bottom, qx + emitter.right, qy + emitter.top)
+        canvas.rect("Metal2", band)
+        canvas.rect("Metal3", upper)
+        for metal in ("Metal2", "Metal3"):
+            canvas.rect(metal, feed)
+        canvas.via("Metal2", upper)
+        over_q2 = box(qx + emitter.left, qy + feed_bottom, qx + emitter.right, qy + emitter.top)
+        canvas.via("Metal2", over_q2)
+        mid_bands.append(band)
+        q2_feeds.append(over_q2)
+    for x, y in q1_at[len(q2_at):]:
+        landing = collector_landing(x, y)
+        q1_landings.append(landing)
+        band = box(x + collector.left, y + collector.bottom, mid_bus.right, y + band_top)
+        upper = box(band.left, y + island_bottom, band.right, y + band_top - BAND_SPACE_UPPER)
+        canvas.rect("Metal2", band)
+        canvas.rect("Metal3", upper)
+        canvas.via("Metal2", upper)
+        mid_bands.append(band)
 
     # Q2 BASE BUS
+    # Metal5 strap over the bus, stitched to it between the mid-node bands, to keep the bypass path short in
+    # resistance and inductance. Metal2 to Metal4 stay free for the mid node.
     b2_right = snap(x2 + base.left - 0.625)
     b2_bus = box(b2_right - BUS_WIDTH, y_low + base.bottom - 2.6, b2_right, q2_at[-1][1] + base.top)
     canvas.rect("Metal1", b2_bus)
     for x, y in q2_at:
         canvas.rect("Metal1", box(b2_right - 0.1, y + base.bottom, x + base.left + 0.1, y + base.top))
-
-    # Metal3 strap over the bus, stitched between the Metal2 crossings of the mid node, to keep the
-    # bypass path short in resistance and inductance
     b2_strap = box(mid_bus.right + 0.5, b2_bus.bottom, b2_right, b2_bus.top)
-    canvas.rect("Metal3", b2_strap)
-    for (_, lower), (_, upper) in zip(q2_at, q2_at[1:]):
-        canvas.stack(box(b2_bus.left, lower + emitter.top + 0.35, b2_bus.right, upper + emitter.bottom - 0.35),
-                     "Metal1", "Metal3")
+    canvas.rect("Metal5", b2_strap)
+    for (_, lower), (_, upper) in zip(q1_at, q1_at[1:]):
+        canvas.stack(box(b2_bus.left, lower + band_top + 0.3, b2_bus.right, upper + collector.bottom - 0.3),
+                     "Metal1", "Metal5")
 
     # RING
     ring_in = box(min(b1_left - RING_CLEAR, psd.left - RING_CLEAR), y_low + psd.bottom - RING_CLEAR,
-                  x2 + psd.right + RING_CLEAR, max(y_high, q2_at[-1][1]) + psd.top + RING_CLEAR)
+                  x2 + psd.right + RING_CLEAR, max(y_high + band_top, q2_at[-1][1] + psd.top) + RING_CLEAR)
     ring_out = ring_in.enlarged(db.DVector(RING_WIDTH, RING_WIDTH))
     ring = db.Region(ring_out.to_itype(layout.dbu)) - db.Region(ring_in.to_itype(layout.dbu))
     for layer, grow in (("Activ", 0.0), ("Metal1", 0.0), ("pSD", 0.1)):
@@ -240,22 +297,77 @@ def draw(params, gds_path, paths_path=None):
                  box(ring_out.left, ring_in.bottom + 0.4, ring_in.left, ring_in.top - 0.4),
                  box(ring_in.right, ring_in.bottom + 0.4, ring_out.right, ring_in.top - 0.4)):
         canvas.cuts("Cont", side, *CONT, 0.1)
-    for edge in (box(gnd_plate.left, ring_out.bottom, gnd_plate.right, ring_in.bottom),
-                 box(gnd_plate.left, ring_in.top, gnd_plate.right, ring_out.top)):
-        canvas.stack(edge, "Metal1", "Metal3")
+
+    # GROUND ON METAL5 AND TOPMETAL1
+    # Metal5 covers the Q1 column and takes the bypass ground tab. TopMetal1 covers both columns up to the
+    # output, so every row returns sideways to the ground bars beside RF_OUT and RF_IN.
+    m5_ground = box(emitter.left, ring_out.bottom - 0.4, emitter.right, ring_out.top)
+    canvas.rect("Metal5", m5_ground)
+    for x, y in q1_at:
+        canvas.via("Metal4", emitter.moved(db.DVector(x, y)))
+    for edge in (box(emitter.left, ring_out.bottom, emitter.right, ring_in.bottom),
+                 box(emitter.left, ring_in.top, emitter.right, ring_out.top)):
+        canvas.stack(edge, "Metal1", "Metal5")
 
     # Q2 COLLECTORS TO RF_OUT
-    out_bus = box(ring_out.right + 0.6, y_low + collector.bottom - 2.0, ring_out.right + 4.6,
-                  q2_at[-1][1] + collector.top + 2.0)
+    out_bus = box(ring_out.right + 0.6, q2_at[0][1] + collector.bottom, ring_out.right + 0.6 + OUT_WIDTH,
+                  q2_at[-1][1] + q2_band_top)
+    q2_landings, out_bands = [], []
     for x, y in q2_at:
-        canvas.rect("Metal2", box(x + collector.left, y + collector.bottom, out_bus.right, y + collector.top))
-        canvas.via("Metal1", box(x + collector.left, y + collector.bottom, x + collector.right, y + collector.top))
+        landing = box(x + collector.left, y + collector.bottom, x + collector.right,
+                      y + collector.top + COLLECTOR_RISE)
+        canvas.rect("Metal1", landing)
+        island = box(landing.left, y + island_bottom, landing.right, landing.top)
+        for metal in ("Metal2", "Metal3"):
+            canvas.rect(metal, island)
+        for metal in ("Metal1", "Metal2", "Metal3"):
+            canvas.via(metal, island)
+        band = box(x + collector.left, y + island_bottom, out_bus.right, y + q2_band_top)
+        for metal in ("Metal4", "Metal5", "TopMetal1"):
+            canvas.rect(metal, band)
+        over_q2 = box(x + collector.left, y + island_bottom, x + collector.right, y + q2_band_top)
+        canvas.via("Metal4", over_q2)
+        canvas.via("Metal5", over_q2)
+        q2_landings.append(island)
+        out_bands.append(band)
     canvas.stack(out_bus, "Metal2", "TopMetal2")
     canvas.label("TopMetal2", "RF_OUT", out_bus.center().x, out_bus.center().y)
 
+    # TopMetal1 over the Q1 column and the gap, TopMetal2 from there over the Q2 column to RF_OUT. Both are cut
+    # into horizontal plates, each lower than the width at which the kit asks for slits. Every row returns
+    # sideways, so no current needs to cross between plates.
+    tm1_ground = box(emitter.left, ring_out.bottom, x2 + collector.left - TOP_SPACE, ring_out.top)
+    count = math.ceil((tm1_ground.height() + TOP_SPACE) / (TOP_PLATE_MAX + TOP_SPACE))
+    pitch = (tm1_ground.height() + TOP_SPACE) / count
+    tm1_plates = [box(tm1_ground.left, tm1_ground.bottom + i * pitch, tm1_ground.right,
+                      tm1_ground.bottom + (i + 1) * pitch - TOP_SPACE) for i in range(count)]
+    for sheet in tm1_plates:
+        canvas.rect("TopMetal1", sheet)
+        # TopMetal1 needs 0.42 um around each TopVia1, Metal5 only 0.1
+        canvas.cuts("TopVia1", box(m5_ground.left + 0.42, sheet.bottom + 0.42, m5_ground.right - 0.42,
+                                   sheet.top - 0.42), 0.42, 0.48, 0.0)
+
+    tm2_plates = [box(tm1_ground.right - GROUND_BAR - 1.0, sheet.bottom, out_bus.left - TOP_SPACE, sheet.top)
+                  for sheet in tm1_plates]
+    overlaps = [box(upper.left, upper.bottom, lower.right, upper.top) for upper, lower in zip(tm2_plates, tm1_plates)]
+    for sheet, overlap in zip(tm2_plates, overlaps):
+        canvas.rect("TopMetal2", sheet)
+        canvas.via("TopMetal1", overlap)
+
+    # GROUND BARS BESIDE RF_OUT ON TOPMETAL2
+    bar_left = box(out_bus.left - TOP_SPACE - GROUND_BAR, out_bus.bottom, out_bus.left - TOP_SPACE, out_bus.top)
+    bar_right = box(out_bus.right + TOP_SPACE, out_bus.bottom, out_bus.right + TOP_SPACE + GROUND_BAR, out_bus.top)
+    rail_top = box(bar_left.left, out_bus.top + TOP_SPACE, bar_right.right, out_bus.top + TOP_SPACE + GROUND_BAR)
+    rail_bottom = box(bar_left.left, out_bus.bottom - TOP_SPACE - GROUND_BAR, bar_right.right,
+                      out_bus.bottom - TOP_SPACE)
+    for part in (box(bar_left.left, rail_bottom.bottom, bar_left.right, rail_top.top),
+                 box(bar_right.left, rail_bottom.bottom, bar_right.right, rail_top.top), rail_top, rail_bottom):
+        canvas.rect("TopMetal2", part)
+    canvas.label("TopMetal2", "GND", bar_left.center().x, bar_left.center().y)
+
     # Q2 BASE DOWN THROUGH THE RING
     b2_foot = box(b2_bus.left, b2_bus.bottom, b2_bus.right, b2_bus.bottom + 1.0)
-    canvas.stack(b2_foot, "Metal1", "Metal3")
+    canvas.stack(b2_foot, "Metal1", "Metal5")
     b2_drop = box(b2_strap.left, b2_bus.bottom, b2_strap.right, ring_out.bottom - 2.0)
     canvas.rect("Metal3", b2_drop)
 
@@ -287,15 +399,11 @@ def draw(params, gds_path, paths_path=None):
     canvas.via("Metal5", island_stack)
 
     # GROUND TAB OF THE BYPASS
-    tab = box(bottom_plate.left, bottom_plate.top - 1.0, gnd_plate.right, ring_out.bottom - 0.4)
+    tab = box(bottom_plate.left, bottom_plate.top - 1.0, m5_ground.right, m5_ground.bottom)
     if tab.right > x_island.left - 1.0:
         raise GeometryError(("bypass.damping_w_um", "core.nx"),
                             "the ground tab of the bypass runs into the damping node")
     canvas.rect("Metal5", tab)
-    gnd_join = box(gnd_plate.left, bottom_plate.top + 0.6, gnd_plate.right, ring_out.bottom - 0.4)
-    canvas.rect("Metal3", box(gnd_plate.left, gnd_join.bottom, gnd_plate.right, gnd_plate.bottom))
-    canvas.stack(gnd_join, "Metal3", "Metal5")
-    canvas.label("Metal3", "GND", gnd_plate.center().x, gnd_plate.center().y)
 
     # Q1 BASE: BALLAST AND DC BLOCK
     canvas.sizes = ("ballast.rppd_w_um", "ballast.rppd_l_um")
@@ -324,28 +432,55 @@ def draw(params, gds_path, paths_path=None):
     feed = box(block_plate.left - 6.0, block_plate.center().y - 4.0, block_plate.left + 1.0,
                block_plate.center().y + 4.0)
     canvas.rect("TopMetal1", feed)
-    canvas.label("TopMetal1", "RF_IN", feed.left + 2.0, feed.center().y)
+    rf_in = box(feed.left, feed.bottom, feed.left + GROUND_BAR, feed.top)
+    canvas.rect("TopMetal2", rf_in)
+    canvas.via("TopMetal1", rf_in)
+    canvas.label("TopMetal2", "RF_IN", rf_in.center().x, rf_in.center().y)
+
+    # GROUND BARS BESIDE RF_IN ON TOPMETAL2
+    # Rails pass above and below the DC block to a spine over the TopMetal1 plates of the Q1 column.
+    rail_in_top = box(rf_in.left, block_plate.top + TOP_SPACE, emitter.left + 0.5 + GROUND_BAR,
+                      block_plate.top + TOP_SPACE + GROUND_BAR)
+    rail_in_bottom = box(rf_in.left, block_plate.bottom - TOP_SPACE - GROUND_BAR, emitter.left + 0.5 + GROUND_BAR,
+                         block_plate.bottom - TOP_SPACE)
+    spine = box(emitter.left + 0.5, rail_in_bottom.bottom, emitter.left + 0.5 + GROUND_BAR, rail_in_top.top)
+    for part in (rail_in_top, rail_in_bottom, spine,
+                 box(rf_in.left, rf_in.top + TOP_SPACE, rf_in.right, rail_in_top.top),
+                 box(rf_in.left, rail_in_bottom.bottom, rf_in.right, rf_in.bottom - TOP_SPACE)):
+        canvas.rect("TopMetal2", part)
+    for sheet in tm1_plates:
+        overlap = box(spine.left, max(spine.bottom, sheet.bottom), spine.right, min(spine.top, sheet.top))
+        if overlap.height() >= 2.0:
+            canvas.via("TopMetal1", overlap)
 
     # PATHS FOR THE INDUCTANCE ESTIMATE
-    # One path per row, from the device to where the connection leaves, measured centre to centre in um.
-    # Ground leaves at the Metal3 to Metal5 join under the emitter column.
+    # One path per row, from the device to where the connection leaves, measured centre to centre in um. Bands
+    # drawn on several metals in parallel are counted as one bar on the middle one. Ground leaves sideways on
+    # TopMetal1 and TopMetal2 to the ground bar beside RF_OUT.
     emitter_rows, output_rows, bypass_rows = {}, {}, {}
+    handover = overlaps[0]
     for row, (x, y) in enumerate(q1_at):
         emitter_rows[f"row {row}"] = [
-            rise("emitter vias", "Metal2", "Metal3", emitter),
-            flat("ground plate", "Metal3", y + emitter.center().y - gnd_join.center().y, gnd_plate.width()),
+            rise("emitter stack", "Metal2", "TopMetal1", emitter),
+            flat("ground plate", "TopMetal1", handover.center().x - (x + emitter.center().x), row_pitch),
+            rise("plate to sheet", "TopMetal1", "TopMetal2", handover),
+            flat("ground sheet", "TopMetal2", bar_left.center().x - handover.center().x, row_pitch),
         ]
-    for row, (x, y) in enumerate(q2_at):
+    stitches = [y + band_top + 0.3 for _, y in q1_at[:-1]]
+    for row, ((x, y), landing, band) in enumerate(zip(q2_at, q2_landings, out_bands)):
         output_rows[f"row {row}"] = [
-            rise("collector vias", "Metal1", "Metal2", collector),
-            flat("collector strap", "Metal2", out_bus.center().x - (x + collector.center().x), collector.height()),
-            flat("output bus", "Metal2", abs(out_bus.center().y - (y + collector.center().y)), out_bus.width()),
+            rise("collector stack", "Metal1", "Metal4", landing),
+            flat("collector band", "Metal5", out_bus.center().x - landing.center().x, band.height()),
+            flat("output bus", "TopMetal2", abs(out_bus.center().y - band.center().y), out_bus.width()),
         ]
+        stitch = min(stitches, key=lambda level: abs(level - (y + base.center().y))) if stitches else b2_foot.top
         bypass_rows[f"row {row}"] = [
-            flat("base strip and stub", "Metal1", x + base.center().x - b2_bus.center().x, base.height()),
-            rise("bus foot", "Metal1", "Metal3", b2_foot),
-            flat("base strap", "Metal3", y + base.center().y - b2_strap.bottom, b2_strap.width()),
-            flat("base drop", "Metal3", b2_strap.bottom - rsil_landing.center().y, b2_drop.width()),
+            flat("base strip and stub", "Metal1", x + base.center().x - b2_bus.center().x
+                 + abs(y + base.center().y - stitch), base.height()),
+            rise("stitch to the strap", "Metal1", "Metal5", box(b2_bus.left, stitch, b2_bus.right, stitch + 1.0)),
+            flat("base strap", "Metal5", stitch - b2_foot.center().y, b2_strap.width()),
+            rise("bus foot", "Metal3", "Metal5", b2_foot),
+            flat("base drop", "Metal3", b2_foot.center().y - rsil_landing.center().y, b2_drop.width()),
             rise("drop vias", "Metal2", "Metal3", rsil_landing),
             flat("resistor pad", "Metal2", rsil_landing.center().y - rsil_top.center().y, rsil_landing.width()),
             rise("upper contact vias", "Metal1", "Metal2", rsil_top),
@@ -354,9 +489,52 @@ def draw(params, gds_path, paths_path=None):
             flat("island", "Metal2", rsil_bottom.center().y - island_stack.center().y, x_island.width()),
             rise("island stack", "Metal2", "TopMetal1", island_stack),
             flat("top plate riser", "TopMetal1", island_stack.center().y - (plate.top - 0.5), tm1_up.width()),
-            flat("ground tab", "Metal5", gnd_join.center().y - (bottom_plate.top - 0.5), tab.width()),
-            rise("tab to ground plate", "Metal3", "Metal5", gnd_join),
+            flat("ground tab", "Metal5", m5_ground.bottom - (bottom_plate.top - 0.5), tab.width()),
         ]
+
+    # CURRENT PATHS FOR THE DENSITY CHECK
+    # Each path carries its share of the cell's DC current. A leg runs where the whole share flows, and a cut
+    # leg counts the cuts that the share must pass.
+    bands = ("Metal2", "Metal3")
+    q1_share, q2_share = 1 / len(q1_at), 1 / len(q2_at)
+    currents = {}
+    for row, ((x, y), landing) in enumerate(zip(q1_at, q1_landings)):
+        emitter_plate = emitter.moved(db.DVector(x, y))
+        pitch_box = box(emitter_plate.left, y - row_pitch / 2, emitter_plate.right, y + row_pitch / 2)
+        currents[f"Q1 emitter row {row}"] = {"share": q1_share, "legs": [
+            cut("Via2", emitter_plate), cut("Via3", emitter_plate), cut("Via4", emitter_plate),
+            cut("TopVia1", pitch_box)]}
+        legs = [cut("Via1", landing)]
+        if row < len(q2_at):
+            (qx, qy), feed = q2_at[row], q2_feeds[row]
+            level = feed.center().y
+            legs += [leg(bands, (x + collector.right, level), (qx + emitter.left, level)),
+                     cut("Via2", feed)]
+        else:
+            level = mid_bands[row].center().y
+            legs.append(leg(bands, (x + collector.right, level), (mid_bus.center().x, level)))
+        currents[f"Q1 collector row {row}"] = {"share": q1_share, "legs": legs}
+    for index, (sheet, overlap, upper) in enumerate(zip(tm1_plates, overlaps, tm2_plates)):
+        served = [y for _, y in q1_at if min(tm1_plates, key=lambda other: abs(other.center().y - y)) is sheet]
+        if served:
+            level = sheet.center().y
+            currents[f"ground plate {index}"] = {"share": len(served) * q1_share, "legs": [
+                leg(["TopMetal1"], (emitter.center().x, level), (overlap.center().x, level)),
+                cut("TopVia2", overlap),
+                leg(["TopMetal2"], (overlap.center().x, level), (bar_left.center().x, level))]}
+    for row, (island, band) in enumerate(zip(q2_landings, out_bands)):
+        entry = box(out_bus.left, band.bottom, out_bus.right, band.top)
+        currents[f"Q2 collector row {row}"] = {"share": q2_share, "legs": [
+            cut("Via1", island), cut("Via2", island), cut("Via3", island),
+            leg(("Metal4", "Metal5", "TopMetal1"), (island.right, band.center().y), (out_bus.left, band.center().y)),
+            cut("TopVia2", entry)]}
+    port = out_bus.center().y
+    for name, ends in (("upper", [band for band in out_bands if band.center().y > port]),
+                       ("lower", [band for band in out_bands if band.center().y <= port])):
+        if ends:
+            far = max(ends, key=lambda band: abs(band.center().y - port)).center().y
+            currents[f"RF_OUT bus, {name} half"] = {"share": len(ends) * q2_share, "legs": [
+                leg(METALS[1:], (out_bus.center().x, far), (out_bus.center().x, port))]}
 
     refuse_outside(top, owners)
     layout.write(str(gds_path))
@@ -365,6 +543,10 @@ def draw(params, gds_path, paths_path=None):
         connections = {"bypass": bypass_rows, "emitter": emitter_rows, "output": output_rows}
         paths = {"cell": params["cell"], "gds": Path(gds_path).name, "unit": "um", "connections": connections}
         paths_path.write_text(json.dumps(paths, indent=1) + "\n")
+    if currents_path is not None:
+        currents_path.parent.mkdir(parents=True, exist_ok=True)
+        data = {"cell": params["cell"], "gds": Path(gds_path).name, "unit": "um", "paths": currents}
+        currents_path.write_text(json.dumps(data, indent=1) + "\n")
     return layout
 
 
@@ -393,13 +575,16 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "pa_unit.gds"))
     parser.add_argument("--paths", help="path segments for the inductance estimate "
                         "(default: paths.json in the cell's build folder next to the GDS folder)")
+    parser.add_argument("--currents", help="current paths for the density check (default: currents.json beside "
+                        "the paths)")
     args = parser.parse_args(argv)
     try:
         params = design.load(args.design)
         out = Path(args.out)
         out.parent.mkdir(parents=True, exist_ok=True)
         paths = Path(args.paths) if args.paths else out.parent.parent / params["cell"] / "paths.json"
-        draw(params, out, paths)
+        currents = Path(args.currents) if args.currents else paths.parent / "currents.json"
+        draw(params, out, paths, currents)
     except (design.DesignError, GeometryError, RuntimeError) as error:
         sys.exit(f"layout: {error}")
     print(f"layout: wrote {out}")

@@ -26,6 +26,10 @@ def build(root, capsys):
     return code, out.out, out.err
 
 
+BUILT = ["build/gds/pa_unit.gds", "build/pa_unit/currents.json", "build/pa_unit/pa_unit.spice",
+         "build/pa_unit/paths.json"]
+
+
 def views_left(root):
     return sorted(str(path.relative_to(root)) for path in (root / "build").rglob("*") if path.is_file()) \
         if (root / "build").exists() else []
@@ -37,7 +41,7 @@ def views_left(root):
 def test_a_good_build_writes_every_view_and_a_summary(tmp_path, capsys):
     code, out, err = build(tree(tmp_path), capsys)
     assert code == 0, err
-    assert views_left(tmp_path) == ["build/gds/pa_unit.gds", "build/pa_unit/pa_unit.spice", "build/pa_unit/paths.json"]
+    assert views_left(tmp_path) == BUILT
     devices = PARAMS["q1_devices"] + PARAMS["q2_devices"]
     assert f"{devices} npn13G2 ({devices * PARAMS['nx']} emitters)" in out
     assert f"bypass {design.mim_pf(PARAMS['bypass_w_um'], PARAMS['bypass_l_um']):.3f} pF" in out
@@ -92,10 +96,10 @@ def test_a_new_build_removes_the_derived_views_and_says_so(tmp_path, capsys):
     root = tree(tmp_path)
     assert build(root, capsys)[0] == 0
     plant_derived(root)
-    write_design(root, edited({"set": {"core.q1_devices": 7}}))
+    write_design(root, edited({"set": {"core.q2_devices": 7}}))
     code, out, _ = build(root, capsys)
     assert code == 0
-    assert views_left(root) == ["build/gds/pa_unit.gds", "build/pa_unit/pa_unit.spice", "build/pa_unit/paths.json"]
+    assert views_left(root) == BUILT
     assert "removed  build/extracted/pa_unit.spice, build/pa_unit/bench.inc, build/pa_unit/bench.json" in out
 
     # benches then refuse to size on the older extraction

@@ -5,7 +5,7 @@ import sys
 import pytest
 
 from anole import inductance
-from conftest import CASES, DESIGN, ROOT
+from conftest import CASES, DESIGN, PARAMS, ROOT
 
 PATHS = CASES / "inductance_paths.json"
 
@@ -197,6 +197,10 @@ def test_the_layout_writes_a_path_per_row(tmp_path, stack):
                     "--out", str(tmp_path / "pa_unit.gds"), "--paths", str(tmp_path / "paths.json")],
                    check=True, capture_output=True)
     found = inductance.estimate(inductance.read_paths(tmp_path / "paths.json"), stack)
-    assert all(len(found[name]["rows"]) == 6 for name in inductance.CONNECTIONS)
-    # the top row is farthest from the ground join and from the bypass
-    assert found["emitter"]["row"] == "row 5" and found["bypass"]["row"] == "row 5"
+    assert len(found["emitter"]["rows"]) == PARAMS["q1_devices"]
+    assert len(found["output"]["rows"]) == len(found["bypass"]["rows"]) == PARAMS["q2_devices"]
+    # every row returns sideways to the ground bar, so all emitter rows are alike; the top row is farthest from
+    # the bypass
+    emitter = found["emitter"]["rows"].values()
+    assert max(emitter) - min(emitter) < 1e-9
+    assert found["bypass"]["row"] == f"row {PARAMS['q2_devices'] - 1}"

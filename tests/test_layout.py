@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 import pytest
 
-from anole import design, netlist
+from anole import density, design, netlist
 from conftest import DESIGN, ROOT, edited, instances
 from test_netlist import write_design
 
@@ -18,8 +18,9 @@ EMWIND = (33, 0)
 
 
 def draw(design_path, gds):
-    subprocess.run([sys.executable, str(GENERATOR), "--design", str(design_path), "--out", str(gds)], check=True,
-                   capture_output=True)
+    subprocess.run([sys.executable, str(GENERATOR), "--design", str(design_path), "--out", str(gds),
+                    "--paths", str(gds.parent / "paths.json"), "--currents", str(gds.parent / "currents.json")],
+                   check=True, capture_output=True)
     layout = db.Layout()
     layout.read(str(gds))
     return layout
@@ -49,6 +50,21 @@ def refused(tmp_path, case):
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
     return draw(DESIGN, tmp_path_factory.mktemp("layout") / "pa_unit.gds")
+
+
+def test_every_current_path_of_the_drawing_traces(drawn, tmp_path_factory):
+    folder = max(tmp_path_factory.getbasetemp().glob("layout*"))
+    paths = density.read_paths(folder / "currents.json")
+    rows = density.check(folder / "pa_unit.gds", paths, current_ma=1.0)
+    params = design.load(DESIGN)
+    names = {row.path for row in rows}
+    for row in range(params["q1_devices"]):
+        assert {f"Q1 emitter row {row}", f"Q1 collector row {row}"} <= names
+    for row in range(params["q2_devices"]):
+        assert f"Q2 collector row {row}" in names
+    # a share of the whole current passes every layer change of the ground and output paths
+    layers = {row.layer for row in rows}
+    assert {"Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2", "TopMetal1", "TopMetal2"} <= layers
 
 
 def test_every_port_is_labelled_on_metal_in_the_top_cell(drawn):

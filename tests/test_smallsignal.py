@@ -145,10 +145,22 @@ def test_the_bench_deck_at_typical(tmp_path):
     assert mu_from_stability_circle(s11, s12, s21, s22) == pytest.approx(found["mu_min"], abs=1e-4)
     assert found["mu_min"] == pytest.approx(stability.mu_factor(s11, s12, s21, s22), abs=1e-9)
 
-    # Port order, and the gain against the tool's prediction, whose two-port feeds VB2 through the load-pull's
-    # feed rather than the 1 uH choke of this deck
+    # Port order
     f0 = int(np.argmin(np.abs(hz - F0)))
     assert abs(table[f0, 6] + 1j * table[f0, 7]) > 10 * abs(table[f0, 4] + 1j * table[f0, 5])
+
+
+@pytest.mark.kit
+def test_the_bench_gain_against_the_prediction(tmp_path):
+    # The tool's two-port feeds VB2 through the load-pull's feed, and this deck through the bias tee's choke. The
+    # deck is run once more with the load-pull's feed, where its gain must equal the prediction.
+    deck = spice.bench(DECK, "typical", built(EXTRACTED))
+    for line, fed in (("LVB2 cascode base2 {tee_l}", "LVB2 cascode base2 {feed_l}"),
+                      ("RVB2 cascode base2 {bench_q * omega0 * tee_l}", "RVB2 cascode base2 {feed_r}")):
+        assert line in deck
+        deck = deck.replace(line, fed)
+    spice.run(deck, tmp_path, "smallsignal")
+    found = smallsignal.figures(tmp_path)
     predicted = json.loads(built(BENCH_JSON).read_text())["gain_db"]
-    assert found["gain_peak_y1_db"] == pytest.approx(predicted["peak_y1"], abs=0.3)
-    assert found["gain_peak_y2_db"] == pytest.approx(predicted["peak_y2"], abs=0.3)
+    assert found["gain_peak_y1_db"] == pytest.approx(predicted["peak_y1"], abs=0.1)
+    assert found["gain_peak_y2_db"] == pytest.approx(predicted["peak_y2"], abs=0.1)

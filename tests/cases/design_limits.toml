@@ -14,12 +14,12 @@ error = "core.q2_devices"
 
 [[case]]
 name = "Q2 one device larger than Q1"
-set = { "core.q2_devices" = 7 }
+set = { "core.q1_devices" = 6, "core.q2_devices" = 7 }
 error = "core.q2_devices"
 
 [[case]]
 name = "Q2 equal to Q1"
-set = { "core.q2_devices" = 6 }
+set = { "core.q1_devices" = 6, "core.q2_devices" = 6 }
 
 [[case]]
 name = "single device each"

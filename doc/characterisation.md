@@ -1,18 +1,20 @@
 # Characterisation of the pa_unit core
 
-The first-cut core is six npn13G2 (Nx = 8) in each of Q1 and Q2, 48 emitters per device, with the cascode base at 1.5 V, the 39 um bypass MIM behind a 3 ohm rsil, a 30 um DC block and a 200 ohm rppd ballast. We measured it with the smallsignal and loadpull benches on the extracted netlist and on the schematic at the three RF corners, first with the benches as first written and again after the repairs of their measurement code. Every figure below comes from those benches and the runs named with it. All runs were made on 2026-12-20 from this repository.
+The core is eight npn13G2 (Nx = 8) in each of Q1 and Q2, 64 emitters per device, with Q1 at 11 mA and the cascode base at 1.4 V, the point that the feasibility probe on the schematic found (F-1 of the design review). It keeps the first cut's 39 um bypass MIM behind a 3 ohm rsil, the 30 um DC block and the 200 ohm rppd ballast, and it is drawn anew for current density and ground. The first cut was six npn13G2 (Nx = 8) per device, 48 emitters, with Q1 at 7.6 mA and the cascode base at 1.5 V. We measured both with the smallsignal and loadpull benches on the extracted netlist at the three RF corners, and the first cut also on the schematic and before and after the repairs of the benches' measurement code. Every figure below comes from those benches and the runs named with it. All runs were made on 2026-12-20 from this repository.
 
 ## Conditions
 
 The bias network is not built yet, so the benches use ideal stand-ins for it.
 
-- Q1 carries 7.6 mA at every corner. The deck searches VB1 for that collector current, as the bias reference will set it. VB1 hangs from the VDD rail, so Q1's base current is drawn from VDD as the follower will draw it.
-- VB2 is 1.5 V at DC. The smallsignal bench feeds it through a 1 uH choke, because the cascode base buffer runs on microamps at rest and only the bypass holds the base at RF. The loadpull bench feeds it through 20 nH in parallel with 47 ohm, a stand-in for the buffer under drive that is damped against the bypass, so that each drive step settles. The tool's AC run, from which the pin targets and the match are sized, used the 1 uH choke in the first runs and now uses the load-pull's feed (below).
+- Q1 carries 11 mA at every corner (7.6 mA in the first cut). The deck searches VB1 for that collector current, as the bias reference will set it. VB1 hangs from the VDD rail, so Q1's base current is drawn from VDD as the follower will draw it.
+- VB2 is 1.4 V at DC (1.5 V in the first cut). The smallsignal bench feeds it through a 1 uH choke, because the cascode base buffer runs on microamps at rest and only the bypass holds the base at RF. The loadpull bench feeds it through 20 nH in parallel with 47 ohm, a stand-in for the buffer under drive that is damped against the bypass, so that each drive step settles. The tool's AC run, from which the pin targets and the match are sized, used the 1 uH choke in the first runs and now uses the load-pull's feed (below).
 - The load points are the plan's Y1'(1) = 40 + j17.3 mS, Y2'(1) = 40 - j17.3 mS and the 10 mS back-off point. Each is taken at the intrinsic collector, so the pin sees it minus the cell's output admittance.
 
 An earlier set of runs tied VB2 straight to an ideal source. That shorts the cascode base at RF, so those runs never saw the bypass. Their figures appear only in the attempts below.
 
-`anole benches pa_unit` sized the bench networks from a two-port AC run at typical and 7.6 mA. The table gives the first runs, with VB2 through the 1 uH choke.
+For the 64-emitter core, `anole benches pa_unit` reads an output admittance of 1.66 + j53.27 mS and an input impedance of 7.27 - j11.96 ohm on the extracted cell at typical and 11 mA, with VB2 through the load-pull's feed, and predicts 12.69 dB into the peak-power loads. The schematic reads 1.36 - j13.84 ohm at its input (`anole benches pa_unit --netlist build/pa_unit/pa_unit.spice`), so extraction again adds about 6 ohm. The output conductance was -0.03 mS on the first cut.
+
+For the first cut, `anole benches pa_unit` sized the bench networks from a two-port AC run at typical and 7.6 mA. The table gives the first runs, with VB2 through the 1 uH choke.
 
 | figure | extracted | schematic |
 |---|---|---|
@@ -28,6 +30,38 @@ Every pin target is inductive, so the tuning inductor goes to VCC and carries th
 With VB2 through the load-pull's feed, the extracted cell's output admittance reads -0.03 + j32.33 mS and its input 7.73 - j16.26 ohm. The choke had left the cell in the load-pull at its target plus 0.56 + j0.72 mS. The pin targets are now 40.03 - j15.03, 40.03 - j49.63 and 10.03 - j32.33 mS, and the tool predicts 12.58 dB into the peak-power loads. One ngspice run reads the cell's output admittance at RF_OUT with the source and match at its input, and each load network alone at its pin (`test_networks_alone_present_their_targets_in_ngspice`). The cell read -0.027 + j32.331 mS against the tool's -0.027 + j32.325 mS, and cell and back-off network summed to 9.9996 + j0.006 mS against the 10 mS load.
 
 ## Results
+
+### The 64-emitter core
+
+The figures below come from `signoff run signoff/pa_unit.toml` on this tree (the 64-emitter columns) and from the same command on the first cut at commit 4f5cc79. The middle columns are the first cut's drawing, generated by that commit's `layout/pa_unit.py`, at the new size and operating point (`signoff run` in a copy of the tree). Gain is the range of the ten mismatch samples. Every load-pull figure is the worse of the two peak-power loads, and V_CB is read at the gating drive.
+
+| figure | limit | first cut typ / slow / fast | first cut's drawing at 64 emitters | 64-emitter core |
+|---|---|---|---|---|
+| gain (dB), ten samples | >= 14 | 11.97-12.62 / 8.72-9.40 / 15.58-16.26 | 12.19-12.84 / 8.81-9.48 / 15.90-16.66 | 11.87-12.52 / 8.48-9.14 / 15.61-16.34 |
+| OP1dB (dBm) | >= 15 | 17.30 / 15.80 / 18.48 | 16.65 / 14.40 / 17.98 | 16.26 / 13.94 / 17.45 |
+| peak efficiency (%) | >= 40 | 42.70 / 39.30 / 44.04 | 42.34 / 37.55 / 43.04 | 41.88 / 36.85 / 42.91 |
+| back-off efficiency (%) | >= 35 | 44.17 / 39.25 / 47.39 | 28.14 / 22.90 / 32.82 | 21.75 / 18.39 / 29.55 |
+| Psat at 3 dB (dBm), stretch | >= 18 | 18.02 / 16.65 / 19.03 | 17.73 / 15.94 / 18.98 | 17.58 / 15.81 / 18.82 |
+| AM-PM (deg), stretch | <= 10 | 5.40 / 5.90 / 12.75 | 5.16 / 3.99 / 11.85 | 4.39 / 4.96 / 11.33 |
+| least mu, stretch | >= 1 | 0.72 / 0.76 / 0.67 | 0.68 / 0.72 / 0.63 | 0.67 / 0.71 / 0.63 |
+| peak V_CB (V), stretch | <= 3.8 | 3.44 / 3.00 / 3.86 | 3.49 / 3.06 / 3.92 | 3.42 / 3.01 / 3.82 |
+| gating drive (dBm available) | | 9.12 / 11.51 / 6.29 | 9.82 / 11.33 / 7.27 | 9.95 / 11.50 / 7.40 |
+| DC collector current at the gating drive (mA) | | 71.2 / 56.4 / 87.0 | 66.9 / 52.5 / 84.1 | 65.8 / 51.9 / 81.9 |
+
+The move to 64 emitters does not reach the peak efficiency row on the extracted cell. Against the first cut, at slow_hot, peak efficiency falls by 2.45 points, OP1dB by 1.86 dB and back-off efficiency by 20.9 points, and gain by 0.24 dB. Compression point and back-off efficiency, which the first cut met, now miss. Most of each loss comes with the new size and operating point, since the first cut's drawing at 64 emitters loses 1.75 points, 1.40 dB and 16.4 points. The new drawing costs 0.7 points, 0.46 dB and 4.5 points more, for the reason given under the layout below. The feasibility probe's 41.1 % was read on the schematic with ideal input wiring.
+
+One attempt separates the operating point from the size. With the cascode base at 1.5 V instead of 1.4 V, and everything else as above, the 64-emitter core meets the peak efficiency and compression rows at every corner, and its peak V_CB falls under the least BVCBO (`signoff sim signoff/pa_unit.toml loadpull --corner slow_hot,typical` and `--corner fast_cold` in a copy of the tree).
+
+| figure, cascode base at 1.5 V | typical | slow_hot | fast_cold |
+|---|---|---|---|
+| OP1dB (dBm) | 17.66 | 15.61 | 18.75 |
+| peak efficiency (%) | 44.10 | 41.06 | 45.37 |
+| back-off efficiency (%) | 21.82 | 18.44 | 29.37 |
+| Psat at 3 dB (dBm) | 18.43 | 16.92 | 19.49 |
+| AM-PM (deg) | 7.07 | 5.39 | 15.06 |
+| peak V_CB (V) | 3.31 | 2.90 | 3.71 |
+
+At 1.4 V the mid node sits about 0.6 V above ground, so Q1 runs close to its knee as the collector swings. The plan took 1.4 V for the bias power row, which the power bench does not measure yet: on the schematic the lower cascode base saved 19 to 29 uW of Q2 base current, and the probe's point at 1.5 V and 10 mA booked 108.5 uW against the 100 uW limit. AM-PM at fast_cold also grows at 1.5 V. The back-off load's gain falls from small signal on both cores, but the 64-emitter core reaches 3 dB compression there at 7.7 dBm out at slow_hot, against 12.1 dBm on the first cut, where its efficiency is 19 % against 40 %. The back-off point is the plan's fixed 10 mS, not yet the trajectory's for the larger core. We keep the inputs at the probe's point until the operating point is mapped on the extracted cell.
 
 ### First runs
 
@@ -77,6 +111,48 @@ The load-pull also reads, at 3 dB compression, what the bias network must supply
 | Q2 base current, least to most (uA) | +17.0 to +123.2 | +63.6 to +318.8 | -127.7 to -15.9 |
 | largest DC collector current of any step (mA) | 80.7 | 60.4 | 108.0 |
 
+## Layout of the 64-emitter core
+
+The core is drawn as two columns of eight rows. Q2's rows sit half a row higher than Q1's, so each Q1 collector band runs straight across the gap onto the Q2 emitter that faces it. Every high-current path is a band of stacked metal between the rows:
+
+| path | layers | drawn |
+|---|---|---|
+| Q1 emitter to ground | Metal2 plate, Metal3 and Metal4 on the plate, Metal5 and TopMetal1 over the column | full via arrays on every plate |
+| Q1 collector to Q2 emitter | Metal1 raised 1.1 um over the collector strip for three rows of Via1, then Metal2 and Metal3 bands 5.0 and 3.9 um high, narrowing to 3.06 um on the Q2 emitter | Metal3 kept 0.83 um from the Q1 emitter stack |
+| Q2 collector to RF_OUT | Metal2 and Metal3 islands on the raised collector, then Metal4, Metal5 and TopMetal1 bands 2.7 um high into the RF_OUT bus | nothing of the mid node above Metal3 over Q2 |
+| ground return | TopMetal1 plates over the Q1 column and the gap, TopMetal2 plates over the Q2 column to the ground bar beside RF_OUT | plates 19.9 um high, under the 30 um at which the kit asks for slits |
+
+RF_OUT is a 4 um bus stacked from Metal2 to TopMetal2, with a TopMetal2 ground bar 2.1 um away on each side, joined by rails above and below it. RF_IN is a TopMetal2 pad on the DC block's feed, with ground bars 2.1 um above and below it on TopMetal2, tied by rails round the DC block to a spine over the TopMetal1 plates. The Q2 base bus has a Metal5 strap, stitched to it between the bands, because Metal2 to Metal4 carry the mid node across the gap.
+
+The first attempt of this drawing ran the mid node on Metal2 to Metal4 over the Q2 emitter and the Q2 collector on Metal2 to Metal4 beside it, 0.25 um apart. Extraction then gave 129 fF from RF_OUT to the mid node and 205 fF from the mid node to ground, against 31 and 67 fF for the first cut's drawing at the same size. The cell's output conductance at f0 read -6.2 mS, and the load-pull compressed by 1 dB at 2.6 dBm at slow_hot. Walls of stacked metal facing each other act as capacitors. The drawing therefore keeps the two nets of Q2 on different layers and holds Metal3 back from the ground stacks. That brought the couplings to 44 and 114 fF and the output conductance to +1.66 mS. What remains above the first cut's drawing is the reason the new drawing reads 0.7 points and 0.46 dB lower than that drawing at the same size.
+
+### Current density
+
+`python -m anole.density` holds the paths above to the limits of the kit's process specification (section 2.15) at the largest DC collector current of the gating drive over the corners. The table gives the worst ratio of current to limit on each layer. The first cut and its drawing at the new size were measured with a copy of the first cut's generator that writes the same kind of path file (`Q1 collector` there ends at the mid bus, and the Q2 emitter feed is a path of its own), at the currents of their own sign-off runs.
+
+| layer | first cut, 87.0 mA | first cut's drawing at 64 emitters, 84.1 mA | 64-emitter core, 81.9 mA |
+|---|---|---|---|
+| Via1 | 1.169 | 0.848 | 0.413 |
+| Metal2 | 16.477 | 11.948 | 0.838 |
+| Via2 | 0.390 | 0.283 | 0.413 |
+| Metal3 | 2.939 | 2.842 | 0.838 |
+| Via3 | 0.319 | 0.308 | 0.413 |
+| Metal4 | 0.279 | 0.270 | 0.263 |
+| Via4 | 0.319 | 0.308 | 0.275 |
+| Metal5 | 0.279 | 0.270 | 0.263 |
+| TopVia1 | | | 0.114 |
+| TopMetal1 | 0.279 | 0.270 | 0.263 |
+| TopVia2 | | | 0.512 |
+| TopMetal2 | 0.279 | 0.270 | 0.263 |
+
+The worst place of the new core is the neck where each Q1 collector band meets its Q2 emitter. Worked by hand, the neck is 0.77 - (-2.285) = 3.055 um high on Metal2 and on Metal3, so it carries 2 x 3.055 x 2 mA/um = 12.22 mA, and each row's share of 81.932 mA is 10.24 mA, which gives 0.838. The check reports the same. On the first cut, the 0.44 um Metal2 collector strap and its 31 Via1 cuts were worked by hand in the same way (0.88 mA and 12.4 mA against 14.50 mA, 16.48 and 1.169), and the check reported the same.
+
+### Emitter return and ground
+
+On the first cut each row's emitter current ran down a 14.8 um Metal3 plate to one ground join below the column. At 14.50 mA per row, one row pitch of that plate is 0.088 ohm x 7.11 / 14.8 = 42.3 mohm, and the five pitches from the top row to the bottom one carry 15 row currents, so the top row's emitter sat 15 x 14.50 mA x 42.3 mohm = 9.2 mV above the bottom row's (2.9 mV more to the join). On the new core every row rises straight through its own via stack to Metal5 and TopMetal1 and returns sideways, so all rows see the same path. Only the plates differ: two carry three rows and one carries two. At 10.24 mA per row, the TopMetal1 part (9.05 um over 19.9 um, 18 mohm per square) is 8.2 mohm and the TopMetal2 part (20.1 um, 11 mohm per square) is 11.1 mohm, so a plate of three rows drops 0.59 mV and a plate of two 0.40 mV. The step between rows is thus about 0.2 mV. This estimate leaves out where along the column each row's current enters the plate.
+
+The first cut had no ground on TopMetal1 or TopMetal2. Its nearest ground to the RF_OUT bus was the Metal1 substrate ring, and to the RF_IN feed the same ring 32.1 um away. Both ports of the new core are on TopMetal2 with ground 2.1 um away on each side. The connection inductances of `doc/inductance.md` read 59.9 pH for the bypass loop (40.6 pH on the first cut), 12.1 pH for the emitter return (22.5 pH) and 21.0 pH for the output (20.9 pH). The bypass loop grew with the Metal5 strap over eight rows.
+
 ## Convergence of the load-pull
 
 `python -m anole.convergence` ran the load-pull of slow_hot, the corner that binds, at largest steps of T/50 to T/400 and tolerances of 1e-3 to 1e-6, and of fast_cold at T/50 to T/200 and 1e-4 to 1e-6, each with the repaired networks on the extracted cell. Its tables are committed as `doc/convergence.txt` and `doc/convergence_fast_cold.txt`, each with the command that made it. At slow_hot:
@@ -118,7 +194,9 @@ No size in the design inputs closes the gain gap without breaking efficiency. Th
 
 ## Stability with inductance
 
-`python -m anole.stability` inserts the connection inductances of `doc/inductance.md` (bypass loop 40.6 pH, emitter return 22.5 pH, output 20.9 pH) into the schematic, with VB2 through a 1 uH choke. It fails at every corner, at 1x and 2x, at 7.6 mA and at DC currents of 20 to 90 mA. In a run on this tree with the via heights of the kit's 2.5D stack, Re(Zout) falls to -6.9 to -21.7 ohm between 30 and 34 GHz at 1x, and to -15.5 to -36.7 ohm at 2x. With no inductance inserted, mu is still 0.32 to 0.66. The first runs, with the bypass loop at 41.8 pH from via heights that counted each metal twice, read -7.3 to -22.5 ohm and -16.0 to -37.5 ohm. At 7.6 mA it reads 0.621, 0.658 and 0.578 at typical, slow_hot and fast_cold, the same as the smallsignal bench on the schematic, whose run is a second simulation of the same figure.
+`python -m anole.stability` inserts the connection inductances of `doc/inductance.md` into the schematic, with VB2 through a 1 uH choke. On the 64-emitter core (bypass loop 59.9 pH, emitter return 12.1 pH, output 21.0 pH) it fails at every corner, at 1x and 2x, at 11 mA and at DC currents of 20 to 90 mA. In a run on this tree, Re(Zout) falls to -10.3 to -24.1 ohm between 27 and 30 GHz at 1x, and to -12.1 to -29.0 ohm between 24 and 27 GHz at 2x, and mu is 0.32 to 0.54 with no inductance inserted. The paragraphs below are the first cut's.
+
+On the first cut (bypass loop 40.6 pH, emitter return 22.5 pH, output 20.9 pH) it failed at every corner, at 1x and 2x, at 7.6 mA and at DC currents of 20 to 90 mA. In a run with the via heights of the kit's 2.5D stack, Re(Zout) falls to -6.9 to -21.7 ohm between 30 and 34 GHz at 1x, and to -15.5 to -36.7 ohm at 2x. With no inductance inserted, mu is still 0.32 to 0.66. The first runs, with the bypass loop at 41.8 pH from via heights that counted each metal twice, read -7.3 to -22.5 ohm and -16.0 to -37.5 ohm. At 7.6 mA it reads 0.621, 0.658 and 0.578 at typical, slow_hot and fast_cold, the same as the smallsignal bench on the schematic, whose run is a second simulation of the same figure.
 
 We tried the sizes in the design inputs against it, at typical.
 
@@ -155,6 +233,10 @@ More series resistance and more capacitance both make it worse. A larger capacit
 The load-pull transients were timed with `farm-bench` on this 8-core machine.
 
 ## Not run
+
+- The convergence study on the 64-emitter core. `doc/convergence.txt` and `doc/convergence_fast_cold.txt` are the first cut's, and the bench keeps their step and tolerance.
+- The schematic columns of the 64-emitter core, and the attempt at 1.5 V with mismatch samples or the stability check.
+- The mutual-inductance estimate of the bypass on the 64-emitter core.
 
 - The load-pull along the whole trajectory, and the load-pull transient with the inductances inserted.
 - The schematic columns and the attempts after the measurement repairs.

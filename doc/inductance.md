@@ -4,11 +4,11 @@ Extraction of pa_unit gives capacitance and resistance but no inductance, and a 
 
 | connection | drawn path | inserted in the stability testbench |
 |---|---|---|
-| bypass | Q2 base strip and stub, Metal1 base bus with its Metal3 strap, Metal3 drop, rsil damping resistor, Metal2 island and its stack, TopMetal1 riser to the MIM top plate, then from the MIM bottom plate the Metal5 ground tab and its stack down to the Metal3 ground plate | between the MIM bottom plate and GND |
-| emitter | Q1 emitter plate, its Via2 field and the Metal3 ground plate down to the ground join | between the Q1 emitters and GND |
-| output | Q2 collector strip, its Via1 field, the Metal2 collector strap and the Metal2 level of the RF_OUT bus up to the RF_OUT label | between the Q2 collectors and RF_OUT |
+| bypass | Q2 base strip and stub, the Metal1 base bus to the nearest stitch, the stitch up to the Metal5 strap, the strap down to the bus foot, the foot down to the Metal3 drop, rsil damping resistor, Metal2 island and its stack, TopMetal1 riser to the MIM top plate, then from the MIM bottom plate the Metal5 ground tab up to the Metal5 ground plate | between the MIM bottom plate and GND |
+| emitter | Q1 emitter plate and its stack up to TopMetal1, the TopMetal1 plate sideways to where it hands over to TopMetal2, and the TopMetal2 plate on to the ground bar beside RF_OUT | between the Q1 emitters and GND |
+| output | Q2 collector strip, its stack up to Metal4, the collector band (Metal4, Metal5 and TopMetal1, taken on Metal5) and the RF_OUT bus (taken on TopMetal2) up to the RF_OUT label | between the Q2 collectors and RF_OUT |
 
-Ground leaves the cell at the ground join, the Metal3 to Metal5 stack below the emitter column where the bypass tab lands. It is the only place where ground reaches above Metal3 today.
+Ground leaves every Q1 row sideways on the TopMetal1 and TopMetal2 plates to the ground bar beside RF_OUT, where GND is labelled. The bypass tab lands on the Metal5 ground plate below the Q1 column.
 
 ## Method
 
@@ -43,24 +43,25 @@ A Metal2 to Metal3 field, for example, is 3.275 - 2.245 = 1.03 um long, and the 
 
 ## Results
 
-The figures below are the output of `python -m anole.inductance` on the `build/pa_unit/paths.json` of the present layout.
+The figures below are the output of `python -m anole.inductance` on the `build/pa_unit/paths.json` of the 64-emitter core. The first cut read 40.6 pH (bypass, top row), 22.5 pH (emitter, top row) and 20.9 pH (output).
 
-| connection | worst row | L (pH) | rows 0 to 5 (pH) |
+| connection | worst row | L (pH) | rows 0 to 7 (pH) |
 |---|---|---|---|
-| bypass | row 5 (top) | 40.6 | 14.3, 18.0, 22.9, 28.4, 34.3, 40.6 |
-| emitter | row 5 (top) | 22.5 | 3.0, 6.0, 9.6, 13.6, 17.9, 22.5 |
-| output | row 0 (bottom, row 5 equal) | 20.9 | 20.9, 16.2, 12.5, 12.5, 16.2, 20.9 |
+| bypass | row 7 (top) | 59.9 | 24.9, 24.1, 29.0, 34.5, 40.4, 46.6, 53.2, 59.9 |
+| emitter | every row alike | 12.1 | 12.1 at every row |
+| output | row 7 (top) | 21.0 | 20.6, 15.9, 11.8, 8.8, 9.0, 12.1, 16.2, 21.0 |
 
 Row 0 is the lowest device of each column. A segment given as "A to B" is a via field.
 
-Bypass, row 5:
+Bypass, row 7:
 
 | segment | layer | l (um) | w (um) | t (um) | L (pH) |
 |---|---|---|---|---|---|
-| base strip and stub | Metal1 | 8.725 | 0.24 | 0.42 | 6.62 |
-| bus foot | Metal1 to Metal3 | 2.025 | 1.30 | 1.00 | 0.53 |
-| base strap | Metal3 | 38.27 | 3.345 | 0.49 | 26.91 |
-| base drop | Metal3 | 3.92 | 3.345 | 0.49 | 1.12 |
+| base strip and stub | Metal1 | 11.925 | 0.24 | 0.42 | 9.78 |
+| stitch to the strap | Metal1 to Metal5 | 4.085 | 1.30 | 1.00 | 1.55 |
+| base strap | Metal5 | 52.345 | 3.345 | 0.49 | 40.03 |
+| bus foot | Metal3 to Metal5 | 2.06 | 1.30 | 1.00 | 0.55 |
+| base drop | Metal3 | 4.42 | 3.345 | 0.49 | 1.35 |
 | drop vias | Metal2 to Metal3 | 1.03 | 4.96 | 1.50 | 0.16 |
 | resistor pad | Metal2 | 1.18 | 4.96 | 0.49 | 0.16 |
 | upper contact vias | Metal1 to Metal2 | 0.995 | 4.96 | 0.26 | 0.14 |
@@ -69,35 +70,36 @@ Bypass, row 5:
 | island | Metal2 | 2.38 | 4.96 | 0.49 | 0.42 |
 | island stack | Metal2 to TopMetal1 | 5.185 | 4.96 | 3.50 | 1.11 |
 | top plate riser | TopMetal1 | 5.32 | 4.96 | 2.00 | 1.29 |
-| ground tab | Metal5 | 6.53 | 14.20 | 0.49 | 1.16 |
-| tab to ground plate | Metal3 to Metal5 | 2.06 | 14.80 | 10.86 | 0.60 |
-| total | | | | | 40.6 |
+| ground tab | Metal5 | 11.96 | 14.20 | 0.49 | 3.02 |
+| total | | | | | 59.9 |
 
-Emitter return, row 5:
-
-| segment | layer | l (um) | w (um) | t (um) | L (pH) |
-|---|---|---|---|---|---|
-| emitter vias | Metal2 to Metal3 | 1.03 | 14.80 | 1.555 | 0.41 |
-| ground plate | Metal3 | 46.50 | 14.80 | 0.49 | 22.13 |
-| total | | | | | 22.5 |
-
-Output, row 0:
+Emitter return, every row:
 
 | segment | layer | l (um) | w (um) | t (um) | L (pH) |
 |---|---|---|---|---|---|
-| collector vias | Metal1 to Metal2 | 0.995 | 14.80 | 0.44 | 0.38 |
-| collector strap | Metal2 | 14.225 | 0.44 | 0.49 | 11.20 |
-| output bus | Metal2 | 17.775 | 4.00 | 0.49 | 9.33 |
-| total | | | | | 20.9 |
+| emitter stack | Metal2 to TopMetal1 | 5.185 | 14.80 | 1.555 | 0.78 |
+| ground plate | TopMetal1 | 9.05 | 7.11 | 2.00 | 2.55 |
+| plate to sheet | TopMetal1 to TopMetal2 | 5.30 | 5.00 | 19.945 | 0.74 |
+| ground sheet | TopMetal2 | 20.125 | 7.11 | 3.00 | 8.03 |
+| total | | | | | 12.1 |
 
-The Metal3 strap of the Q2 base bus is two thirds of the bypass loop, and the top Q1 row sees about seven and a half times the ground inductance of the bottom row, against the layout rule that every row sees the same return.
+Output, row 7:
+
+| segment | layer | l (um) | w (um) | t (um) | L (pH) |
+|---|---|---|---|---|---|
+| collector stack | Metal1 to Metal4 | 3.055 | 14.80 | 0.96 | 0.43 |
+| collector band | Metal5 | 14.225 | 2.725 | 0.49 | 7.77 |
+| output bus | TopMetal2 | 25.175 | 4.00 | 3.00 | 12.76 |
+| total | | | | | 21.0 |
+
+The Metal5 strap of the Q2 base bus is two thirds of the bypass loop, and it grew with the eight rows. Every Q1 row now sees the same ground path, and each row's share of the plates is taken as one row pitch wide.
 
 ## Errors and what is left out
 
-- Mutual terms are left out. In the bypass most segments run one after another in the same direction, so their missing mutual terms make the sum low. Only the riser and the ground tab carry current in opposite directions, 11 um apart, and that term works the other way. A rough filament estimate along the bypass centre line, run once and not kept in the project, put the net missing term at about +6 pH, so the bypass sum is about 15 % low from this cause. The emitter and output paths only turn through right angles, so within each of them the missing mutual terms are zero. Coupling between connections is not modelled at all.
+- Mutual terms are left out. In the bypass most segments run one after another in the same direction, so their missing mutual terms make the sum low. Only the riser and the ground tab carry current in opposite directions, 11 um apart, and that term works the other way. A rough filament estimate along the first cut's bypass centre line, run once and not kept in the project, put the net missing term at about +6 pH, so that bypass sum was about 15 % low from this cause. It was not repeated on the 64-emitter core. The emitter and output paths only turn through right angles, so within each of them the missing mutual terms are zero. Coupling between connections is not modelled at all.
 - The MIM plates are left out, as is any inductance of the capacitor itself, and `cap_cmim` models none. For comparison, the kit's RF MIM model (`cap_rfcmim`) books 0.353 pH per um of plate length plus 0.49 pH times l/w for the plate, which is 14.3 pH for the 39 um plate.
-- Taking the worst row with the whole current errs high, most of all for the emitter return and the output, where six rows share the plate, the straps and the bus.
-- Parallel layers are left out, so the estimate errs high. The Metal3 strap is taken without the Metal1 bus under it, and the output bus is taken on Metal2 alone, while it is a stack up to TopMetal2.
+- Taking the worst row with the whole current errs high, most of all for the output, where eight rows share the bus.
+- Parallel layers are left out, so the estimate errs high. The Metal5 strap is taken without the Metal1 bus under it, the collector band on Metal5 alone and the output bus on TopMetal2 alone, while both are stacks.
 - A via field is taken as a solid bar of its footprint, which errs low, because the vias fill only part of it. The contacts from the poly resistor to Metal1 are left out (about 0.1 pH each).
 - The formula assumes a bar much longer than its cross-section. With the thickness set to zero it stays within 8 % of a numerical integration of a thin tape on every planar segment here (run once, not kept). Via fields that are wider than they are tall lie outside its range, and for the 14.8 um wide fields the figure even grows as the field gets shorter. For the emitter and collector vias it gives six to seven times the thin-tape figure (run once, not kept), but no such field exceeds 0.6 pH.
 - The device wiring inside the npn13G2 PCell is counted only where it is drawn in Metal1 along the path (the base strip). The emitter and collector fingers are left out.
@@ -106,7 +108,7 @@ Note that these errors do not all point to the safe side in the stability check.
 
 ## Use in the stability check
 
-The check reads `build/pa_unit/paths.json` through `anole.inductance` and rewrites a copy of the schematic netlist with the three inductors, lossless to avoid crediting them with damping. It runs the three RF corners at 0x, 1x and 2x the estimates and at the quiescent current and every drive current of the design inputs, and judges 1x and 2x only. Each run has its own folder under `build/stability/` (for example `typical-1x-7.6mA`).
+The check reads `build/pa_unit/paths.json` through `anole.inductance` and rewrites a copy of the schematic netlist with the three inductors, lossless to avoid crediting them with damping. It runs the three RF corners at 0x, 1x and 2x the estimates and at the quiescent current and every drive current of the design inputs, and judges 1x and 2x only. Each run has its own folder under `build/stability/` (for example `typical-1x-11mA`).
 
 - VB2 comes from an ideal source through a 1 uH choke with the bench Q at f0, so that the bypass alone grounds the cascode base at RF. With VB2 tied straight to its source, 1x and 2x of the bypass inductance alone left the least mu and the least Re(Zout) unchanged at typical (7.6 mA and 60 mA).
 - VB1 is set by a DC sweep so that the collector current meets its target within 2 %.
