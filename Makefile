@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 CELLS := pa_unit
 
-.PHONY: all views theory test pytest stability signoff density review clean
+.PHONY: all views theory test pytest stability signoff density thermal bypass review clean
 
 all: views theory
 
@@ -39,6 +39,7 @@ test: views theory
 	echo "make: signoff run signoff/pa_unit.toml: DRC, LVS, extraction and the smallsignal and loadpull benches at every corner, $(SIGNOFF_MINUTES) on two cores; the verdict is its last line"; \
 	signoff run signoff/pa_unit.toml || status=1; \
 	$(BIN)/python -m anole.density || status=1; \
+	$(BIN)/python -m anole.thermal --jobs 2 || status=1; \
 	exit $$status
 
 pytest: views
@@ -53,6 +54,14 @@ signoff: views
 # The current comes from the load-pull of the last sign-off run.
 density: views
 	$(BIN)/python -m anole.density
+
+# The gating drive's currents come from the load-pull of the last sign-off run.
+thermal: views
+	$(BIN)/python -m anole.thermal --jobs 2
+
+# About 800 short runs, a few minutes on 4 jobs; writes the table of doc/bypass_study.md.
+bypass: views
+	$(BIN)/python -m anole.bypass --jobs 4 --out build/bypass_study.txt
 
 # Short decks behind the second review's cases and the device model's drift with the time step, one folder each
 # under build/review. Each corner include holds the locked corner's models and supplies with the design's cascode

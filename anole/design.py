@@ -214,9 +214,10 @@ def check(data):
     out["q1_devices"] = _count(core, "core", "q1_devices", *DEVICES_RANGE)
     out["q2_devices"] = _count(core, "core", "q2_devices", *DEVICES_RANGE)
     out["nx"] = _count(core, "core", "nx", *CORE_NX_RANGE)
-    if out["q2_devices"] > out["q1_devices"]:
-        raise DesignError(f"core.q2_devices: {out['q2_devices']} out of range, "
-                          f"the cascode device must not be larger than core.q1_devices ({out['q1_devices']})")
+    if out["q2_devices"] != out["q1_devices"]:
+        raise DesignError(f"core.q2_devices: {out['q2_devices']} out of range, must equal core.q1_devices "
+                          f"({out['q1_devices']}), because each Q1 row drives the Q2 row above it on a mid node "
+                          f"of its own")
 
     out["bypass_w_um"], out["bypass_l_um"] = _mim(bypass, "bypass")
     if mim_pf(out["bypass_w_um"], out["bypass_l_um"]) < BYPASS_MIN_PF:

@@ -113,7 +113,9 @@ def rewrite(text, inductances, q1_devices, q2_devices, cell="pa_unit"):
 
     expected = {"XQ1": (q1_devices, ("MID", "B1", "GND", "GND")),
                 "XQ2": (q2_devices, ("RF_OUT", "VB2", "MID", "GND"))}
+    mid = re.compile(r"MID\d*$")
     found = {"XQ1": [], "XQ2": [], "XCBYP": []}
+    mids = {}
     for i in range(start + 1, end):
         line = lines[i].strip()
         name = line.split()[0].upper() if line else ""
@@ -130,8 +132,11 @@ def rewrite(text, inductances, q1_devices, q2_devices, cell="pa_unit"):
             continue
         match = DEVICE.match(line)
         count, nodes = expected[group]
-        if not match or tuple(node.upper() for node in match.groups()[1:5]) != nodes:
+        pins = tuple(node.upper() for node in match.groups()[1:5]) if match else ()
+        # the mid node is one net or one per row (MID0, MID1, ...)
+        if not match or tuple("MID" if mid.match(node) else node for node in pins) != nodes:
             raise StabilityError(f"line {i + 1}: {line!r} is not a {group} device on {' '.join(nodes)}")
+        mids.setdefault(match.group(1).upper().split("_", 1)[-1], []).append(pins[0 if group == "XQ1" else 2])
         found[group].append(i)
         if inductances is not None:
             pins = list(match.groups()[1:5])
@@ -147,6 +152,10 @@ def rewrite(text, inductances, q1_devices, q2_devices, cell="pa_unit"):
         if names != wanted:
             raise StabilityError(f"{cell} holds {group} instances {', '.join(names) or 'none'}, "
                                  f"expected {', '.join(wanted)}")
+    for row, nodes in mids.items():
+        if len(set(nodes)) != 1 or (nodes[0] != "MID" and nodes[0] != f"MID{row}"):
+            raise StabilityError(f"row {row}: Q1 and Q2 sit on mid nodes {', '.join(nodes)}, not on one node "
+                                 f"MID or MID{row}")
     if len(found["XCBYP"]) != 1:
         raise StabilityError(f"{cell} holds {len(found['XCBYP'])} XCBYP instances, expected 1")
     if inductances is None:
@@ -211,18 +220,9 @@ def deck(title, corner, bench, target_ma, params):
         "",
         ".control",
         "set num_threads=1",
-        "option numdgt=7",
         "",
         "* COLLECTOR CURRENT SET BY VB1",
-        f"dc VVB1 {start:g} {stop:g} {step:g}",
-        "let collector = -i(vvcc)",
-        f"meas dc vb1_set find v(vb1) when collector={target_ma * 1e-3:.6e}",
-        "set vb1 = $&vb1_set",
-        "alter VVB1 dc = $vb1",
-        "op",
-        "let bias = -i(vvcc) * 1e3",
-        'echo "bias_ma = $&bias"',
-        'echo "vb1_v = $vb1"',
+        *spice.collector_search(start, stop, step, target_ma),
         "",
         "* S-PARAMETERS",
         f"sp lin {POINTS} {START_HZ:g} {STOP_HZ:g}",

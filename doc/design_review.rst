@@ -190,7 +190,7 @@ Rules from the second review
 Rules from the review of the stability study
 ============================================
 
-.. list-table:: Findings R3-1 to R3-5 built so far
+.. list-table:: Findings R3-1 to R3-5 built so far, in part for R3-1
    :header-rows: 1
    :widths: 6 8 30 28 28
 
@@ -199,6 +199,23 @@ Rules from the review of the stability study
      - What the design does
      - The case that breaks the alternative
      - Where it stands
+   * - R3-1
+     - critical
+     - The bypass is sized by a study that runs the schematic core with the
+       loop inductance swept from 0 to 60 pH and the emitter and output
+       estimates inserted, at the three RF corners (``python -m anole.bypass``,
+       ``doc/bypass_study.md``). It compares MIM sizes, series damping from 0
+       to 12 ohm and an R-C leg beside the MIM by least Re(Zout), least mu and
+       gain at f0.
+     - Today's 2.29 pF behind 3 ohm holds Re(Zout) > 0 only with no loop at
+       all and fails at 10 pH at fast_cold, while the drawn loop is 59.9 pH.
+       The 14 pH of the feasibility note is not enough.
+     - The study is built. It recommends 1.10 pF behind 5 ohm, which holds
+       20 pH of loop and MIM plate together, but that falls under the 2.2 pF
+       minimum of DR-7, which the loader enforces. The network, the loop
+       limit in the design inputs, the MIMs on Q2's base bus and the check of
+       the drawn loop are not built
+       (``release1:loadpull:corners:bypass_loop``).
    * - R3-4
      - major
      - The gating drive of each corner is the available power at which the

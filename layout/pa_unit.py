@@ -37,15 +37,17 @@ BUS_WIDTH = 1.3
 
 # BANDS OF THE HIGH-CURRENT PATHS
 BAND_SPACE = 0.3        # Metal2 to Metal4 band to the next row's emitter
-COLLECTOR_RISE = 1.1    # Metal1 drawn above each collector strip for more Via1 rows
+COLLECTOR_RISE = 1.6    # Metal1 drawn above each collector strip for more Via1 rows
 Q2_FEED_DROP = 1.5      # Q2 emitter feed drawn this far below the emitter plate, over the base strip
-ISLAND_LIFT = 0.58      # Q2 collector islands on Metal2 and Metal3 start this far above the strip's bottom
+ISLAND_LIFT = 1.08      # Q2 collector islands on Metal2 and Metal3 start this far above the strip's bottom
+STUB_DROP = 0.54        # Q1 base stubs drawn this far below the base strip, to lower their resistance
 Q2_BAND_SPACE = 0.5     # Q2 collector band to the next row's emitter feed
 BAND_SPACE_UPPER = 0.5  # Q1 collector band on Metal3, further back from the next row's emitter stack
 OUT_WIDTH = 4.0
 TOP_SPACE = 2.1         # TopMetal2 space (2.0 um), also used for TopMetal1
 TOP_PLATE_MAX = 28.0    # TopMetal1 plate height, under the 30 um width that needs slits
 GROUND_BAR = 4.0
+BETA_MIN = 300          # least npn13G2 beta of the process specification, for the base paths' share
 
 
 class GeometryError(ValueError):
@@ -215,11 +217,11 @@ def draw(params, gds_path, paths_path=None, currents_path=None):
     canvas.sizes = ("core.nx",)
     b1_left = snap(psd.left + 0.45)
     b1_right = b1_left + BUS_WIDTH
-    b1_bus = box(b1_left, y_low + base.bottom, b1_right, y_high + collector.top)
+    b1_bus = box(b1_left, y_low + base.bottom - STUB_DROP, b1_right, y_high + collector.top)
     canvas.rect("Metal1", b1_bus)
-    canvas.stack(b1_bus, "Metal1", "Metal2")
+    canvas.stack(b1_bus, "Metal1", "Metal5")
     for x, y in q1_at:
-        canvas.rect("Metal1", box(b1_right - 0.1, y + base.bottom, base.left + 0.1, y + base.top))
+        canvas.rect("Metal1", box(b1_right - 0.1, y + base.bottom - STUB_DROP, base.left + 0.1, y + base.top))
 
     # Q1 EMITTERS UP TO GROUND ON METAL5 AND TOPMETAL1
     for x, y in q1_at:
@@ -242,11 +244,10 @@ def draw(params, gds_path, paths_path=None, currents_path=None):
     # Each Q1 row's collector band runs on Metal2 and Metal3 across the gap and narrows onto the Q2 emitter that
     # faces it. Its Metal3 keeps back from the Q1 emitter stack, and the Q2 collector leaves on Metal4 and above,
     # to avoid walls of stacked metal facing each other: they load the mid node and couple RF_OUT back into it.
-    # The Q2 emitter feed reaches down over the Q2 base strip to widen its neck.
-    mid_left = snap(emitter.right + 0.33)
-    mid_bus = box(mid_left, y_low + collector.bottom, mid_left + 1.4, y_high + band_top)
-    canvas.rect("Metal2", mid_bus)
-    q1_landings, q2_feeds, mid_bands = [], [], []
+    # The Q2 emitter feed reaches down over the Q2 base strip to widen its neck. No bus joins the rows, so each
+    # Q2 carries exactly its own Q1's current and can't take more as it heats.
+    mid_right = snap(emitter.right + 1.73)
+    q1_landings, q2_feeds = [], []
     for (x, y), (qx, qy) in zip(q1_at, q2_at):
         q1_landings.append(collector_landing(x, y))
         band = box(x + collector.left, y + collector.bottom, gap_right, y + band_top)
@@ -259,17 +260,7 @@ def draw(params, gds_path, paths_path=None, currents_path=None):
         canvas.via("Metal2", upper)
         over_q2 = box(qx + emitter.left, qy + feed_bottom, qx + emitter.right, qy + emitter.top)
         canvas.via("Metal2", over_q2)
-        mid_bands.append(band)
         q2_feeds.append(over_q2)
-    for x, y in q1_at[len(q2_at):]:
-        landing = collector_landing(x, y)
-        q1_landings.append(landing)
-        band = box(x + collector.left, y + collector.bottom, mid_bus.right, y + band_top)
-        upper = box(band.left, y + island_bottom, band.right, y + band_top - BAND_SPACE_UPPER)
-        canvas.rect("Metal2", band)
-        canvas.rect("Metal3", upper)
-        canvas.via("Metal2", upper)
-        mid_bands.append(band)
 
     # Q2 BASE BUS
     # Metal5 strap over the bus, stitched to it between the mid-node bands, to keep the bypass path short in
@@ -279,7 +270,7 @@ def draw(params, gds_path, paths_path=None, currents_path=None):
     canvas.rect("Metal1", b2_bus)
     for x, y in q2_at:
         canvas.rect("Metal1", box(b2_right - 0.1, y + base.bottom, x + base.left + 0.1, y + base.top))
-    b2_strap = box(mid_bus.right + 0.5, b2_bus.bottom, b2_right, b2_bus.top)
+    b2_strap = box(mid_right + 0.5, b2_bus.bottom, b2_right, b2_bus.top)
     canvas.rect("Metal5", b2_strap)
     for (_, lower), (_, upper) in zip(q1_at, q1_at[1:]):
         canvas.stack(box(b2_bus.left, lower + band_top + 0.3, b2_bus.right, upper + collector.bottom - 0.3),
@@ -406,16 +397,6 @@ def draw(params, gds_path, paths_path=None, currents_path=None):
     canvas.rect("Metal5", tab)
 
     # Q1 BASE: BALLAST AND DC BLOCK
-    canvas.sizes = ("ballast.rppd_w_um", "ballast.rppd_l_um")
-    b1_drop = box(b1_left, b1_bus.top, b1_right, ring_out.bottom - 2.0)
-    canvas.rect("Metal3", b1_drop)
-    ballast = Device(layout, "rppd", {"w": f"{params['ballast_w_um']}u", "l": f"{params['ballast_l_um']}u"},
-                     canvas.sizes, owners)
-    ballast_bottom, _, _ = hang(canvas, ballast, b1_drop)
-    vb1_pad = box(ballast_bottom.left, ballast_bottom.top, ballast_bottom.right, ballast_bottom.bottom - 2.0)
-    canvas.rect("Metal2", vb1_pad)
-    canvas.label("Metal2", "VB1", vb1_pad.center().x, vb1_pad.bottom + 0.5)
-
     canvas.sizes = ("dc_block.mim_w_um", "dc_block.mim_l_um")
     block = Device(layout, "cmim", {"w": f"{params['block_w_um']}u", "l": f"{params['block_l_um']}u"},
                    canvas.sizes, owners)
@@ -425,10 +406,27 @@ def draw(params, gds_path, paths_path=None, currents_path=None):
     top.insert(db.DCellInstArray(block.cell.cell_index(), db.DTrans(db.DVector(block_x, block_y))))
     block_m5 = block_m5.moved(db.DVector(block_x, block_y))
     block_plate = block.bbox("TopMetal1").moved(db.DVector(block_x, block_y))
-    arm = box(block_m5.right - 1.0, block_m5.center().y - 4.0, b1_right, block_m5.center().y + 4.0)
+    # The feed is as high as the DC block's bottom plate and lands on the base bus, stacked from Metal1 to
+    # Metal5, along all of that height.
+    arm = box(block_m5.right - 1.0, block_m5.bottom, b1_right, block_m5.top)
     canvas.rect("Metal5", arm)
-    landing = box(b1_left, arm.bottom, b1_right, arm.top)
-    canvas.stack(landing, "Metal2", "Metal5")
+    b1_landing = box(b1_left, max(arm.bottom, b1_bus.bottom), b1_right, min(arm.top, b1_bus.top))
+
+    # The ballast hangs beside the landing, below the DC block. Extraction ties every npn13G2 base of the net to
+    # the ballast's terminal, so a ballast far from the landing puts its wiring in series with the bases.
+    canvas.sizes = ("ballast.rppd_w_um", "ballast.rppd_l_um")
+    centre = snap(ring_out.left - 2.5)
+    b1_tap = box(centre - BUS_WIDTH / 2, b1_landing.bottom - 0.5, b1_right, b1_landing.bottom + 1.3)
+    b1_drop = box(centre - BUS_WIDTH / 2, b1_tap.top, centre + BUS_WIDTH / 2, b1_landing.bottom - 3.0)
+    for part in (b1_tap, b1_drop):
+        canvas.rect("Metal3", part)
+    ballast = Device(layout, "rppd", {"w": f"{params['ballast_w_um']}u", "l": f"{params['ballast_l_um']}u"},
+                     canvas.sizes, owners)
+    ballast_bottom, _, _ = hang(canvas, ballast, b1_drop)
+    vb1_pad = box(ballast_bottom.left, ballast_bottom.top, ballast_bottom.right, ballast_bottom.bottom - 2.0)
+    canvas.rect("Metal2", vb1_pad)
+    canvas.label("Metal2", "VB1", vb1_pad.center().x, vb1_pad.bottom + 0.5)
+    canvas.sizes = ("dc_block.mim_w_um", "dc_block.mim_l_um")
     feed = box(block_plate.left - 6.0, block_plate.center().y - 4.0, block_plate.left + 1.0,
                block_plate.center().y + 4.0)
     canvas.rect("TopMetal1", feed)
@@ -504,15 +502,10 @@ def draw(params, gds_path, paths_path=None, currents_path=None):
         currents[f"Q1 emitter row {row}"] = {"share": q1_share, "legs": [
             cut("Via2", emitter_plate), cut("Via3", emitter_plate), cut("Via4", emitter_plate),
             cut("TopVia1", pitch_box)]}
-        legs = [cut("Via1", landing)]
-        if row < len(q2_at):
-            (qx, qy), feed = q2_at[row], q2_feeds[row]
-            level = feed.center().y
-            legs += [leg(bands, (x + collector.right, level), (qx + emitter.left, level)),
-                     cut("Via2", feed)]
-        else:
-            level = mid_bands[row].center().y
-            legs.append(leg(bands, (x + collector.right, level), (mid_bus.center().x, level)))
+        (qx, qy), feed = q2_at[row], q2_feeds[row]
+        level = feed.center().y
+        legs = [cut("Via1", landing), leg(bands, (x + collector.right, level), (qx + emitter.left, level)),
+                cut("Via2", feed)]
         currents[f"Q1 collector row {row}"] = {"share": q1_share, "legs": legs}
     for index, (sheet, overlap, upper) in enumerate(zip(tm1_plates, overlaps, tm2_plates)):
         served = [y for _, y in q1_at if min(tm1_plates, key=lambda other: abs(other.center().y - y)) is sheet]
@@ -523,11 +516,24 @@ def draw(params, gds_path, paths_path=None, currents_path=None):
                 cut("TopVia2", overlap),
                 leg(["TopMetal2"], (overlap.center().x, level), (bar_left.center().x, level))]}
     for row, (island, band) in enumerate(zip(q2_landings, out_bands)):
-        entry = box(out_bus.left, band.bottom, out_bus.right, band.top)
+        entry = box(out_bus.left, band.center().y - row_pitch / 2, out_bus.right, band.center().y + row_pitch / 2)
         currents[f"Q2 collector row {row}"] = {"share": q2_share, "legs": [
             cut("Via1", island), cut("Via2", island), cut("Via3", island),
             leg(("Metal4", "Metal5", "TopMetal1"), (island.right, band.center().y), (out_bus.left, band.center().y)),
             cut("TopVia2", entry)]}
+    # base paths carry the collector share over the least beta
+    for row, (x, y) in enumerate(q1_at):
+        level = y + base.center().y
+        currents[f"Q1 base row {row}"] = {"share": q1_share / BETA_MIN, "legs": [
+            leg(("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"), (b1_bus.center().x, b1_landing.center().y),
+                (b1_bus.center().x, level)),
+            leg(["Metal1"], (b1_bus.center().x, level), (x + base.left + 0.1, level))]}
+    for row, (x, y) in enumerate(q2_at):
+        level = y + base.center().y
+        currents[f"Q2 base row {row}"] = {"share": q2_share / BETA_MIN, "legs": [
+            leg(["Metal1"], (x + base.left + 0.1, level), (b2_bus.center().x, level)),
+            leg(["Metal1", "Metal5"], (b2_bus.center().x, level), (b2_bus.center().x, b2_foot.center().y))]}
+
     port = out_bus.center().y
     for name, ends in (("upper", [band for band in out_bands if band.center().y > port]),
                        ("lower", [band for band in out_bands if band.center().y <= port])):

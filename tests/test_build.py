@@ -96,7 +96,7 @@ def test_a_new_build_removes_the_derived_views_and_says_so(tmp_path, capsys):
     root = tree(tmp_path)
     assert build(root, capsys)[0] == 0
     plant_derived(root)
-    write_design(root, edited({"set": {"core.q2_devices": 7}}))
+    write_design(root, edited({"set": {"core.q1_devices": 7, "core.q2_devices": 7}}))
     code, out, _ = build(root, capsys)
     assert code == 0
     assert views_left(root) == BUILT
@@ -139,7 +139,7 @@ def test_benches_refuse_a_build_of_other_design_inputs(tmp_path, capsys):
     root = tree(tmp_path)
     assert build(root, capsys)[0] == 0
     plant_derived(root)
-    write_design(root, edited({"set": {"core.q1_devices": 32}}))
+    write_design(root, edited({"set": {"core.q1_devices": 32, "core.q2_devices": 32}}))
     assert cli.main(["benches", "pa_unit", "--root", str(root)]) == 1
     assert "build/pa_unit/pa_unit.spice was not rendered from the present cells/pa_unit.toml" in capsys.readouterr().err
 

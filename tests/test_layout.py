@@ -105,10 +105,18 @@ def test_generator_stops_with_the_key(tmp_path, case, key):
     assert key in refused(tmp_path, case)
 
 
+def test_the_longest_ballast_stays_within_reach(tmp_path):
+    # the ballast hangs beside the input landing, high enough that the PCell's longest rppd still fits
+    write_design(tmp_path, edited({"set": {"ballast.rppd_l_um": 1000.0}}))
+    layout = draw(tmp_path / "cells" / "pa_unit.toml", tmp_path / "long.gds")
+    drawn = layout.top_cell().dbbox()
+    assert -design.LAYOUT_REACH_UM <= drawn.bottom and drawn.top <= design.LAYOUT_REACH_UM
+
+
 def test_counts_follow_a_smaller_design(tmp_path):
-    write_design(tmp_path, edited({"set": {"core.q1_devices": 3, "core.q2_devices": 2, "core.nx": 4}}))
+    write_design(tmp_path, edited({"set": {"core.q1_devices": 3, "core.q2_devices": 3, "core.nx": 4}}))
     counts, emitters = drawn_counts(draw(tmp_path / "cells" / "pa_unit.toml", tmp_path / "small.gds"))
-    assert (counts["npn13G2"], emitters) == (5, 20)
+    assert (counts["npn13G2"], emitters) == (6, 24)
 
 
 @pytest.mark.parametrize("case, keys", [
@@ -118,10 +126,9 @@ def test_counts_follow_a_smaller_design(tmp_path):
     # the bypass hangs below the damping resistor, so both devices reach out and both are named
     ({"set": {"bypass.damping_l_um": 1000.0}},
      "bypass.damping_w_um, bypass.damping_l_um, bypass.mim_w_um, bypass.mim_l_um: the drawing spans"),
-    ({"set": {"ballast.rppd_l_um": 1000.0}}, "ballast.rppd_w_um, ballast.rppd_l_um: the drawing spans"),
     ({"set": {"dc_block.mim_w_um": 1000.0, "dc_block.mim_l_um": 1.14}}, "dc_block.mim_w_um, dc_block.mim_l_um: the"),
 ], ids=["damping wider than the bypass", "damping into the ground tab", "damping too narrow for its vias",
-        "damping beyond reach", "ballast beyond reach", "DC block beyond reach"])
+        "damping beyond reach", "DC block beyond reach"])
 def test_a_geometry_conflict_names_its_keys(tmp_path, case, keys):
     message = refused(tmp_path, case)
     assert message.startswith(f"layout: {keys}") and "Traceback" not in message

@@ -18,10 +18,13 @@ def test_default_netlist():
 
 
 def test_counts_follow_the_design():
-    params = design.check(edited({"set": {"core.q1_devices": 3, "core.q2_devices": 2, "core.nx": 4}}))
-    counts, emitters = netlist.devices(netlist.render(params, "test"))
-    assert counts["npn13G2"] == 5
-    assert emitters == 5 * 4
+    params = design.check(edited({"set": {"core.q1_devices": 3, "core.q2_devices": 3, "core.nx": 4}}))
+    text = netlist.render(params, "test")
+    counts, emitters = netlist.devices(text)
+    assert counts["npn13G2"] == 6
+    assert emitters == 6 * 4
+    # each row has a mid node of its own
+    assert "XQ1_2 MID2 B1 GND GND" in text and "XQ2_2 RF_OUT VB2 MID2 GND" in text
 
 
 def write_design(root, data):

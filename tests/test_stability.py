@@ -98,8 +98,8 @@ def test_inductors_sit_in_series_on_the_expected_nodes(cell_text):
     assert ["LQ2C", "Q2C", "RF_OUT", "20.9000p"] in inside
     q1 = [line[1:5] for line in inside if line[0].startswith("XQ1_")]
     q2 = [line[1:5] for line in inside if line[0].startswith("XQ2_")]
-    assert q1 == [["MID", "B1", "Q1E", "GND"]] * Q1
-    assert q2 == [["Q2C", "VB2", "MID", "GND"]] * Q2
+    assert q1 == [[f"MID{row}", "B1", "Q1E", "GND"] for row in range(Q1)]
+    assert q2 == [["Q2C", "VB2", f"MID{row}", "GND"] for row in range(Q2)]
     assert [line[1:3] for line in inside if line[0] == "XCBYP"] == [["BYP", "BYPG"]]
 
 
@@ -107,9 +107,9 @@ def test_no_inductance_leaves_the_netlist_as_it_is(cell_text):
     assert stability.rewrite(cell_text, None, Q1, Q2) == cell_text
 
 
-LAST_Q1 = f"XQ1_{Q1 - 1} MID B1 GND GND npn13G2 Nx={NX}\n"
-LAST_Q2 = f"XQ2_{Q2 - 1} RF_OUT VB2 MID GND npn13G2 Nx={NX}\n"
-EXTRA_Q2 = f"XQ2_{Q2} RF_OUT VB2 MID GND npn13G2 Nx={NX}\n"
+LAST_Q1 = f"XQ1_{Q1 - 1} MID{Q1 - 1} B1 GND GND npn13G2 Nx={NX}\n"
+LAST_Q2 = f"XQ2_{Q2 - 1} RF_OUT VB2 MID{Q2 - 1} GND npn13G2 Nx={NX}\n"
+EXTRA_Q2 = f"XQ2_{Q2} RF_OUT VB2 MID{Q2} GND npn13G2 Nx={NX}\n"
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -320,3 +320,17 @@ def test_pass_without_a_row_passes(tmp_path):
 def test_missing_open_item_list_fails(tmp_path):
     with pytest.raises(stability.StabilityError, match="can't be read"):
         stability.pending_reason(tmp_path / "absent", stability.KEY)
+
+
+def test_rows_on_the_mid_nodes_of_other_rows_fail():
+    text = (f".subckt pa_unit RF_IN RF_OUT VB1 VB2 GND\nXQ1_0 MID0 B1 GND GND npn13G2 Nx={NX}\n"
+            f"XQ2_0 RF_OUT VB2 MID1 GND npn13G2 Nx={NX}\nXCBYP BYP GND cap_cmim w=1e-6 l=1e-6\n.ends\n")
+    with pytest.raises(stability.StabilityError, match="row 0: Q1 and Q2 sit on mid nodes MID0, MID1"):
+        stability.rewrite(text, None, 1, 1)
+
+
+def test_rows_on_mid_nodes_of_their_own_pass():
+    text = (f".subckt pa_unit RF_IN RF_OUT VB1 VB2 GND\nXQ1_0 MID0 B1 GND GND npn13G2 Nx={NX}\n"
+            f"XQ2_0 RF_OUT VB2 MID0 GND npn13G2 Nx={NX}\nXCBYP BYP GND cap_cmim w=1e-6 l=1e-6\n.ends\n")
+    rewritten = stability.rewrite(text, {"bypass": 1.0, "emitter": 1.0, "output": 1.0}, 1, 1)
+    assert "XQ1_0 MID0 B1 Q1E GND npn13G2" in rewritten and "XQ2_0 Q2C VB2 MID0 GND npn13G2" in rewritten

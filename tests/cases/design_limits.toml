@@ -18,6 +18,12 @@ set = { "core.q1_devices" = 6, "core.q2_devices" = 7 }
 error = "core.q2_devices"
 
 [[case]]
+name = "Q2 one device fewer than Q1"
+set = { "core.q1_devices" = 7, "core.q2_devices" = 6 }
+error = "core.q2_devices"
+says = "must equal core.q1_devices"
+
+[[case]]
 name = "Q2 equal to Q1"
 set = { "core.q1_devices" = 6, "core.q2_devices" = 6 }
 

@@ -9,17 +9,19 @@ The sizing rests on the current-mode Chireix theory of the outphasing PA dissert
 | command | what it does |
 |---|---|
 | `make` | creates `.venv` and installs the `anole` package (pip's output goes to `.venv/pip.log`), builds every view of every cell into `build/` with a summary of each, extracts the cell and sizes its bench networks, then runs `make theory` |
-| `make test` | runs pytest, the stability check, `signoff run signoff/pa_unit.toml` and the current-density check, and fails when any of them fails. It prints a line before sign-off, which then runs for about seven minutes on two cores without output. A sign-off verdict of SIGNOFF OPEN exits 0 (see below). |
+| `make test` | runs pytest, the stability check, `signoff run signoff/pa_unit.toml`, the current-density check and the electrothermal check, and fails when any of them fails. It prints a line before sign-off, which then runs for about seven minutes on two cores without output. A sign-off verdict of SIGNOFF OPEN exits 0 (see below). |
 | `make theory` | prints the Chireix and SILC figures at the design's B_CH R_L into `build/theory/theory.txt` and draws the theory plots there |
 | `make stability` | the stability check alone |
 | `make density` | the current-density check alone, at the current of the last sign-off run |
+| `make thermal` | the electrothermal check alone, at the currents of the last sign-off run |
+| `make bypass` | the bypass study of `doc/bypass_study.md`, about 800 short runs, into `build/bypass_study.txt` |
 | `make review` | the short decks behind the second review (`doc/design_review.rst`) and the one that shows the device model's drift with the time step (`doc/characterisation.md`), one folder each under `build/review`, with corner includes written by `anole corner` |
 
 `anole build pa_unit` renders `build/pa_unit/pa_unit.spice` from `cells/pa_unit.toml` and `templates/pa_unit.spice.j2`, and runs `layout/pa_unit.py`, which writes `build/gds/pa_unit.gds`, `build/pa_unit/paths.json` (path segments for the inductance estimate) and `build/pa_unit/currents.json` (current paths for the density check). Both views are made in a temporary folder and moved into `build/` only when both succeed. When the build fails, no view of the cell is left in `build/`, not even an older one, so sign-off never reads a netlist and a layout of different inputs. Every build, good or failed, first removes the views derived from the older cell (`build/extracted/pa_unit.spice`, `bench.inc` and `bench.json`) and names them, so `signoff extract` and `anole benches` must run again, as `make` does. A successful build prints the devices, the emitter count, the MIM values and the layout's bounding box. `--root DIR` builds the tree at DIR, its templates and layout generator included.
 
 Every design input has a range: the PCells' own limits for sizes (1.14 um to 1 mm for a cmim side, 0.5 um to 1 mm for an rsil or rppd side), Nx from 2 to 10 (the PCell takes Nx = 1, but its collector strip is too low for the Via1 of the core's collector straps), up to 32 devices per column, and a physical range for f0 (1 GHz to 200 GHz), VCC (up to 5 V) and the target power (-30 dBm to 40 dBm). The `cell` key must equal the file's name. A key or section that the loader does not read stops the build with its name and the names it expected, for example `anole: cells/pa_unit.toml: design.vdd_v: unknown key in section [design], which takes f0_hz, r_load_ohm, b_ch_rl, vcc_v, p_peak_dbm, bench_q (did you mean vcc_v?)` (the message gives the full path). An empty file says so. A missing key, a value out of range or a value that is not a number stops the build with a message that names the key, for example `anole: cells/pa_unit.toml: bypass.damping_l_um: 1000000000.0 out of range, must be at most 1000.0` (the message gives the full path). A conflict found while drawing names the keys that cause it, for example `anole: layout: bypass.damping_w_um, bypass.mim_w_um: the bypass top plate does not reach under the damping resistor`, and the generator refuses any shape more than 1 mm from the cell's origin.
 
-The core is drawn as two columns of rows, Q1 at the left and Q2 to its right, half a row higher, so that each Q1 collector band runs straight across to the Q2 emitter that faces it. The high-current paths are bands of stacked metal between the rows: Q1 collectors to Q2 emitters on Metal2 and Metal3, Q2 collectors to the RF_OUT bus on Metal4, Metal5 and TopMetal1, and Q1 emitters straight up to ground on Metal5 and TopMetal1 over the Q1 column. Ground returns sideways from every row on TopMetal1 and TopMetal2 to a ground bar on each side of the RF_OUT bus (GND is labelled on the inner one), and two TopMetal2 ground bars lie above and below the RF_IN pad, tied to the same plates. Both RF ports are on TopMetal2 with ground 2.1 um away on each side. The Q2 base bus has a Metal5 strap, stitched to it between the bands.
+The core is drawn as two columns of rows, Q1 at the left and Q2 to its right, half a row higher, so that each Q1 collector band runs straight across to the Q2 emitter that faces it. No bus joins the rows, so each Q1 and the Q2 above it share a mid node of their own (MID0 to MID7 in the schematic), and a hot Q2 can't draw current from the other rows. The high-current paths are bands of stacked metal between the rows: Q1 collectors to Q2 emitters on Metal2 and Metal3, Q2 collectors to the RF_OUT bus on Metal4, Metal5 and TopMetal1, and Q1 emitters straight up to ground on Metal5 and TopMetal1 over the Q1 column. Ground returns sideways from every row on TopMetal1 and TopMetal2 to a ground bar on each side of the RF_OUT bus (GND is labelled on the inner one), and two TopMetal2 ground bars lie above and below the RF_IN pad, tied to the same plates. Both RF ports are on TopMetal2 with ground 2.1 um away on each side. The Q2 base bus has a Metal5 strap, stitched to it between the bands.
 
 `anole benches pa_unit` runs an AC analysis of the extracted cell (`build/extracted/pa_unit.spice`, written by `signoff extract`) at the typical corner. From it the tool sizes the load network of each load point (traps at 2 f0 and 3 f0, feed, DC block and the stated Q of every reactance counted at f0) and the lossy L-section input match. The AC run feeds the cascode base through the load-pull's feed (`bench.cascode_feed_nh` in parallel with `bench.cascode_feed_ohm`), so that the cell in the load-pull sees each load at its intrinsic collector. It writes `build/pa_unit/bench.inc` for the benches and `build/pa_unit/bench.json` for people and tests, and removes both first, so a failed run leaves neither. It refuses to run when the built netlist was not rendered from the present design inputs, when the extracted netlist is missing, or when it is older than the built netlist or GDS, and names the command that makes the missing view. `--netlist` characterises another netlist, such as the schematic, and writes into `build/pa_unit/benches_NAME` for a netlist NAME.spice, so the include that sign-off reads stays as it was. `--out` chooses the folder. When it is `build/pa_unit`, the command says that it replaced the include of the benches.
 
@@ -30,6 +32,12 @@ The core is drawn as two columns of rows, Q1 at the left and Q2 to its right, ha
 `python -m anole.stability` inserts the connection inductances estimated from the drawn paths (`doc/inductance.md`), and twice them, into the schematic. It requires mu > 1 and a positive output resistance from 1 GHz to 100 GHz at the three RF corners, at rest and at DC currents up to that at 3 dB compression. While it fails, `make test` fails unless its item stands in `signoff/pending`. Then it prints OPEN, as signoff does. Only measured instability can stand as OPEN. A run that fails to start, crashes, prints no figure, misses its collector current by more than 2 % or shows |S21| no larger than |S12| at f0 (input and output swapped) makes the check FAIL whatever the list says, and its row of the table prints no measured figure.
 
 `python -m anole.density` holds every high-current path of the drawn cell to the current limits of the kit's process specification (section 2.15, average current at 105 C), which the kit's DRC deck does not check. The layout generator writes the paths into `build/pa_unit/currents.json`: each Q1 emitter up to ground, each Q1 collector across to its Q2 emitter, each Q2 collector to RF_OUT, the ground plates and the two halves of the RF_OUT bus, each with its share of the cell's DC current. The check reads the GDS, finds the narrowest cross-section of every metal leg, adding layers drawn in parallel, and counts the cuts of every layer change. The current is the largest DC collector current at the gating drive over the corners of the last sign-off run (`idc_gating_ma` of the load-pull), or `--current-ma`. It prints the ratio of current to limit for every leg and layer and the worst ratio of each layer, and fails when a ratio passes 1, a path can't be traced or a layer, file or figure is missing.
+
+`python -m anole.thermal` computes the electrothermal loop gain of the hottest Q1 and Q2 device (the kit's rth times the rise of its dissipated power with temperature) at slow_hot, typical and fast_cold, at rest and at the gating drive's DC current of the last sign-off run, by formula and by a second simulation that steps the device's temperature, and fails when either passes 0.5 (`doc/thermal.md`).
+
+`python -m anole.wiring` estimates the DC resistance of every drawn current path of `build/pa_unit/currents.json` (sheet resistance along the narrowest cross-sections, cut resistance from the kit's ITF) and prints it per device row and pin. With `--loadpull` it runs the load-pull at typical on the extracted cell as extracted and with those resistances and the connection inductances in series with the device pins (`--parts` adds only one of the two), because extraction leaves both out (`doc/inductance.md`, Wiring resistance).
+
+`python -m anole.bypass` runs the schematic core with bypass networks (MIM size, series damping, an R-C leg) and the bypass loop inductance swept from 0 to 60 pH, and prints for each network the largest loop at which Re(Zout) stays positive at every RF corner (`doc/bypass_study.md`). It is a study and not a gate, and the chosen network is not drawn yet.
 
 `python -m anole.convergence` runs the load-pull deck of one corner (slow_hot unless `--corner` names another) on the extracted cell at a grid of largest time steps and transient tolerances, one run folder each under `build/convergence`, and prints OP1dB, Psat, both efficiencies, AM-PM, V_CB and the gating drive of each setting with the change at the next finer step and tolerance. `--out FILE` also writes the table. `doc/convergence.txt` (slow_hot) and `doc/convergence_fast_cold.txt` are its output for the first cut (48 emitters per device) and were not repeated on the 64-emitter core, and a test holds the bench's step and tolerance against the first.
 

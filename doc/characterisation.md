@@ -153,6 +153,36 @@ On the first cut each row's emitter current ran down a 14.8 um Metal3 plate to o
 
 The first cut had no ground on TopMetal1 or TopMetal2. Its nearest ground to the RF_OUT bus was the Metal1 substrate ring, and to the RF_IN feed the same ring 32.1 um away. Both ports of the new core are on TopMetal2 with ground 2.1 um away on each side. The connection inductances of `doc/inductance.md` read 59.9 pH for the bypass loop (40.6 pH on the first cut), 12.1 pH for the emitter return (22.5 pH) and 21.0 pH for the output (20.9 pH). The bypass loop grew with the Metal5 strap over eight rows.
 
+## Second layout step: input feed, output coupling and current sharing
+
+The second step changed four things in the drawing and one in the schematic, and measured the result with `signoff run signoff/pa_unit.toml`, the stability check, the density check and the thermal check in a copy of this tree on 2026-12-20.
+
+- The feed from the DC block is a Metal5 arm as high as the block's bottom plate (29 um), landing on Q1's base bus along all of that height, and the bus is stacked from Metal1 to Metal5 over its whole length. The base stubs are 0.78 um high instead of 0.24 um.
+- The ballast hangs beside the landing, below the DC block, instead of below the column.
+- The Metal1 over each collector strip rises 1.6 um, and the Q2 collector's Metal2 and Metal3 islands start 1.08 um above the strip, 1.33 um from the Q2 emitter feed.
+- The mid-node bus between the rows is gone, and the schematic draws each Q1 on a mid node of its own row (MID0 to MID7), shared only with the Q2 above it.
+
+| figure | after the first step (commit 3f60ed1) | after the second step |
+|---|---|---|
+| extracted input impedance at f0, typical | 7.27 - j11.96 ohm | 5.59 - j11.74 ohm |
+| resistance in the extracted netlist from the DC block to the node of the Q1 bases | 8.2 ohm | 6.3 ohm |
+| RF_OUT to the mid node, sum of the extracted couplings | 43.9 fF | 39.1 fF |
+| mid node to ground, the same | 113.9 fF | 109.8 fF |
+| output conductance at f0, through the match | 1.66 mS | 1.05 mS |
+| tool's predicted gain into the peak-power loads | 12.69 dB | 13.52 dB |
+| gain (dB), ten samples, typ / slow / fast | 11.87-12.52 / 8.48-9.14 / 15.61-16.34 | 12.69-13.34 / 9.24-9.93 / 16.60-17.17 |
+| OP1dB (dBm) | 16.26 / 13.94 / 17.45 | 16.45 / 14.19 / 17.61 |
+| peak efficiency (%) | 41.88 / 36.85 / 42.91 | 41.35 / 36.94 / 42.32 |
+| back-off efficiency (%) | 21.75 / 18.39 / 29.55 | 21.68 / 18.80 / 28.53 |
+| least mu of the extracted cell | 0.67 / 0.71 / 0.63 | 0.64 / 0.68 / 0.59 |
+| peak V_CB (V) | 3.42 / 3.01 / 3.82 | 3.42 / 3.01 / 3.82 |
+| worst current-density ratio | 0.838 at 81.9 mA | 0.852 at 83.3 mA |
+| electrothermal loop gain, hottest device | 1.217 (Q2, fast_cold, gating drive) | 0.309 (Q1, fast_cold, gating drive) |
+
+The schematic's input reads 1.36 - j13.84 ohm before and after (`anole benches pa_unit --netlist build/pa_unit/pa_unit.spice`), so extraction still adds 4.2 ohm. Most of it is not wiring that the RF current crosses. The extracted netlist ties all eight Q1 bases to one node, and that node sits on the ballast's terminal with 0.001 ohm. The 6.3 ohm is the ballast's own contacts and vias between that terminal and the landing. A scratch build of the same layout without the ballast (not kept) tied the bases within 0.07 ohm of the DC block. The full-height arm and the ballast beside the landing took 1.9 ohm out of that path, and in scratch builds (not kept) the input read 6.44 ohm with the arm alone and 5.79 ohm with the ballast moved as well. On the schematic, with the bench networks sized there, the gain row reads 14.92 dB at the worst of the ten samples at slow_hot (`signoff sim signoff/pa_unit.toml smallsignal --schematic` in a copy of the tree before this step). Extraction's gap of 5.7 dB to that figure comes mostly from this tie, which the wiring estimate of `doc/inductance.md` does not carry.
+
+Splitting the mid node removes the loop by which a hot Q2 draws more current from every Q1. `python -m anole.thermal` reads 1.217 for Q2 at fast_cold at the gating drive with the shared node, and 0.309 with the split, now set by Q1 (`doc/thermal.md`). By symmetry of the rows, the split changes no node voltage at small signal, and the bypass study ran before it. The split costs the coupling between rows that the bus gave. A base resistor per Q1 device, which `doc/thermal.md` proposes against heating between neighbouring devices, is not drawn.
+
 ## Convergence of the load-pull
 
 `python -m anole.convergence` ran the load-pull of slow_hot, the corner that binds, at largest steps of T/50 to T/400 and tolerances of 1e-3 to 1e-6, and of fast_cold at T/50 to T/200 and 1e-4 to 1e-6, each with the repaired networks on the extracted cell. Its tables are committed as `doc/convergence.txt` and `doc/convergence_fast_cold.txt`, each with the command that made it. At slow_hot:

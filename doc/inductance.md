@@ -115,3 +115,95 @@ The check reads `build/pa_unit/paths.json` through `anole.inductance` and rewrit
 - Ports 1 and 2 sit at RF_IN and RF_OUT behind ideal bias tees (1 uH feed, 1 nF block, each with Q = bench_q at f0). The S-parameter sweep runs from 1 GHz to 100 GHz in 100 points.
 - mu is the load-side Edwards-Sinsky factor of ports 1 and 2. Zout is computed from the same S-parameters with RF_IN terminated by the source resistance through `input_match` of `build/pa_unit/bench.inc`, whose reflection is taken from a third port on a separate copy of the match.
 - A run passes when mu > 1 and Re(Zout) > 0 at every frequency. Zout from the S-parameters was compared once with a direct AC current injection at RF_OUT (typical, 1x, 7.6 mA), and the two agreed to 0.01 ohm.
+
+## Wiring resistance
+
+Magic extraction in sign-off joins every npn13G2 pin straight to the main node of its net (`X4 mid b1 GND GND npn13g2 nx=8` in `build/extracted/pa_unit.spice`), so the extracted cell holds no resistance between a device and its wiring, and no inductance. `python -m anole.wiring` estimates the DC resistance of the current paths that the layout generator writes into `build/pa_unit/currents.json`, from the GDS. With `--loadpull` it also runs the load-pull bench at typical on the extracted cell, once as extracted and once with these resistances in series with the device pins and with the connection inductances above.
+
+### Method
+
+- A metal leg is an axis-parallel run on one or more metals in parallel. The cross-section of each metal across the run is read every 0.01 um with the functions of the density check, and R = sum of dx / (sum over metals of w / R_sheet), with the trapezoid rule between two positions.
+- A cut leg is R_cut / n, where n counts the cuts wholly inside the leg's box.
+- A path is the sum of its legs.
+
+| layer | R_sheet (ohm/sq) | cut | R_cut (ohm) | ITF line |
+|---|---|---|---|---|
+| Metal1 | 0.110 | Via1 | 9 | 50 |
+| Metal2 to Metal5 | 0.088 | Via2, Via3, Via4 | 9 | 49, 48, 47 |
+| TopMetal1 | 0.018 | TopVia1 | 2.2 | 46 |
+| TopMetal2 | 0.011 | TopVia2 | 1.1 | 45 |
+
+The sheet resistances are the typical figures of the SG13G2 process specification. The kit's KLayout resistor extraction deck (`libs.tech/klayout/tech/lvs/rule_decks/res_extraction.lvs`, lines 65 to 71) gives the same figures but no cut resistance, and names the kit's ITF as its source. The cut resistances are therefore read at run time from `$PDK_ROOT/ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf` (the `RPV` of each `VIA` line, ohm per cut). Magic's extraction rules (`libs.tech/magic/ihp-sg13g2-extract.tech`, lines 92 to 97) give the same values in milliohm. Cont is not read, because the ITF gives it twice (17 ohm to Activ, 15 ohm to GatPoly) and no current path uses it. A missing or garbled `VIA` line, a cut without a figure, a metal without a sheet resistance and a run that leaves its metals each stop the tool.
+
+### From paths to device pins
+
+| device pin | paths of row i |
+|---|---|
+| Q1 emitter | Q1 emitter row i (Via2 to TopVia1 over the emitter plate), then the ground plate that the row ends nearest to |
+| Q1 collector and Q2 emitter | Q1 collector row i (Via1 landing, Metal2 and Metal3 band, Via2 feed), half at each pin |
+| Q1 base | Q1 base row i (the stacked base bus from the DC block's landing, then the Metal1 stub) |
+| Q2 collector | Q2 collector row i (Via1 to Via3 island, the band on Metal4, Metal5 and TopMetal1, TopVia2 into the bus), then the RF_OUT bus half that it taps |
+| Q2 base | Q2 base row i (the Metal1 stub, then the Metal1 base bus down to its foot) |
+
+A conductor that carries several rows counts once for each row it carries at each point. A ground plate therefore counts three times (the top one twice), the RF_OUT bus counts from a row's tap to the port with the number of rows beyond each point, and a base bus counts likewise from a row to its landing or foot. The figure of a row is then the DC drop at its pin per unit device current when every device of its kind carries the same current. It can stand as one series resistor per pin in the extracted netlist, where all devices of a kind share their nodes. The extracted netlist does not say which instance sits in which row, so the rows are given to the Q1 and Q2 instances in file order. With the mid node split per row, a Q1 and the Q2 on its mid node may then carry the figures of two different rows, which mixes rows but keeps every figure once.
+
+### Results
+
+The figures below are the output of `python -m anole.wiring` on the views that `make views` built from the working tree. They are equivalent series resistances in mohm.
+
+| row | Q1 emitter | Q1 collector to Q2 emitter | Q1 base | Q2 collector | Q2 base |
+|---|---|---|---|---|---|
+| 0 | 528.0 | 187.0 | 449.0 | 702.3 | 1249 |
+| 1 | 528.0 | 187.0 | 351.5 | 695.0 | 2223 |
+| 2 | 545.2 | 187.0 | 203.7 | 680.3 | 3057 |
+| 3 | 530.4 | 187.0 | 160.0 | 612.5 | 3753 |
+| 4 | 530.4 | 187.0 | 108.3 | 664.0 | 4309 |
+| 5 | 538.3 | 187.0 | 151.8 | 686.0 | 4727 |
+| 6 | 456.9 | 187.0 | 180.9 | 700.7 | 5005 |
+| 7 | 456.9 | 187.0 | 267.8 | 799.7 | 5144 |
+| worst | row 2 | every row alike | row 0 | row 7 | row 7 |
+
+- The emitter vias dominate Q1's emitter. Via2, Via3 and Via4 each hold 93 cuts over the 14.8 um x 1.555 um emitter plate, 96.8 mohm per layer. TopVia1 holds 64 to 128 cuts per row pitch. The TopVia2 field of a ground plate (20 cuts, 55 mohm) is three quarters of the plate's 73.5 mohm.
+- In Q2's collector the Via1 to Via3 islands hold 62 cuts per layer (145 mohm each), and the TopVia2 entry into the bus only 4 to 8 cuts (275 mohm at row 7). The bus adds 12 mohm at row 3, next to the port, and 61 mohm at row 7.
+- Q1's base bus is 1.3 um wide on Metal1 to Metal5 (14 mohm per um) except alongside the DC block, where the block's Metal5 arm widens it. Row 0, the furthest below the arm, is the worst.
+- Q2's base bus is taken on Metal1 and its stitched Metal5 strap together. On Metal1 alone it read about four times as much (4170 mohm at row 0 and 20490 mohm at row 7 in the first run of the tool).
+
+### Hand calculation
+
+Q1 emitter, row 0. The generator's Via2 array (0.19 um cuts at 0.48 um pitch, 0.06 um margin) fits 31 columns into 14.68 um and 3 rows into 1.435 um, 93 cuts, so each of the three via layers is 9 / 93 = 96.8 mohm, 290.3 mohm in all. TopVia1 is 2.2 / 128 = 17.2 mohm, with the count taken from the GDS. Ground plate 0 serves rows 0 to 2. Its TopMetal1 run of 9.05 um over 19.945 um is 0.018 x 9.05 / 19.945 = 8.17 mohm. Its TopVia2 field of 5.0 um x 19.945 um holds 2 x 10 cuts (1.96 um pitch, 0.5 um margin), 1.1 / 20 = 55.0 mohm. Its TopMetal2 run of 20.125 um over 19.945 um is 11.10 mohm. Three rows give 3 x 74.27 = 222.8 mohm, and the row totals 530.3 mohm. The tool reads 528.0 mohm, 0.4 % lower, because the TopMetal2 cross-section takes the ground bar's length where the run meets the bar.
+
+Q2 base, row 7, the bus leg. The Metal1 bus is 1.3 um wide, 84.6 mohm per um, and the Metal5 strap over it 3.345 um wide, 26.3 mohm per um, so the two in parallel are 20.1 mohm per um. The foot lies 5.775 um below row 0 and the rows are 7.11 um apart, so the length weighted by the rows carried is 5.775 x 8 + 7.11 x (7 + 6 + ... + 1) = 245.3 um, or 4.92 ohm. The tool reads 5.14 ohm for the row, of which the Metal1 stub is about 0.34 ohm, so 4.80 ohm for the leg, 2.4 % lower, because the cross-section takes each stub's and stitch's length where it joins the bus. On Metal1 alone, in the first run of the tool, the same sum gave 20.75 ohm by hand against 20.15 ohm.
+
+### Load-pull with the wiring
+
+`python -m anole.wiring --loadpull` rewrites a copy of the extracted netlist. Each npn13G2 pin gets its row's resistor, the Q1 emitters meet at one node that returns to GND through the emitter inductance, the Q2 collectors meet at one node that reaches RF_OUT through the output inductance, and the bypass inductance sits between the bypass MIM and its extracted ground node. It then runs `benches/loadpull.sp` at typical through `anole.spice.bench` with one thread, once on the plain extracted netlist and once on the copy, and reads each run folder with the bench's post script `anole.loadpull`. `--parts resistance` and `--parts inductance` add only one of the two. Each run has its own folder under `build/wiring/`, which holds the cell netlist, the deck, the ngspice log and the post script's log.
+
+| figure | extracted | with resistance | with inductance | with both |
+|---|---|---|---|---|
+| run folder | `typical-extracted` | `typical-resistance` | `typical-inductance` | `typical-wiring` |
+| gain at the first step, peak_y1 (dB) | 13.45 | 13.27 | no figure | no figure |
+| gain at the first step, peak_y2 (dB) | 13.48 | 13.42 | no figure | no figure |
+| OP1dB (dBm) | 16.45 | 15.71 | no figure | no figure |
+| Psat (dBm) | 17.63 | 17.13 | no figure | no figure |
+| peak efficiency (%) | 41.35 | 39.59 | no figure | no figure |
+| back-off efficiency (%) | 21.68 | 18.58 | no figure | no figure |
+
+The extracted column is a second simulation of the sign-off figures at typical, and it reads the same as `signoff run` on this tree (16.45 dBm, 41.35 % and 21.68 %). The wiring costs 0.74 dB of OP1dB, 1.76 points of peak efficiency and 3.10 points of back-off efficiency at typical, most of it in Q2's base. In a first run of the tool, which took Q2's base bus on Metal1 alone (about four times its resistance), OP1dB fell to 8.78 dBm, because the gain dip of peak_y1 at low drive deepened from 0.66 dB to 1.01 dB and so passed the 1 dB mark early. The post script takes the first crossing, so a dip near 1 dB moves OP1dB by several dB.
+
+With the connection inductances the load-pull gives no figure, and the cell oscillates.
+
+- With inductance only (`--parts inductance`), ngspice aborts the transient, and in the first run of the tool on the views with the mid bus the post script refused the back-off load, whose output held -0.9 dBc between the harmonics of f0 from the first step, while the peak-power loads rose to 16.1 and 19.6 dB of gain and saturated near 5 dBm.
+- With both (`--parts both`), the post script refuses the back-off load, whose output holds +4.8 dBc between the harmonics of f0 at its third step. In the first run of the tool ngspice aborted that transient at 32 ns.
+- In the first runs, the bypass inductance alone (`typical-bypass-only`) did the same, with -0.7 dBc at the back-off load. Without it, with the emitter and output inductances only (`typical-inductance-no-bypass`), the peak-power loads read 12.22 and 12.44 dB and 16.54 dBm Psat, and the back-off transient aborted as above.
+
+This is the load-pull carrying the inductances that the open item `release1:loadpull:corners:stability_under_drive` of `signoff/pending` lacks, here at typical only. It agrees with the negative Re(Zout) that the stability check finds at 1x on the schematic (`release1:loadpull:corners:stability_with_inductance`). The four diagnostic runs named above (`typical-resistance-no-q2-base`, `typical-resistance-strap`, `typical-bypass-only`, `typical-inductance-no-bypass`) were made once by a script that is not kept. It called `anole.wiring.rewrite` with 1 mohm for each resistor and 0.001 pH for each inductor that it left out. Two more made with it, `typical-wiring-strap` and `typical-wiring-no-q2-base`, carry both parts with the strap and without Q2's base resistor, and give no figure either (the back-off load oscillates at 6.0 dBc in the first, ngspice aborts in the second). Their folders hold the netlists that ran.
+
+### What is left out
+
+- The figures are DC resistances at the typical sheet resistance, with no temperature coefficient. At 28 GHz the skin depth in aluminium is about 0.5 um, so TopMetal1 (2 um) and TopMetal2 (3 um) carry RF current in less than their thickness and their RF resistance is higher.
+- Where another conductor meets the run (a Q2 collector band at the RF_OUT bus, a stub or stitch at a base bus, the mid bus under a Q1 collector band in the first runs), the cross-section takes that conductor's length, so the leg reads low. With each metal's width capped at its median along the run (run once on the views with the mid bus, not kept), the Q1 collector band read 66.5 instead of 53.6 mohm and the RF_OUT bus halves 31.7 and 33.1 instead of 24.9 and 26.4 mohm.
+- A via field is taken as every cut carrying the same current, and a metal run as current spread over its whole cross-section. Crowding where the current turns at the ends of a leg is left out, and so is the vertical resistance of the metal between two via layers. Both make the figures low.
+- The wiring inside the npn13G2 PCell (up to its Metal2 emitter plate and its Metal1 strips) is not in any path.
+- Magic's own resistors between the RF_OUT label points stay in the netlist, so part of the RF_OUT bus (up to 61 mohm of a Q2 collector figure) may count twice.
+- One resistor per pin on shared nodes gives each device the right DC drop when all devices carry the same current. It leaves out the coupling between rows through a shared conductor and any difference in current between rows.
+- The Q1 collector band is split evenly between the Q1 collector and the Q2 emitter. Only their sum comes from the drawing.
