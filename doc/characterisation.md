@@ -179,7 +179,7 @@ The second step changed four things in the drawing and one in the schematic, and
 | worst current-density ratio | 0.838 at 81.9 mA | 0.852 at 83.3 mA |
 | electrothermal loop gain, hottest device | 1.217 (Q2, fast_cold, gating drive) | 0.309 (Q1, fast_cold, gating drive) |
 
-The schematic's input reads 1.36 - j13.84 ohm before and after (`anole benches pa_unit --netlist build/pa_unit/pa_unit.spice`), so extraction still adds 4.2 ohm. Most of it is not wiring that the RF current crosses. The extracted netlist ties all eight Q1 bases to one node, and that node sits on the ballast's terminal with 0.001 ohm. The 6.3 ohm is the ballast's own contacts and vias between that terminal and the landing. A scratch build of the same layout without the ballast (not kept) tied the bases within 0.07 ohm of the DC block. The full-height arm and the ballast beside the landing took 1.9 ohm out of that path, and in scratch builds (not kept) the input read 6.44 ohm with the arm alone and 5.79 ohm with the ballast moved as well. On the schematic, with the bench networks sized there, the gain row reads 14.92 dB at the worst of the ten samples at slow_hot (`signoff sim signoff/pa_unit.toml smallsignal --schematic` in a copy of the tree before this step). Extraction's gap of 5.7 dB to that figure comes mostly from this tie, which the wiring estimate of `doc/inductance.md` does not carry.
+The schematic's input reads 1.36 - j13.84 ohm before and after (`anole benches pa_unit --netlist build/pa_unit/pa_unit.spice`), so extraction still adds 4.2 ohm. Most of it is not wiring that the RF current crosses. The extracted netlist ties all eight Q1 bases to one node, and that node sits on the ballast's terminal with 0.001 ohm. The 6.3 ohm is the ballast's own contacts and vias between that terminal and the landing. A scratch build of the same layout without the ballast (not kept) tied the bases within 0.07 ohm of the DC block. The full-height arm and the ballast beside the landing took 1.9 ohm out of that path, and in scratch builds (not kept) the input read 6.44 ohm with the arm alone and 5.79 ohm with the ballast moved as well. On the schematic, with the bench networks sized there, the gain row reads 14.92 dB at the worst of the ten samples at slow_hot (`signoff sim signoff/pa_unit.toml smallsignal --schematic` in a copy of the tree before this step). Extraction's gap of 5.7 dB to that figure comes mostly from this tie, which the wiring estimate of `doc/inductance.md` does not carry. A scratch run (not kept) moved the tie in a copy of the extracted netlist to the landing, through the 0.029 ohm that the wiring estimate gives for the eight bases in parallel, and sized the bench networks on it. The input then read 0.74 - j11.88 ohm and the output conductance -12.59 mS. The smallsignal deck read 18.47, 13.66 and 23.43 dB into peak_y1 at typical, slow_hot and fast_cold without mismatch samples, against 13.11, 9.70 and 16.98 dB on the extracted netlist as it is, and the least mu fell from 0.64, 0.68 and 0.59 to 0.40, 0.46 and 0.35. So the gain row would still miss at slow_hot, and the resistance that the tie puts before the bases is also what keeps the cell's output conductance positive.
 
 Splitting the mid node removes the loop by which a hot Q2 draws more current from every Q1. `python -m anole.thermal` reads 1.217 for Q2 at fast_cold at the gating drive with the shared node, and 0.309 with the split, now set by Q1 (`doc/thermal.md`). By symmetry of the rows, the split changes no node voltage at small signal, and the bypass study ran before it. The split costs the coupling between rows that the bus gave. A base resistor per Q1 device, which `doc/thermal.md` proposes against heating between neighbouring devices, is not drawn.
 
