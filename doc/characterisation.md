@@ -258,7 +258,10 @@ More series resistance and more capacitance both make it worse. A larger capacit
 | loadpull bench, three corners side by side on 8 cores, first runs | 67 s |
 | loadpull bench at slow_hot, one run on one pinned core, reltol 1e-5 and 19, 19 and 29 steps | 130 s |
 | `anole benches pa_unit` (two-port run and sizing) | about 3 s |
-| stability check, 45 runs, 2 jobs | 18 s |
+| stability check, 45 runs, 2 jobs, first cut | 18 s |
+| `python -m anole.thermal`, 12 cases, 4 jobs, 64-emitter core | 14 s |
+| `python -m anole.bypass`, 798 runs, 4 jobs | 188 s |
+| `python -m anole.wiring --loadpull`, two load-pull runs at typical, 2 jobs | about 5 min |
 
 The load-pull transients were timed with `farm-bench` on this 8-core machine.
 
