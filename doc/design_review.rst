@@ -203,6 +203,20 @@ Rules from the review of the stability study
      - What the design does
      - The case that breaks the alternative
      - Where it stands
+   * - ST-1
+     - critical
+     - Unconditional stability stays the stretch row. Attempts at it are
+       recorded on the extracted cell with the drawn loop inductance and
+       weighed against the binding rows, and an element that costs one is not
+       placed in the cell.
+     - The only attempt to reach mu > 1 at every corner (a 5 ohm + 2 pF leg
+       from VB2 and 100 ohm + 1 pF from RF_OUT, 1.010 at fast_cold with the
+       inductances) costs 10.87 points of peak efficiency and 1.79 dB of gain
+       at slow_hot against the leg alone.
+     - The attempts are built (``python -m anole.attempts``,
+       ``doc/unconditional_stability.md``) and ``miss:stretch:stability``
+       carries the best figure. The terminated check that gates CI is not
+       built (``release1:loadpull:corners:terminated_stability``).
    * - R3-1
      - critical
      - The bypass is sized by a study that runs the schematic core with the

@@ -39,6 +39,8 @@ The core is drawn as two columns of rows, Q1 at the left and Q2 to its right, ha
 
 `python -m anole.bypass` runs the schematic core with bypass networks (MIM size, series damping, an R-C leg) and the bypass loop inductance swept from 0 to 60 pH, and prints for each network the largest loop at which Re(Zout) stays positive at every RF corner (`doc/bypass_study.md`). It is a study and not a gate, and the chosen network is not drawn yet.
 
+`python -m anole.attempts` runs the extracted cell with the added damping of the attempts at unconditional stability, with and without the connection inductances, and prints the least mu of each corner with its cost in gain, peak efficiency and OP1dB (`doc/unconditional_stability.md`). It is a study, not a gate, and none of its elements is in the cell.
+
 `python -m anole.convergence` runs the load-pull deck of one corner (slow_hot unless `--corner` names another) on the extracted cell at a grid of largest time steps and transient tolerances, one run folder each under `build/convergence`, and prints OP1dB, Psat, both efficiencies, AM-PM, V_CB and the gating drive of each setting with the change at the next finer step and tolerance. `--out FILE` also writes the table. `doc/convergence.txt` (slow_hot) and `doc/convergence_fast_cold.txt` are its output for the first cut (48 emitters per device) and were not repeated on the 64-emitter core, and a test holds the bench's step and tolerance against the first.
 
 ## Benches

@@ -240,6 +240,8 @@ We tried the sizes in the design inputs against it, at typical.
 
 More series resistance and more capacitance both make it worse. A larger capacitor moves the series resonance with the loop inductance down, and above it the base impedance is inductive. The bypass needs less inductance, that is, MIMs split against Q2's base bus. The item stands in `signoff/pending`.
 
+The attempts at unconditional stability on the extracted 64-emitter core stand in `doc/unconditional_stability.md`. The only attempt to reach mu > 1 at every corner, with and without the inductances, costs binding rows, so none is placed in the cell. The same runs show that the extracted bypass carries about 5.2 ohm of wiring around its rsil, and that peak efficiency and OP1dB would meet their rows at slow_hot without it.
+
 ## Checks of the benches themselves
 
 - **Settling.** At slow_hot with the ideal VB2 source, a five times longer settle (5 ns against 1 ns) moved OP1dB by 0.011 dB, peak efficiency by 0.04 points, back-off efficiency by 0.002 points and AM-PM by 0.10 degrees. The run took 3 min 11 s against about 1 min. After a jump from small signal to about 11 dBm, output power was within 0.1 dB of its final value 0.5 ns later. The thermal tail (rth cth = 5.4 ns) moved it 0.1 dB more over 40 ns.
