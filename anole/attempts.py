@@ -1,6 +1,5 @@
 import argparse
 import math
-import re
 import shutil
 import sys
 import time
@@ -10,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from anole import inductance, smallsignal, spice, wiring
+from anole import inductance, netlist, smallsignal, spice, wiring
 from anole.stability import least, mu_factor
 from anole.tables import TableError, read_table
 
@@ -72,13 +71,7 @@ def instance_nodes(words):
 
 def cell_body(text, cell=CELL):
     lines = wiring.joined(text.splitlines())
-    starts = [i for i, (_, line) in enumerate(lines) if re.match(rf"\s*\.subckt\s+{re.escape(cell)}\s", line, re.I)]
-    if len(starts) != 1:
-        raise AttemptError(f"the netlist holds {len(starts)} definitions of subckt {cell}, expected 1")
-    start = starts[0]
-    end = next((i for i in range(start + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[i][1], re.I)), None)
-    if end is None:
-        raise AttemptError(f"subckt {cell} has no .ends")
+    start, end = netlist.cell_span([line for _, line in lines], cell, AttemptError)
     return lines, start, end
 
 

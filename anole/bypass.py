@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from anole import design, inductance, spice, stability
+from anole import design, inductance, netlist, spice, stability
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "bypass_study"
@@ -149,14 +149,9 @@ def place(text, network, cell="pa_unit"):
     """Puts network in place of XRDAMP and XCBYP of the cell. The network's ground is XCBYP's lower node, which
     is BYPG once stability.rewrite has put the loop inductor under it."""
     lines = text.splitlines()
-    starts = [i for i, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{re.escape(cell)}\s", line, re.I)]
-    if len(starts) != 1:
-        raise BypassError(f"the netlist holds {len(starts)} definitions of subckt {cell}, expected 1")
-    end = next((i for i in range(starts[0] + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[i], re.I)), None)
-    if end is None:
-        raise BypassError(f"subckt {cell} has no .ends")
+    start, end = netlist.cell_span(lines, cell, BypassError)
 
-    body = range(starts[0] + 1, end)
+    body = range(start + 1, end)
     if any(LEG_NODE in lines[i].upper().split() for i in body):
         raise BypassError(f"node {LEG_NODE} is already used in {cell}")
     found = {}

@@ -336,11 +336,8 @@ def cut_count(region, box, dbu):
 
 # CHECK
 
-def check(gds, paths, current_ma):
-    """One row per leg and layer for the paths of read_paths at a cell DC current in mA."""
-    layout, top = read_layout(gds, paths["cell"])
-    dbu = layout.dbu
-
+def load_regions(layout, top, paths, gds):
+    """The merged shapes of every layer that a leg of paths names, refusing a layer the GDS lacks."""
     regions = {}
     for name, entry in paths["paths"].items():
         for index, leg in enumerate(entry["legs"], start=1):
@@ -351,6 +348,14 @@ def check(gds, paths, current_ma):
                 if regions[layer].is_empty():
                     raise DensityError(f"{gds}: no {layer} shapes (layer {LAYERS[layer]}/0), which path {name!r}, "
                                        f"leg {index} names")
+    return regions
+
+
+def check(gds, paths, current_ma):
+    """One row per leg and layer for the paths of read_paths at a cell DC current in mA."""
+    layout, top = read_layout(gds, paths["cell"])
+    dbu = layout.dbu
+    regions = load_regions(layout, top, paths, gds)
 
     rows = []
     for name, entry in paths["paths"].items():

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import jinja2
@@ -45,3 +46,15 @@ def devices(text):
                 raise design.DesignError(f"netlist line {line!r}: no whole Nx")
             emitters += int(nx[0])
     return counts, emitters
+
+
+def cell_span(lines, cell, error=ValueError):
+    """Index of the .subckt line of cell in lines and of its .ends line, raising error when there is not exactly
+    one definition or no end."""
+    starts = [i for i, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{re.escape(cell)}\s", line, re.I)]
+    if len(starts) != 1:
+        raise error(f"the netlist holds {len(starts)} definitions of subckt {cell}, expected 1")
+    end = next((i for i in range(starts[0] + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[i], re.I)), None)
+    if end is None:
+        raise error(f"subckt {cell} has no .ends")
+    return starts[0], end

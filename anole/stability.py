@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from anole import benchnet, design, inductance, spice
+from anole import benchnet, design, inductance, netlist, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "cells" / "pa_unit.toml"
@@ -98,13 +98,7 @@ def stable(mu, re_zout):
 def rewrite(text, inductances, q1_devices, q2_devices, cell="pa_unit"):
     """Checks the cell's instances and, unless inductances is None, puts the three inductors in series."""
     lines = text.splitlines()
-    starts = [i for i, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{re.escape(cell)}\s", line, re.I)]
-    if len(starts) != 1:
-        raise StabilityError(f"the netlist holds {len(starts)} definitions of subckt {cell}, expected 1")
-    start = starts[0]
-    end = next((i for i in range(start + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[i], re.I)), None)
-    if end is None:
-        raise StabilityError(f"subckt {cell} has no .ends")
+    start, end = netlist.cell_span(lines, cell, StabilityError)
 
     body = " ".join(lines[start + 1:end]).upper().split()
     for _, node in INSERTED.values():

@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
-from anole import benchnet, density, design, spice
+from anole import benchnet, density, design, netlist, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "cells" / "pa_unit.toml"
@@ -247,13 +247,7 @@ class Ballast:
 
 def cell_body(text, cell):
     lines = text.splitlines()
-    starts = [i for i, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{re.escape(cell)}\s", line, re.I)]
-    if len(starts) != 1:
-        raise ThermalError(f"the netlist holds {len(starts)} definitions of subckt {cell}, expected 1")
-    start = starts[0]
-    end = next((i for i in range(start + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[i], re.I)), None)
-    if end is None:
-        raise ThermalError(f"subckt {cell} has no .ends")
+    start, end = netlist.cell_span(lines, cell, ThermalError)
     ports = tuple(name.upper() for name in lines[start].split()[2:])
     if ports != PORTS:
         raise ThermalError(f"subckt {cell} has ports {' '.join(ports)}, expected {' '.join(PORTS)}")
@@ -871,7 +865,9 @@ def gain_deck(corner, params, target_ma):
         f"RVB2 vb2_dc vb2 {q * omega * benchnet.BIAS_TEE_H:.6e}",
         f"VVB1 vb1 0 {start:g}",
         f"LFEED vcc rf_out {benchnet.BIAS_TEE_H:g}",
-        f"CBLOCK rf_out port2 {benchnet.BIAS_TEE_F:g}",
+        f"RFEED vcc rf_out {q * omega * benchnet.BIAS_TEE_H:.6e}",
+        f"CBLOCK rf_out block {benchnet.BIAS_TEE_F:g}",
+        f"RBLOCK block port2 {1 / (q * omega * benchnet.BIAS_TEE_F):.6e}",
         "VPORT1 rf_in 0 dc 0 ac 1 portnum 1 z0 50",
         "VPORT2 port2 0 dc 0 ac 1 portnum 2 z0 50",
         f"XPA rf_in rf_out vb1 vb2 0 {params['cell']}",

@@ -10,7 +10,8 @@ from anole import design, netlist
 
 
 def targets(root, cell):
-    """The views of a cell in build/: netlist, GDS and the drawn paths for the inductance estimate."""
+    """The views of a cell in build/: netlist, GDS, the drawn paths for the inductance estimate and the current
+    paths for the density check."""
     build = Path(root) / "build"
     return {"netlist": build / cell / f"{cell}.spice", "gds": build / "gds" / f"{cell}.gds",
             "paths": build / cell / "paths.json", "currents": build / cell / "currents.json"}

@@ -10,8 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from anole import design, inductance, spice
-from anole.density import (CURRENTS, GDS, STEP_UM, DensityError, cut_count, edge_table, layer_region, metal_leg,
+from anole import design, inductance, netlist, spice
+from anole.density import (CURRENTS, GDS, STEP_UM, DensityError, cut_count, edge_table, load_regions, metal_leg,
                            read_layout, read_paths, run_positions, sections)
 from anole.stability import INSERTED
 
@@ -143,19 +143,6 @@ def cut_ohm(regions, leg, dbu, cuts):
     if count == 0:
         raise WiringError(f"no {cut} cut lies wholly inside the box {list(leg['box'])}")
     return cuts[cut][0] / count, count
-
-
-def load_regions(layout, top, paths, gds):
-    regions = {}
-    for name, entry in paths["paths"].items():
-        for index, leg in enumerate(entry["legs"], start=1):
-            for layer in leg.get("layers", [leg.get("cut")]):
-                if layer in regions:
-                    continue
-                regions[layer] = layer_region(layout, top, layer)
-                if regions[layer].is_empty():
-                    raise WiringError(f"{gds}: no {layer} shapes, which path {name!r}, leg {index} names")
-    return regions
 
 
 @dataclass(frozen=True)
@@ -378,13 +365,7 @@ def rewrite(text, pins, inductances, cell="pa_unit"):
     three connection inductances. pins holds pin_ohms of each row, in row order; either part can be None to leave it
     out."""
     lines = joined(text.splitlines())
-    starts = [i for i, (_, line) in enumerate(lines) if re.match(rf"\s*\.subckt\s+{re.escape(cell)}\s", line, re.I)]
-    if len(starts) != 1:
-        raise WiringError(f"the netlist holds {len(starts)} definitions of subckt {cell}, expected 1")
-    start = starts[0]
-    end = next((i for i in range(start + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[i][1], re.I)), None)
-    if end is None:
-        raise WiringError(f"subckt {cell} has no .ends")
+    start, end = netlist.cell_span([line for _, line in lines], cell, WiringError)
 
     used = {word.lower() for _, line in lines[start:end] for word in line.split()}
     devices = {group: [] for group in DEVICES}
