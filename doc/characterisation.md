@@ -145,7 +145,7 @@ The first attempt of this drawing ran the mid node on Metal2 to Metal4 over the 
 | TopVia2 | | | 0.512 |
 | TopMetal2 | 0.279 | 0.270 | 0.263 |
 
-The worst place of the new core is the neck where each Q1 collector band meets its Q2 emitter. Worked by hand, the neck is 0.77 - (-2.285) = 3.055 um high on Metal2 and on Metal3, so it carries 2 x 3.055 x 2 mA/um = 12.22 mA, and each row's share of 81.932 mA is 10.24 mA, which gives 0.838. The check reports the same. On the first cut, the 0.44 um Metal2 collector strap and its 31 Via1 cuts were worked by hand in the same way (0.88 mA and 12.4 mA against 14.50 mA, 16.48 and 1.169), and the check reported the same.
+The worst place of the new core is the neck where each Q1 collector band meets its Q2 emitter. From the drawn geometry, the neck is 0.77 - (-2.285) = 3.055 um high on Metal2 and on Metal3, so it carries 2 x 3.055 x 2 mA/um = 12.22 mA, and each row's share of 81.932 mA is 10.24 mA, which gives 0.838. The check reports the same. On the first cut, the 0.44 um Metal2 collector strap and its 31 Via1 cuts were computed from the geometry in the same way (0.88 mA and 12.4 mA against 14.50 mA, 16.48 and 1.169), and the check reported the same.
 
 ### Emitter return and ground
 
