@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 CELLS := pa_unit
 
-.PHONY: all views theory test pytest stability signoff density thermal bypass review clean
+.PHONY: all views theory test pytest stability loop signoff density thermal bypass review clean
 
 all: views theory
 
@@ -36,6 +36,7 @@ test: views theory
 	status=0; \
 	$(BIN)/python -m pytest -q || status=1; \
 	$(BIN)/python -m anole.stability --jobs 2 || status=1; \
+	$(BIN)/python -m anole.loopcheck || status=1; \
 	echo "make: signoff run signoff/pa_unit.toml: DRC, LVS, extraction and the smallsignal and loadpull benches at every corner, $(SIGNOFF_MINUTES) on two cores; the verdict is its last line"; \
 	signoff run signoff/pa_unit.toml || status=1; \
 	$(BIN)/python -m anole.density || status=1; \
@@ -47,6 +48,10 @@ pytest: views
 
 stability: views
 	$(BIN)/python -m anole.stability --jobs 2
+
+# The drawn bypass loop against bypass.loop_limit_ph of the design inputs
+loop: views
+	$(BIN)/python -m anole.loopcheck
 
 signoff: views
 	signoff run signoff/pa_unit.toml

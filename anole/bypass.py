@@ -22,7 +22,7 @@ MIM_PF = (1.1, 2.29, 4.6)
 SERIES_OHM = (0.0, 2.0, 3.0, 5.0, 8.0, 12.0)
 LEG_OHM = (3.0, 5.0, 10.0)
 LEG_PF = (1.0, 2.0)
-LOOP_PH = (0.0, 10.0, 15.0, 20.0, 30.0, 40.0, 60.0)
+LOOP_PH = (0.0, 2.0, 4.0, 6.0, 8.0, 10.0, 15.0, 20.0, 25.0, 30.0, 40.0, 60.0)
 CORNERS = stability.CORNERS
 SIDE_STEP_UM = 0.1              # square MIM sides are rounded to this
 

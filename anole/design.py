@@ -37,6 +37,8 @@ DEVICES_RANGE = (1, 32)
 LAYOUT_REACH_UM = 1000.0
 
 BYPASS_MIN_PF = 2.2
+# Largest bypass loop a design may state, in pH: the bypass study sweeps the loop up to 60 pH
+LOOP_LIMIT_MAX_PH = 60.0
 
 # PHYSICAL RANGES OF THE DESIGN AND BENCH INPUTS
 F0_RANGE_HZ = (1e9, 200e9)
@@ -57,7 +59,7 @@ TOP_KEYS = ("kit", "cell")
 SECTIONS = {
     "design": ("f0_hz", "r_load_ohm", "b_ch_rl", "vcc_v", "p_peak_dbm", "bench_q"),
     "core": ("q1_devices", "q2_devices", "nx"),
-    "bypass": ("mim_w_um", "mim_l_um", "damping_w_um", "damping_l_um"),
+    "bypass": ("mim_w_um", "mim_l_um", "damping_w_um", "damping_l_um", "loop_limit_ph"),
     "dc_block": ("mim_w_um", "mim_l_um"),
     "ballast": ("rppd_w_um", "rppd_l_um"),
     "bias": ("q1_quiescent_ma", "vb2_v"),
@@ -169,6 +171,15 @@ def kit_path():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT
 
 
+def kit_file(relative, error=None):
+    """A file of the kit by its path inside the kit, or the caller's error (DesignError by default) naming
+    PDK_ROOT where the kit is not there."""
+    kit = kit_path()
+    if not kit.is_dir():
+        raise (error or DesignError)(KIT_MISSING.format(kit=KIT, folder=kit.parent))
+    return kit / relative
+
+
 def mim_pf(w_um, l_um):
     return MIM_PF_PER_UM2 * w_um * l_um + MIM_PF_PER_UM * 2 * (w_um + l_um)
 
@@ -225,6 +236,7 @@ def check(data):
                           f"is below the {BYPASS_MIN_PF} pF that keeps the bypass under 3 ohm at the bcs corner")
     out["damping_w_um"] = _number(bypass, "bypass", "damping_w_um", *RES_SIDE_UM)
     out["damping_l_um"] = _number(bypass, "bypass", "damping_l_um", *RES_SIDE_UM)
+    out["loop_limit_ph"] = _number(bypass, "bypass", "loop_limit_ph", 0.0, LOOP_LIMIT_MAX_PH)
     out["block_w_um"], out["block_l_um"] = _mim(block, "dc_block")
     out["ballast_w_um"] = _number(ballast, "ballast", "rppd_w_um", *RES_SIDE_UM)
     out["ballast_l_um"] = _number(ballast, "ballast", "rppd_l_um", *RES_SIDE_UM)

@@ -49,10 +49,7 @@ class Stack:
 
 
 def stack_file():
-    kit = design.kit_path()
-    if not kit.is_dir():
-        raise InductanceError(design.KIT_MISSING.format(kit=design.KIT, folder=kit.parent))
-    return kit / STACK
+    return design.kit_file(STACK, InductanceError)
 
 
 def parse_z(line):

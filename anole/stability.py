@@ -8,14 +8,14 @@ from pathlib import Path
 
 import numpy as np
 
-from anole import benchnet, design, inductance, netlist, spice
+from anole import benchnet, design, inductance, netlist, pending, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "cells" / "pa_unit.toml"
 NETLIST = ROOT / "build" / "pa_unit" / "pa_unit.spice"
 BENCH = ROOT / "build" / "pa_unit" / "bench.inc"
 RUNS = ROOT / "build" / "stability"
-PENDING = ROOT / "signoff" / "pending"
+PENDING = pending.PENDING
 KEY = "release1:loadpull:corners:stability_with_inductance"
 
 CORNERS = ("typical", "slow_hot", "fast_cold")
@@ -353,28 +353,15 @@ def summary(cases, results):
 def pending_reason(path, key):
     """The reason of key in the open-item list, or None where no row holds it."""
     try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise StabilityError(f"{path}: the open-item list can't be read ({error.strerror})") from None
-    for line in lines:
-        fields = line.split(None, 1)
-        if fields and not fields[0].startswith("#") and fields[0] == key:
-            return fields[1].strip() if len(fields) > 1 else ""
-    return None
+        return pending.reason(path, key)
+    except pending.PendingError as error:
+        raise StabilityError(str(error)) from None
 
 
 def verdict_with_pending(verdict, reason, key, path, failed_runs=0):
-    """Exit status and last line once the open-item list is read, as signoff does with its own items. Only
-    measured instability can stand as open; a run that did not run fails whatever the list says."""
-    if failed_runs:
-        return 1, verdict
-    if verdict == "stability: PASS":
-        if reason is not None:
-            return 1, f"stability: FAIL (passes, but {path} still lists {key}; remove the row)"
-        return 0, verdict
-    if reason is not None:
-        return 0, f"stability: OPEN ({key} stands in {path}: {reason})"
-    return 1, verdict
+    """Exit status and last line once the open-item list is read. Only measured instability can stand as open; a
+    run that did not run fails whatever the list says."""
+    return pending.verdict("stability", verdict, reason, key, path, did_not_run=bool(failed_runs))
 
 
 def main(argv=None):

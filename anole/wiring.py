@@ -65,10 +65,7 @@ class WiringError(ValueError):
 # CUT RESISTANCE OF THE KIT
 
 def itf_file():
-    kit = design.kit_path()
-    if not kit.is_dir():
-        raise WiringError(design.KIT_MISSING.format(kit=design.KIT, folder=kit.parent))
-    return kit / ITF
+    return design.kit_file(ITF, WiringError)
 
 
 def read_cuts(path=None):

@@ -225,15 +225,19 @@ Rules from the review of the stability study
        ``doc/bypass_study.md``). It compares MIM sizes, series damping from 0
        to 12 ohm and an R-C leg beside the MIM by least Re(Zout), least mu and
        gain at f0.
-     - Today's 2.29 pF behind 3 ohm holds Re(Zout) > 0 only with no loop at
-       all and fails at 10 pH at fast_cold, while the drawn loop is 59.9 pH.
-       The 14 pH of the feasibility note is not enough.
-     - The study is built. It recommends 1.10 pF behind 5 ohm, which holds
-       20 pH of loop and MIM plate together, but that falls under the 2.2 pF
-       minimum of DR-7, which the loader enforces. The network, the loop
-       limit in the design inputs, the MIMs on Q2's base bus and the check of
-       the drawn loop are not built
-       (``release1:loadpull:corners:bypass_loop``).
+     - Today's 2.29 pF behind 3 ohm holds Re(Zout) > 0 up to 8 pH of loop
+       and fails at 10 pH at fast_cold, while the drawn loop is 59.9 pH plus
+       14.3 pH of MIM plate. The 14 pH of the feasibility note is not
+       enough.
+     - The study is built, with the loop swept in 2 pH steps up to 10 pH.
+       Within the 2.2 pF minimum of DR-7 no network holds more than 8 pH,
+       so today's network is kept and ``bypass.loop_limit_ph = 8`` stands in
+       the design inputs. ``python -m anole.loopcheck`` runs in ``make test``
+       and compares the drawn loop (path estimate plus the kit's RF MIM plate
+       term) with it; ``tests/test_loopcheck.py`` holds a loop just under and
+       just over the limit and a missing estimate. It stands OPEN at 74.2 pH
+       (``release1:loadpull:corners:bypass_loop``): the MIMs on Q2's base bus
+       do not fit between the collector bands of this core.
    * - R3-4
      - major
      - The gating drive of each corner is the available power at which the

@@ -117,6 +117,26 @@ set = { "bypass.mim_w_um" = 38.2, "bypass.mim_l_um" = 38.2 }
 error = "bypass.mim_w_um"
 
 [[case]]
+name = "bypass loop limit just under zero"
+set = { "bypass.loop_limit_ph" = -0.01 }
+error = "bypass.loop_limit_ph"
+
+[[case]]
+name = "bypass loop limit just over the study's sweep"
+set = { "bypass.loop_limit_ph" = 60.01 }
+error = "bypass.loop_limit_ph"
+
+[[case]]
+name = "bypass loop limit as text"
+set = { "bypass.loop_limit_ph" = "10 pH" }
+error = "bypass.loop_limit_ph"
+
+[[case]]
+name = "missing bypass loop limit"
+drop = "bypass.loop_limit_ph"
+error = "bypass.loop_limit_ph: missing key"
+
+[[case]]
 name = "DC block side just under the PCell least"
 set = { "dc_block.mim_w_um" = 1.13 }
 error = "dc_block.mim_w_um"

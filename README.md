@@ -9,9 +9,10 @@ The sizing rests on the current-mode Chireix theory of the outphasing PA dissert
 | command | what it does |
 |---|---|
 | `make` | creates `.venv` and installs the `anole` package (pip's output goes to `.venv/pip.log`), builds every view of every cell into `build/` with a summary of each, extracts the cell and sizes its bench networks, then runs `make theory` |
-| `make test` | runs pytest, the stability check, `signoff run signoff/pa_unit.toml`, the current-density check and the electrothermal check, and fails when any of them fails. It prints a line before sign-off, which then runs for about seven minutes on two cores without output. A sign-off verdict of SIGNOFF OPEN exits 0 (see below). |
+| `make test` | runs pytest, the stability check, the bypass loop check, `signoff run signoff/pa_unit.toml`, the current-density check and the electrothermal check, and fails when any of them fails. It prints a line before sign-off, which then runs for about seven minutes on two cores without output. A sign-off verdict of SIGNOFF OPEN exits 0 (see below). |
 | `make theory` | prints the Chireix and SILC figures at the design's B_CH R_L into `build/theory/theory.txt` and draws the theory plots there |
 | `make stability` | the stability check alone |
+| `make loop` | the bypass loop check alone |
 | `make density` | the current-density check alone, at the current of the last sign-off run |
 | `make thermal` | the electrothermal check alone, at the currents of the last sign-off run |
 | `make bypass` | the bypass study of `doc/bypass_study.md`, about 800 short runs, into `build/bypass_study.txt` |
@@ -30,6 +31,8 @@ The core is drawn as two columns of rows, Q1 at the left and Q2 to its right, ha
 `anole corner pa_unit CORNER` prints the include that the short decks of `make review` run with: the models, temperature, VDD and VCC of the locked corner in `signoff/pa_unit.limits.toml`, with VB2 and Q1's quiescent current from the design inputs.
 
 `python -m anole.stability` inserts the connection inductances estimated from the drawn paths (`doc/inductance.md`), and twice them, into the schematic. It requires mu > 1 and a positive output resistance from 1 GHz to 100 GHz at the three RF corners, at rest and at DC currents up to that at 3 dB compression. While it fails, `make test` fails unless its item stands in `signoff/pending`. Then it prints OPEN, as signoff does. Only measured instability can stand as OPEN. A run that fails to start, crashes, prints no figure, misses its collector current by more than 2 % or shows |S21| no larger than |S12| at f0 (input and output swapped) makes the check FAIL whatever the list says, and its row of the table prints no measured figure.
+
+`python -m anole.loopcheck` compares the drawn loop of the cascode base bypass with `bypass.loop_limit_ph` of the design inputs, the largest loop at which the bypass study finds Re(Zout) > 0 from 1 GHz to 100 GHz at every RF corner with the drawn network (`doc/bypass_study.md`). The drawn loop is the estimate of the worst row's bypass path (`doc/inductance.md`) plus the plate inductance that the kit's RF MIM model (`cap_rfcmim`) books for a plate of the bypass MIM's size, since `cap_cmim` and extraction book none. The loop must stay under the limit. While it does not, `make test` fails unless `release1:loadpull:corners:bypass_loop` stands in `signoff/pending`, and then it prints OPEN. A missing estimate, limit or model line fails whatever the list says.
 
 `python -m anole.density` holds every high-current path of the drawn cell to the current limits of the kit's process specification (section 2.15, average current at 105 C), which the kit's DRC deck does not check. The layout generator writes the paths into `build/pa_unit/currents.json`: each Q1 emitter up to ground, each Q1 collector across to its Q2 emitter, each Q2 collector to RF_OUT, the ground plates and the two halves of the RF_OUT bus, each with its share of the cell's DC current. The check reads the GDS, finds the narrowest cross-section of every metal leg, adding layers drawn in parallel, and counts the cuts of every layer change. The current is the largest DC collector current at the gating drive over the corners of the last sign-off run (`idc_gating_ma` of the load-pull), or `--current-ma`. It prints the ratio of current to limit for every leg and layer and the worst ratio of each layer, and fails when a ratio passes 1, a path can't be traced or a layer, file or figure is missing.
 

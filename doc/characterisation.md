@@ -226,6 +226,8 @@ No size in the design inputs closes the gain gap without breaking efficiency. Th
 
 `python -m anole.stability` inserts the connection inductances of `doc/inductance.md` into the schematic, with VB2 through a 1 uH choke. On the 64-emitter core (bypass loop 59.9 pH, emitter return 12.1 pH, output 21.0 pH) it fails at every corner, at 1x and 2x, at 11 mA and at DC currents of 20 to 90 mA. In a run on this tree, Re(Zout) falls to -10.3 to -24.1 ohm between 27 and 30 GHz at 1x, and to -12.1 to -29.0 ohm between 24 and 27 GHz at 2x, and mu is 0.32 to 0.54 with no inductance inserted. The paragraphs below are the first cut's.
 
+The bypass study (`doc/bypass_study.md`) finds that the drawn network holds Re(Zout) > 0 at every RF corner only up to 8 pH of loop and MIM plate together, which the design inputs now state as `bypass.loop_limit_ph`. `python -m anole.loopcheck` reads the drawn loop at 74.2 pH (59.9 pH of path and 14.3 pH of plate, 2026-12-20) and stands OPEN.
+
 On the first cut (bypass loop 40.6 pH, emitter return 22.5 pH, output 20.9 pH) it failed at every corner, at 1x and 2x, at 7.6 mA and at DC currents of 20 to 90 mA. In a run with the via heights of the kit's 2.5D stack, Re(Zout) falls to -6.9 to -21.7 ohm between 30 and 34 GHz at 1x, and to -15.5 to -36.7 ohm at 2x. With no inductance inserted, mu is still 0.32 to 0.66. The first runs, with the bypass loop at 41.8 pH from via heights that counted each metal twice, read -7.3 to -22.5 ohm and -16.0 to -37.5 ohm. At 7.6 mA it reads 0.621, 0.658 and 0.578 at typical, slow_hot and fast_cold, the same as the smallsignal bench on the schematic, whose run is a second simulation of the same figure.
 
 We tried the sizes in the design inputs against it, at typical.

@@ -97,7 +97,7 @@ The Metal5 strap of the Q2 base bus is two thirds of the bypass loop, and it gre
 ## Errors and what is left out
 
 - Mutual terms are left out. In the bypass most segments run one after another in the same direction, so their missing mutual terms make the sum low. Only the riser and the ground tab carry current in opposite directions, 11 um apart, and that term works the other way. A rough filament estimate along the first cut's bypass centre line, run once and not kept in the project, put the net missing term at about +6 pH, so that bypass sum was about 15 % low from this cause. It was not repeated on the 64-emitter core. The emitter and output paths only turn through right angles, so within each of them the missing mutual terms are zero. Coupling between connections is not modelled at all.
-- The MIM plates are left out, as is any inductance of the capacitor itself, and `cap_cmim` models none. For comparison, the kit's RF MIM model (`cap_rfcmim`) books 0.353 pH per um of plate length plus 0.49 pH times l/w for the plate, which is 14.3 pH for the 39 um plate.
+- The MIM plates are left out of the path estimate, as is any inductance of the capacitor itself, and `cap_cmim` models none. The kit's RF MIM model (`cap_rfcmim`) books 0.353 pH per um of plate length plus 0.49 pH times l/w for the plate, which is 14.3 pH for the 39 um plate. The loop check below adds that term; the stability check does not.
 - Taking the worst row with the whole current errs high, most of all for the output, where eight rows share the bus.
 - Parallel layers are left out, so the estimate errs high. The Metal5 strap is taken without the Metal1 bus under it, the collector band on Metal5 alone and the output bus on TopMetal2 alone, while both are stacks.
 - A via field is taken as a solid bar of its footprint, which errs low, because the vias fill only part of it. The contacts from the poly resistor to Metal1 are left out (about 0.1 pH each).
@@ -115,6 +115,10 @@ The check reads `build/pa_unit/paths.json` through `anole.inductance` and rewrit
 - Ports 1 and 2 sit at RF_IN and RF_OUT behind ideal bias tees (1 uH feed, 1 nF block, each with Q = bench_q at f0). The S-parameter sweep runs from 1 GHz to 100 GHz in 100 points.
 - mu is the load-side Edwards-Sinsky factor of ports 1 and 2. Zout is computed from the same S-parameters with RF_IN terminated by the source resistance through `input_match` of `build/pa_unit/bench.inc`, whose reflection is taken from a third port on a separate copy of the match.
 - A run passes when mu > 1 and Re(Zout) > 0 at every frequency. Zout from the S-parameters was compared once with a direct AC current injection at RF_OUT (typical, 1x, 7.6 mA), and the two agreed to 0.01 ohm.
+
+## Loop limit
+
+`python -m anole.loopcheck`, run by `make test`, adds to the bypass path's estimate the plate inductance that the kit's RF MIM model books for the bypass MIM, with the coefficients read from the `lplate_val` line of the kit's `capacitors_mod.lib`, and requires the sum to stay under `bypass.loop_limit_ph` of the design inputs. That limit, 8 pH, is the largest loop at which the drawn network (2.29 pF behind the 5 um x 1 um rsil) keeps Re(Zout) > 0 from 1 GHz to 100 GHz at every RF corner in the bypass study (`doc/bypass_study.md`). On the 64-emitter core it reads 59.9 + 14.3 = 74.2 pH (run of 2026-12-20), and the check stands OPEN on `release1:loadpull:corners:bypass_loop`. The plate term was compared with a calculation from the model card: 0.353158 x 39 + 0.485684 x 39 / 39 = 14.26 pH (`tests/test_loopcheck.py`).
 
 ## Wiring resistance
 
