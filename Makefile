@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 CELLS := pa_unit
 
-.PHONY: all views theory test pytest stability loop signoff density thermal bypass review clean
+.PHONY: all views theory test pytest stability loop signoff density thermal terminated bypass review clean
 
 all: views theory
 
@@ -41,6 +41,7 @@ test: views theory
 	signoff run signoff/pa_unit.toml || status=1; \
 	$(BIN)/python -m anole.density || status=1; \
 	$(BIN)/python -m anole.thermal --jobs 2 || status=1; \
+	$(BIN)/python -m anole.terminated --jobs 2 || status=1; \
 	exit $$status
 
 pytest: views
@@ -64,7 +65,11 @@ density: views
 thermal: views
 	$(BIN)/python -m anole.thermal --jobs 2
 
-# About 800 short runs, a few minutes on 4 jobs; writes the table of doc/bypass_study.md.
+# The gating drive's currents come from the load-pull of the last sign-off run.
+terminated: views
+	$(BIN)/python -m anole.terminated --jobs 2
+
+# About 1400 short runs, a few minutes on 4 jobs; writes the table of doc/bypass_study.md.
 bypass: views
 	$(BIN)/python -m anole.bypass --jobs 4 --out build/bypass_study.txt
 

@@ -48,6 +48,11 @@ R_LOAD_RANGE_OHM = (0.0, 1000.0)  # lower bound open
 B_CH_RL_RANGE = (0.0, 1.0)  # lower bound open
 LOAD_MAX_MS = 1000.0
 CURRENT_MAX_MA = 200.0
+STANDING_MAX_UA = 1000.0    # microamp branches of the bias network
+# Terminated stability: the kick response must fall by more than 1 and at least over the two periods in which it is
+# judged, plus two more to compare growth with
+KICK_DECAY_RANGE = (1.0, 1e6)
+KICK_PERIODS_RANGE = (4, 1000)
 LOAD_NAMES = ("peak_y1", "peak_y2", "backoff")
 PEAK_LOADS = LOAD_NAMES[:2]
 STAIRCASE_MIN_STEPS = 3
@@ -62,12 +67,12 @@ SECTIONS = {
     "bypass": ("mim_w_um", "mim_l_um", "damping_w_um", "damping_l_um", "loop_limit_ph"),
     "dc_block": ("mim_w_um", "mim_l_um"),
     "ballast": ("rppd_w_um", "rppd_l_um"),
-    "bias": ("q1_quiescent_ma", "vb2_v"),
+    "bias": ("q1_quiescent_ma", "vb2_v", "reference_ua", "follower_standing_ua", "buffer_standing_ua"),
     "loads": tuple(f"{name}_ms" for name in LOAD_NAMES),
     "bench": ("source_ohm", "trap_ohm", "block_ohm", "choke_ohm", "cascode_feed_nh", "cascode_feed_ohm",
               "staircase_dbm", "backoff_staircase_dbm", "settle_ns", "window_periods", "points_per_period", "reltol",
               "overdrive_db"),
-    "stability": ("drive_currents_ma",),
+    "stability": ("drive_currents_ma", "kick_decay", "kick_periods"),
 }
 
 
@@ -243,6 +248,8 @@ def check(data):
 
     out["q1_quiescent_ma"] = _number(bias, "bias", "q1_quiescent_ma", 0, CURRENT_MAX_MA, low_open=True)
     out["vb2_v"] = _number(bias, "bias", "vb2_v", 0, out["vcc_v"], low_open=True)
+    for key in ("reference_ua", "follower_standing_ua", "buffer_standing_ua"):
+        out[key] = _number(bias, "bias", key, 0, STANDING_MAX_UA, low_open=True)
 
     out["loads"] = {name: _admittance(loads, "loads", f"{name}_ms") for name in LOAD_NAMES}
 
@@ -264,6 +271,8 @@ def check(data):
 
     out["drive_currents_ma"] = _numbers(stability, "stability", "drive_currents_ma", 0, CURRENT_MAX_MA,
                                         increasing=True)
+    out["kick_decay"] = _number(stability, "stability", "kick_decay", *KICK_DECAY_RANGE)
+    out["kick_periods"] = _count(stability, "stability", "kick_periods", *KICK_PERIODS_RANGE)
     return out
 
 

@@ -4,6 +4,7 @@ import re
 import shutil
 import subprocess
 import tomllib
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from anole import design
@@ -146,3 +147,19 @@ def collector_search(start, stop, step, target_ma):
         'echo "bias_ma = $&bias"',
         'echo "vb1_v = $vb1"',
     ]
+
+
+def run_all(cases, work, jobs, describe, errors):
+    """work(case) for every case, jobs at a time, with a progress line per case as it ends. A case whose work raises
+    one of errors gets {"error": message} in place of its result."""
+    results = {}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(work, case): case for case in cases}
+        for done, future in enumerate(as_completed(futures), start=1):
+            case = futures[future]
+            try:
+                results[case] = future.result()
+            except errors as error:
+                results[case] = {"error": str(error)}
+            print(f"[{done}/{len(cases)}] {describe(case, results[case])}", flush=True)
+    return results

@@ -3,7 +3,6 @@ import math
 import re
 import shutil
 import sys
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -403,17 +402,8 @@ def main(argv=None):
     print("inductance at 1x: " + ", ".join(f"{name} {value:.1f} pH" for name, value in inductances.items())
           + f" (from {args.paths})")
 
-    results = {}
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = {pool.submit(one_run, case, params, netlist_text, inductances, bench, args.runs): case
-                   for case in cases}
-        for done, future in enumerate(as_completed(futures), start=1):
-            case = futures[future]
-            try:
-                results[case] = future.result()
-            except (spice.SpiceError, StabilityError, OSError) as error:
-                results[case] = {"error": str(error)}
-            print(f"[{done}/{len(cases)}] {describe(case, results[case])}", flush=True)
+    results = spice.run_all(cases, lambda case: one_run(case, params, netlist_text, inductances, bench, args.runs),
+                            args.jobs, describe, (spice.SpiceError, StabilityError, OSError))
 
     print()
     print(table(cases, results))

@@ -194,7 +194,7 @@ Rules from the second review
 Rules from the review of the stability study
 ============================================
 
-.. list-table:: Findings R3-1 to R3-5 built so far, in part for R3-1
+.. list-table:: Findings ST-1, ST-2, R3-1, R3-2 and R3-4 built so far, in part for R3-1
    :header-rows: 1
    :widths: 6 8 30 28 28
 
@@ -215,8 +215,46 @@ Rules from the review of the stability study
        at slow_hot against the leg alone.
      - The attempts are built (``python -m anole.attempts``,
        ``doc/unconditional_stability.md``) and ``miss:stretch:stability``
-       carries the best figure. The terminated check that gates CI is not
-       built (``release1:loadpull:corners:terminated_stability``).
+       carries the best figure. The terminated check that gates CI is built
+       (``python -m anole.terminated``, see ST-2 and R3-2) and fails, so it
+       stands in ``release1:loadpull:corners:terminated_stability``.
+   * - ST-2
+     - major
+     - The terminated check feeds VB1 and VB2 through stand-ins of the
+       planned follower and buffer: an npn13G2 follower each at its standing
+       current plus the pin's DC current, fed from a reference node of two
+       junctions at 8 uA, coupled to the pin, while a choke from an ideal
+       source holds the pin's DC. The stand-ins' impedances are printed by
+       the check and stated in ``doc/characterisation.md``.
+     - With VB1 ideal at RF the 200 ohm ballast loads Q1's base and hides the
+       feed; with VB1 through a choke the schematic's least mu fell from
+       0.58 to 0.13. With the follower's own DC in the loop the fast_cold
+       cell at rest held two operating points (11.0 and 15.5 mA at one
+       reference voltage), so the pins' DC is held by the choke instead.
+     - Built in ``anole.terminated``. The one-port view at VB1 and VB2 prints
+       the loop with each stand-in. The bias network itself is not built, so
+       the stand-ins are the plan's, not the circuit's.
+   * - R3-2
+     - major
+     - The gate is a kick transient of the whole terminated cell at every RF
+       corner, at rest and at the gating drive's DC current, into the mid
+       node, RF_OUT and Q1's base in turn, with the inductances at 1x and 2x
+       and the three load points. The decay (1000 within 28 periods of f0)
+       and its reason stand in the design inputs. The one-port view from
+       1 MHz is printed beside it and never passes the cell.
+     - One kick at typical at rest misses fast_cold and the cell under drive;
+       a sweep from 1 GHz misses a buffer pole near 1 MHz; the one-port test
+       holds only when the cell is stable with that port open.
+     - Built in ``anole.terminated`` and run by ``make test``.
+       ``tests/test_terminated.py`` holds a decay just short of and just past
+       the factor, growth, a steady ringing, the worst of two corners in both
+       orders, missing and garbled tables, ngspice missing, a planted
+       oscillating case (undamped bypass, doubled inductances, back-off load)
+       that fails with a negative real part at RF_OUT, a planted damped case
+       that passes, and the kick's ringing against the view's crossing at one
+       point. The drawn cell fails the gate
+       (``release1:loadpull:corners:terminated_stability``). The bias loops'
+       own benches and the pair study with the combiner are not built.
    * - R3-1
      - critical
      - The bypass is sized by a study that runs the schematic core with the

@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 import pytest
 
-from anole import cli, design, loopcheck, stability, views
+from anole import cli, design, loopcheck, stability, terminated, views
 from conftest import CORNERS, PARAMS, ROOT, SCHEMATIC, built, edited
 from test_netlist import write_design
 
@@ -242,7 +242,7 @@ def test_pytest_without_the_kit_names_it(tmp_path):
     assert "FileNotFoundError" not in result.stdout and "Traceback" not in result.stdout
 
 
-@pytest.mark.parametrize("command", ["build", "benches", "stability", "loopcheck"])
+@pytest.mark.parametrize("command", ["build", "benches", "stability", "loopcheck", "terminated"])
 def test_each_command_without_the_kit_names_pdk_root(tmp_path, capsys, monkeypatch, command):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     root = tree(tmp_path / "tree")
@@ -250,6 +250,8 @@ def test_each_command_without_the_kit_names_pdk_root(tmp_path, capsys, monkeypat
         code = stability.main(["--jobs", "1", "--runs", str(tmp_path / "runs")])
     elif command == "loopcheck":
         code = loopcheck.main([])
+    elif command == "terminated":
+        code = terminated.main(["--runs", str(tmp_path / "runs")])
     else:
         code = cli.main([command, "pa_unit", "--root", str(root)])
     out = capsys.readouterr()

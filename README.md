@@ -9,12 +9,13 @@ The sizing rests on the current-mode Chireix theory of the outphasing PA dissert
 | command | what it does |
 |---|---|
 | `make` | creates `.venv` and installs the `anole` package (pip's output goes to `.venv/pip.log`), builds every view of every cell into `build/` with a summary of each, extracts the cell and sizes its bench networks, then runs `make theory` |
-| `make test` | runs pytest, the stability check, the bypass loop check, `signoff run signoff/pa_unit.toml`, the current-density check and the electrothermal check, and fails when any of them fails. It prints a line before sign-off, which then runs for about seven minutes on two cores without output. A sign-off verdict of SIGNOFF OPEN exits 0 (see below). |
+| `make test` | runs pytest, the stability check, the bypass loop check, `signoff run signoff/pa_unit.toml`, the current-density check, the electrothermal check and the terminated stability check, and fails when any of them fails. It prints a line before sign-off, which then runs for about seven minutes on two cores without output. A sign-off verdict of SIGNOFF OPEN exits 0 (see below). |
 | `make theory` | prints the Chireix and SILC figures at the design's B_CH R_L into `build/theory/theory.txt` and draws the theory plots there |
 | `make stability` | the stability check alone |
 | `make loop` | the bypass loop check alone |
 | `make density` | the current-density check alone, at the current of the last sign-off run |
 | `make thermal` | the electrothermal check alone, at the currents of the last sign-off run |
+| `make terminated` | the terminated stability check alone, at the currents of the last sign-off run |
 | `make bypass` | the bypass study of `doc/bypass_study.md`, about 800 short runs, into `build/bypass_study.txt` |
 | `make review` | the short decks behind the second review (`doc/design_review.rst`) and the one that shows the device model's drift with the time step (`doc/characterisation.md`), one folder each under `build/review`, with corner includes written by `anole corner` |
 
@@ -41,6 +42,8 @@ The core is drawn as two columns of rows, Q1 at the left and Q2 to its right, ha
 `python -m anole.wiring` estimates the DC resistance of every drawn current path of `build/pa_unit/currents.json` (sheet resistance along the narrowest cross-sections, cut resistance from the kit's ITF) and prints it per device row and pin. With `--loadpull` it runs the load-pull at typical on the extracted cell as extracted and with those resistances and the connection inductances in series with the device pins (`--parts` adds only one of the two), because extraction leaves both out (`doc/inductance.md`, Wiring resistance).
 
 `python -m anole.bypass` runs the schematic core with bypass networks (MIM size, series damping, an R-C leg) and the bypass loop inductance swept from 0 to 60 pH, and prints for each network the largest loop at which Re(Zout) stays positive at every RF corner (`doc/bypass_study.md`). It is a study and not a gate, and the chosen network is not drawn yet.
+
+`python -m anole.terminated` is the terminated stability check. It runs the extracted cell with the estimated connection inductances at 1x and 2x, terminated as the benches use it: the source and input match at RF_IN, the load network of each of the three load points at RF_OUT, and at VB1 and VB2 stand-ins of the planned base follower and cascode base buffer (an npn13G2 follower each, fed from a reference node of two junctions at `bias.reference_ua`, carrying its standing current plus the pin's DC current, coupled to the pin through 1 uF while a 1 H choke from an ideal source holds the pin's DC). At every RF corner, at rest and at the DC current of the gating drive of the last sign-off run, a 1 mA pulse of 2 ps goes into the mid node of the first row, RF_OUT and Q1's base node in turn. Each response must fall to 1/`stability.kick_decay` of its peak over the last two of `stability.kick_periods` periods of f0 and must not grow. Beside it the check prints the one-port view: at RF_IN, RF_OUT, VB1 and VB2, the real part of the cell's impedance plus the termination's where the imaginary part crosses zero, from 1 MHz to 100 GHz; it never passes or fails the cell. While the gate fails, `make test` fails unless `release1:loadpull:corners:terminated_stability` stands in `signoff/pending`, and then it prints OPEN. A run that does not finish, a missing or garbled table, a missing ngspice or a bias off its target by more than 2 % fails whatever the list says. Each case has its own folder under `build/terminated/`, for example `typical-rest-1x-peak_y1`.
 
 `python -m anole.attempts` runs the extracted cell with the added damping of the attempts at unconditional stability, with and without the connection inductances, and prints the least mu of each corner with its cost in gain, peak efficiency and OP1dB (`doc/unconditional_stability.md`). It is a study, not a gate, and none of its elements is in the cell.
 

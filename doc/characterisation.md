@@ -244,6 +244,35 @@ More series resistance and more capacitance both make it worse. A larger capacit
 
 The attempts at unconditional stability on the extracted 64-emitter core stand in `doc/unconditional_stability.md`. The only attempt to reach mu > 1 at every corner, with and without the inductances, costs binding rows, so none is placed in the cell. The same runs show that the extracted bypass carries about 5.2 ohm of wiring around its rsil, and that peak efficiency and OP1dB would meet their rows at slow_hot without it.
 
+## Terminated stability
+
+`python -m anole.terminated` (README) ran on this tree on 2026-12-20: 36 cases, the three RF corners at rest (11 mA) and at the DC current of the gating drive of the last sign-off run (65.8, 51.9 and 81.9 mA), the inductances at 1x and 2x, and the three load points. It took 4 min 14 s with 2 jobs pinned to two cores (`taskset -c 0,1`), and 2 min 3 s with 6 jobs on this 8-core machine. The gate fails and stands in `signoff/pending`: 85 of 108 kicks do not fall by 1000 within 28 periods.
+
+Cases that pass, every node falling by more than 1000: peak_y1 at 1x at every corner at rest and at the gating drive, and peak_y2 at 1x at slow_hot at rest. Worst decay of each corner and node (peak over the amplitude of the last two periods; under 1 the response grew):
+
+| corner | mid node | RF_OUT | Q1 base |
+|---|---|---|---|
+| typical | 1.196, rest 1x back-off, grows | 0.924, rest 2x peak_y1, grows | 1.006, gating 2x back-off, grows |
+| slow_hot | 1.035, rest 1x back-off, grows | 0.967, gating 1x back-off, grows | 1.008, rest 1x back-off, rings on |
+| fast_cold | 0.986, rest 2x peak_y1, grows | 0.982, rest 1x peak_y2, rings on | 0.982, gating 1x back-off, grows |
+
+Into the back-off load the cell oscillates at every corner, bias point and scale, up to 2.3 V of amplitude at RF_OUT (fast_cold, rest, 1x). The one-port view agrees: where the imaginary part of cell plus load at RF_OUT crosses zero its real part reads -1.44 to -10.33 ohm between 21.7 and 26.8 GHz in those twelve cases, while in the seven passing cases its least value is +2.86 to +9.33 ohm. At RF_IN it reads down to -43.0 ohm (fast_cold, rest, 2x, peak_y2). At VB1 and VB2 the real part at every crossing is 349 ohm or more.
+
+Stand-ins of the bias feeds, from the same run: each is an npn13G2 (Nx = 1) follower fed from a reference node of 2 kT/q over 8 uA (6.46 kohm at typical), carrying its standing current of 2 uA plus the DC current of its pin, coupled to the pin through 1 uF while a 1 H choke from an ideal source holds the pin's DC. Impedance at the pin, choke included:
+
+| corner, point | follower at VB1 | at 1 MHz / 1 GHz / 28 GHz (ohm) | buffer stand-in at VB2 | at 1 MHz / 1 GHz / 28 GHz (ohm) |
+|---|---|---|---|---|
+| typical, rest | 15.8 uA | 1427 + j314 / 4664 - j110 / 2671 - j2268 | 28.5 uA | 883 + j100 / 2705 - j14 / 2165 - j1058 |
+| typical, gating | 106.2 uA | 391 + j8 / 900 + j30 / 879 - j132 | 58.1 uA | 542 + j25 / 1451 + j20 / 1357 - j345 |
+| slow_hot, rest | 37.0 uA | 936 + j36 / 2658 + j34 / 2061 - j1080 | 10.0 uA | 2795 + j459 / 8944 - j506 / 2085 - j3685 |
+| slow_hot, gating | 200.6 uA | 367 + j1 / 697 + j87 / 709 - j85 | 128.4 uA | 441 + j3 / 956 + j82 / 938 - j163 |
+| fast_cold, rest | 5.9 uA | 4081 + j3117 / 8790 - j451 / 2817 - j4054 | 50.4 uA | 424 + j69 / 1213 + j1 / 1168 - j223 |
+| fast_cold, gating | 41.0 uA | 483 + j103 / 1449 - j3 / 1372 - j317 | 265.7 uA | 219 + j3 / 378 + j9 / 378 - j19 |
+
+At microamps the planned feeds are high impedances at RF, so the bypass alone holds the cascode base and the ballast and the follower together leave Q1's base almost open to its feed. A first version fed the pins' DC through the followers themselves; at fast_cold at rest the cell then held two operating points at one reference voltage (11.0 mA on the sweep, 15.5 mA from a fresh operating point, the devices 0.8 K hotter), and the run took whichever it reached first, so the pins' DC is now held by the chokes and the followers only set the RF impedance.
+
+Second method at one point: at slow_hot at rest with the inductances doubled into peak_y1, the kick at RF_OUT rings at 22.56 GHz and decays at 1.66 per ns, while the one-port view's crossing at RF_OUT lies at 22.62 GHz, where a series loop of its real part over the slope of its reactance, R / (dX/domega), decays at 2.02 per ns. `test_the_kick_rings_as_the_one_port_view_predicts` holds the frequency within 3 % and the rate within a factor of 1.5. At two other points the rates differ by factors of 1.3 and 1.7 (typical at the gating drive and at rest, 1x, peak_y2), so the series-loop reading is a guide, not a measure.
+
 ## Checks of the benches themselves
 
 - **Settling.** At slow_hot with the ideal VB2 source, a five times longer settle (5 ns against 1 ns) moved OP1dB by 0.011 dB, peak efficiency by 0.04 points, back-off efficiency by 0.002 points and AM-PM by 0.10 degrees. The run took 3 min 11 s against about 1 min. After a jump from small signal to about 11 dBm, output power was within 0.1 dB of its final value 0.5 ns later. The thermal tail (rth cth = 5.4 ns) moved it 0.1 dB more over 40 ns.
@@ -264,7 +293,8 @@ The attempts at unconditional stability on the extracted 64-emitter core stand i
 | `anole benches pa_unit` (two-port run and sizing) | about 3 s |
 | stability check, 45 runs, 2 jobs, first cut | 18 s |
 | `python -m anole.thermal`, 12 cases, 4 jobs, 64-emitter core | 14 s |
-| `python -m anole.bypass`, 798 runs, 4 jobs | 188 s |
+| `python -m anole.bypass`, 1368 runs, 6 jobs | 194 s |
+| `python -m anole.terminated`, 36 cases, 2 jobs pinned to two cores | 4 min 14 s |
 | `python -m anole.wiring --loadpull`, two load-pull runs at typical, 2 jobs | about 5 min |
 
 The load-pull transients were timed with `farm-bench` on this 8-core machine.
@@ -274,6 +304,7 @@ The load-pull transients were timed with `farm-bench` on this 8-core machine.
 - The convergence study on the 64-emitter core. `doc/convergence.txt` and `doc/convergence_fast_cold.txt` are the first cut's, and the bench keeps their step and tolerance.
 - The schematic columns of the 64-emitter core, and the attempt at 1.5 V with mismatch samples or the stability check.
 - The mutual-inductance estimate of the bypass on the 64-emitter core.
+- The terminated check with mismatch samples, with the bias network itself (not built), with the partner cell through the combiner, and along the trajectory; the loop-gain benches of the bias loops from 1 kHz.
 
 - The load-pull along the whole trajectory, and the load-pull transient with the inductances inserted.
 - The schematic columns and the attempts after the measurement repairs.
