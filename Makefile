@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 CELLS := pa_unit
 
-.PHONY: all views theory test pytest stability loop signoff density thermal terminated bypass review clean
+.PHONY: all views theory test pytest stability loop signoff density thermal terminated vcb characterise bypass review clean
 
 all: views theory
 
@@ -42,6 +42,7 @@ test: views theory
 	$(BIN)/python -m anole.density || status=1; \
 	$(BIN)/python -m anole.thermal --jobs 2 || status=1; \
 	$(BIN)/python -m anole.terminated --jobs 2 || status=1; \
+	$(BIN)/python -m anole.vcb || status=1; \
 	exit $$status
 
 pytest: views
@@ -65,9 +66,21 @@ density: views
 thermal: views
 	$(BIN)/python -m anole.thermal --jobs 2
 
+# The peak V_CB of the load-pull of the last sign-off run.
+vcb: views
+	$(BIN)/python -m anole.vcb
+
 # The gating drive's currents come from the load-pull of the last sign-off run.
 terminated: views
 	$(BIN)/python -m anole.terminated --jobs 2
+
+# Long form of the load-pull: every trajectory point, both ports, at the three RF corners, driven to the gating
+# drive of the last sign-off run; then the collector-base check on all of it. Writes doc/trajectory_loadpull.txt
+# and its plot.
+characterise: views
+	$(BIN)/python -m anole.characterise --jobs $(or $(JOBS),2) --out doc/trajectory_loadpull.txt
+	$(BIN)/python -m anole.vcb --loadpull build/characterise \
+	  --loads $$($(BIN)/python -c "import json; print(' '.join(json.load(open('build/pa_unit/bench.json'))['trajectory']))")
 
 # About 1400 short runs, a few minutes on 4 jobs; writes the table of doc/bypass_study.md.
 bypass: views

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from scipy import optimize
 
-from anole import design, spice
+from anole import design, spice, trajectory
 from anole import netlist as netlist_module
 
 HARMONICS = (2, 3)
@@ -238,23 +238,27 @@ def design_benches(params, y):
             "match": match, "match_loss_db": -10 * math.log10(match_gain), "gain_db": gains}
 
 
+def staircase(params, powers_dbm):
+    """PWL points of the source EMF amplitude for each available power in turn, each held for the settling time
+    and the window, with a period's ramp between steps, and the time the last step ends."""
+    period = 1 / params["f0_hz"]
+    hold = params["settle_ns"] * 1e-9 + (params["window_periods"] + 2) * period
+    points, time = [], 0.0
+    for index, dbm in enumerate(powers_dbm):
+        amplitude = math.sqrt(8 * params["source_ohm"] * 10 ** (dbm / 10) * 1e-3)
+        if index:
+            time += period
+        points.append((time, amplitude))
+        time += hold
+        points.append((time, amplitude))
+    return points, time
+
+
 def render(params, result, source, netlist, templates=netlist_module.TEMPLATES):
     f0 = params["f0_hz"]
     period = 1 / f0
-    hold = params["settle_ns"] * 1e-9 + (params["window_periods"] + 2) * period
-
-    def staircase(powers_dbm):
-        points, time = [], 0.0
-        for index, dbm in enumerate(powers_dbm):
-            amplitude = math.sqrt(8 * params["source_ohm"] * 10 ** (dbm / 10) * 1e-3)
-            if index:
-                time += period
-            points.append((time, amplitude))
-            time += hold
-            points.append((time, amplitude))
-        return points, time
-
-    staircases = {"peak": staircase(params["staircase_dbm"]), "backoff": staircase(params["backoff_staircase_dbm"])}
+    staircases = {"peak": staircase(params, params["staircase_dbm"]),
+                  "backoff": staircase(params, params["backoff_staircase_dbm"])}
 
     series, shunt = match_elements(result["match"], f0)
     return netlist_module.fill(
@@ -262,6 +266,24 @@ def render(params, result, source, netlist, templates=netlist_module.TEMPLATES):
         shunt=shunt, shunt_at=result["match"]["shunt_at"], networks=result["networks"], staircases=staircases,
         tmax=period / params["points_per_period"], pi=math.pi, tee_l=BIAS_TEE_H, tee_c=BIAS_TEE_F, traps=result["networks"]["peak_y1"]["traps"],
         first=result["networks"]["peak_y1"])
+
+
+def trajectory_points(params, y_out):
+    """The load network of every trajectory point at each port, sized so the pin presents Y'(x) less y_out. Each
+    gets an id that SPICE takes as a parameter suffix (t00_y1, t00_y2, ...)."""
+    points = []
+    for index, entry in enumerate(trajectory.compute(params)):
+        for port in ("y1", "y2"):
+            name = f"t{index:02d}_{port}"
+            points.append({"id": name, "name": entry["name"], "x": entry["x"], "backoff_db": entry["backoff_db"],
+                           "port": port, "y": entry[port],
+                           "network": load_network(f"{name} ({entry['name']})", entry[port] - y_out, params)})
+    return points
+
+
+def render_trajectory(params, result, points, source, netlist, templates=netlist_module.TEMPLATES):
+    return netlist_module.fill("trajectory.inc.j2", templates, params=params, y_out=result["y_out"], points=points,
+                               source=source, netlist=netlist)
 
 
 def summary(params, result):
@@ -288,7 +310,7 @@ def write(design_path, netlist, out_dir, corner="typical", root=spice.ROOT):
     netlist = Path(netlist)
     out_dir = Path(out_dir)
     # a failed run leaves no include of an earlier run in place
-    for name in ("bench.inc", "bench.json"):
+    for name in ("bench.inc", "bench.json", "trajectory.inc", "trajectory.json", trajectory.SMITH_NAME):
         (out_dir / name).unlink(missing_ok=True)
     if not netlist.is_file():
         raise BenchError(f"{netlist}: no netlist to characterise")
@@ -298,9 +320,19 @@ def write(design_path, netlist, out_dir, corner="typical", root=spice.ROOT):
     result = design_benches(params, y)
     result["vb1_v"] = vb1
     (out_dir / "bench.inc").write_text(render(params, result, Path(design_path).name, netlist.name, templates))
+    points = trajectory_points(params, result["y_out"])
+    (out_dir / "trajectory.inc").write_text(render_trajectory(params, result, points, Path(design_path).name,
+                                                              netlist.name, templates))
+    trajectory.write(out_dir / "trajectory.json", params, trajectory.compute(params), result["y_out"])
+    trajectory.smith(out_dir / trajectory.SMITH_NAME, trajectory.compute(params), params["r_load_ohm"],
+                     result["y_out"])
     report = summary(params, result)
     report["vb1_v"] = vb1
     report["netlist"] = str(netlist)
     report["y_cell_ms"] = {key: [value.real * 1e3, value.imag * 1e3] for key, value in y.items()}
+    report["trajectory"] = {entry["id"]: {"x": entry["x"], "port": entry["port"], "name": entry["name"],
+                                          "target_ms": [entry["network"]["target"].real * 1e3,
+                                                        entry["network"]["target"].imag * 1e3],
+                                          "kind": entry["network"]["kind"]} for entry in points}
     (out_dir / "bench.json").write_text(json.dumps(report, indent=1) + "\n")
     return report

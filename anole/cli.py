@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from anole import benchnet, design, spice, theory, vccs, views
+from anole import benchnet, design, spice, theory, trajectory, vccs, views
 
 
 def project(args):
@@ -52,7 +52,11 @@ def benches(args):
     print(f"anole:   match {match['series']['kind']} in series, {match['shunt']['kind']} in shunt at the "
           f"{match['shunt_at']} side, loss {report['match_loss_db']:.2f} dB, "
           f"gain {min(report['gain_db'].values()):.2f} dB into the peak-power loads")
-    print(f"anole: wrote {shown(out_dir / 'bench.inc')} and {shown(out_dir / 'bench.json')}")
+    points = len(report["trajectory"]) // 2
+    print(f"anole:   trajectory of {points} points from x = 1 to x_switch, both ports, load networks sized at the pin")
+    written = ", ".join(str(shown(out_dir / name)) for name in ("bench.inc", "bench.json", "trajectory.inc",
+                                                                "trajectory.json", trajectory.SMITH_NAME))
+    print(f"anole: wrote {written}")
     if chosen and out_dir == signed:
         print(f"anole: replaced the bench include that signoff's benches read with networks sized on "
               f"{shown(netlist_path)}; anole benches {args.cell} sizes them on the extracted cell again")

@@ -46,7 +46,6 @@ VCC_MAX_V = 5.0
 POWER_RANGE_DBM = (-30.0, 40.0)
 R_LOAD_RANGE_OHM = (0.0, 1000.0)  # lower bound open
 B_CH_RL_RANGE = (0.0, 1.0)  # lower bound open
-LOAD_MAX_MS = 1000.0
 CURRENT_MAX_MA = 200.0
 STANDING_MAX_UA = 1000.0    # microamp branches of the bias network
 # Terminated stability: the kick response must fall by more than 1 and at least over the two periods in which it is
@@ -68,7 +67,6 @@ SECTIONS = {
     "dc_block": ("mim_w_um", "mim_l_um"),
     "ballast": ("rppd_w_um", "rppd_l_um"),
     "bias": ("q1_quiescent_ma", "vb2_v", "reference_ua", "follower_standing_ua", "buffer_standing_ua"),
-    "loads": tuple(f"{name}_ms" for name in LOAD_NAMES),
     "bench": ("source_ohm", "trap_ohm", "block_ohm", "choke_ohm", "cascode_feed_nh", "cascode_feed_ohm",
               "staircase_dbm", "backoff_staircase_dbm", "settle_ns", "window_periods", "points_per_period", "reltol",
               "overdrive_db"),
@@ -139,28 +137,19 @@ def _count(table, section, key, low, high):
     return value
 
 
-def _numbers(table, section, key, low, high, length=None, least=1, increasing=False):
+def _numbers(table, section, key, low, high, least=1, increasing=False):
     name = f"{section}.{key}"
     if key not in table:
         raise DesignError(f"{name}: missing key")
     values = table[key]
     if not isinstance(values, list):
         raise DesignError(f"{name}: {values!r} is not a list of numbers")
-    if length is not None and len(values) != length:
-        raise DesignError(f"{name}: holds {_numbers_word(len(values))}, must hold {length}")
     if len(values) < least:
         raise DesignError(f"{name}: holds {_numbers_word(len(values))}, must hold at least {least}")
     checked = [_number({key: value}, section, key, low, high) for value in values]
     if increasing and any(b <= a for a, b in zip(checked, checked[1:])):
         raise DesignError(f"{name}: must rise from one value to the next")
     return checked
-
-
-def _admittance(table, section, key):
-    real, imag = _numbers(table, section, key, -LOAD_MAX_MS, LOAD_MAX_MS, length=2)
-    if real <= 0:
-        raise DesignError(f"{section}.{key}: real part {real} mS out of range, must be above 0")
-    return complex(real, imag) * 1e-3
 
 
 def _section(data, name):
@@ -215,7 +204,6 @@ def check(data):
     block = _section(data, "dc_block")
     ballast = _section(data, "ballast")
     bias = _section(data, "bias")
-    loads = _section(data, "loads")
     bench = _section(data, "bench")
     stability = _section(data, "stability")
 
@@ -251,7 +239,14 @@ def check(data):
     for key in ("reference_ua", "follower_standing_ua", "buffer_standing_ua"):
         out[key] = _number(bias, "bias", key, 0, STANDING_MAX_UA, low_open=True)
 
-    out["loads"] = {name: _admittance(loads, "loads", f"{name}_ms") for name in LOAD_NAMES}
+    # the rows' load points lie on the trajectory: both ports at peak power and the resistive crossing at back-off
+    from anole import chireix
+    try:
+        peak_y1, peak_y2 = chireix.admittances(1.0, out["b_ch_rl"], out["r_load_ohm"])
+        backoff, _ = chireix.admittances(chireix.crossing_x(out["b_ch_rl"])[0], out["b_ch_rl"], out["r_load_ohm"])
+    except ValueError as error:
+        raise DesignError(f"design.b_ch_rl, design.r_load_ohm: {error}") from None
+    out["loads"] = dict(zip(LOAD_NAMES, (complex(peak_y1), complex(peak_y2), complex(backoff))))
 
     out["source_ohm"] = _number(bench, "bench", "source_ohm", 0, 1000, low_open=True)
     out["trap_ohm"] = _number(bench, "bench", "trap_ohm", 0, 50, low_open=True)

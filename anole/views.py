@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from anole import design, netlist
+from anole import design, netlist, sizing
 
 
 def targets(root, cell):
@@ -14,14 +14,16 @@ def targets(root, cell):
     paths for the density check."""
     build = Path(root) / "build"
     return {"netlist": build / cell / f"{cell}.spice", "gds": build / "gds" / f"{cell}.gds",
-            "paths": build / cell / "paths.json", "currents": build / cell / "currents.json"}
+            "paths": build / cell / "paths.json", "currents": build / cell / "currents.json",
+            "sizing": build / cell / sizing.FILE}
 
 
 def derived(root, cell):
     """Views made from the built ones by signoff extract and anole benches, which a new build makes stale."""
     build = Path(root) / "build"
     return {"extracted": build / "extracted" / f"{cell}.spice", "bench include": build / cell / "bench.inc",
-            "bench summary": build / cell / "bench.json"}
+            "bench summary": build / cell / "bench.json", "trajectory include": build / cell / "trajectory.inc",
+            "trajectory": build / cell / "trajectory.json"}
 
 
 def check_current(root, cell):
@@ -56,17 +58,22 @@ def build(root, cell, python=sys.executable):
         path.unlink()
     try:
         source = root / "cells" / f"{cell}.toml"
-        params = design.load(source)
+        design.load(source)
         generator = root / "layout" / f"{cell}.py"
         if not generator.is_file():
             raise design.DesignError(f"{cell}: no layout generator at {generator}")
         (root / "build").mkdir(parents=True, exist_ok=True)
         with tempfile.TemporaryDirectory(prefix=f".{cell}-", dir=root / "build") as folder:
             made = {kind: Path(folder) / path.name for kind, path in final.items()}
+            sizing.write(made["sizing"], cell, sizing.from_file(source), source.relative_to(root))
+            # the netlist and the layout take their sizes from the sizing file alone
+            sizes = sizing.read(made["sizing"])
+            params = sizing.apply(source, sizes)
             text = netlist.render(params, source.name, templates=root / "templates")
             made["netlist"].write_text(text)
-            draw(python, generator, source, made["gds"], made["paths"], made["currents"])
+            draw(python, generator, source, made["gds"], made["paths"], made["currents"], made["sizing"])
             summary = summarise(params, text, made["gds"])
+            summary["overrides"] = sizing.overrides(sizes)
             for kind, path in final.items():
                 path.parent.mkdir(parents=True, exist_ok=True)
                 os.replace(made[kind], path)
@@ -79,9 +86,9 @@ def build(root, cell, python=sys.executable):
     return summary
 
 
-def draw(python, generator, source, gds, paths, currents):
+def draw(python, generator, source, gds, paths, currents, sizes):
     result = subprocess.run([python, str(generator), "--design", str(source), "--out", str(gds), "--paths", str(paths),
-                             "--currents", str(currents)], capture_output=True, text=True)
+                             "--currents", str(currents), "--sizing", str(sizes)], capture_output=True, text=True)
     lines = [line for line in result.stderr.splitlines() if line.strip()]
     if result.returncode != 0:
         detail = lines[-1] if lines else "no message"
@@ -122,6 +129,8 @@ def report(summary):
         f"  devices  {devices}",
         f"  MIM      {mims}, from the kit's area and edge capacitance",
         f"  layout   {width:.2f} um x {height:.2f} um, {width * height:.0f} um2 (bounding box of the GDS)",
+        f"  sizes    {summary['overrides']} (override keys of the cell file, written to sizing.json until the "
+        "sizing rule fills it)",
         f"  wrote    {', '.join(str(path) for path in summary['wrote'])}",
     ] + ([f"  removed  {', '.join(str(path) for path in summary['removed'])}, which a new build makes "
           f"stale (signoff extract and anole benches write them again)"] if summary.get("removed") else [])

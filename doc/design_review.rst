@@ -101,9 +101,11 @@ Rules from the first review
        of the extracted netlist at typical.
      - Q = 30 traps at 2 f0 and 3 f0 add +11.1 mS and +6.2 mS at f0, so the
        back-off load reads 10 + j17.4 mS and a 50 % cell reads about 25 %.
-     - Built in ``anole benches``. ``test_networks_alone_present_their_targets_in_ngspice``
-       requires each target within 1 %. The trajectory is
-       ``release1:sizing:trajectory``.
+     - Built in ``anole benches``, for the rows' three load points and for
+       every trajectory point at both ports (``build/pa_unit/trajectory.inc``).
+       ``test_networks_alone_present_their_targets_in_ngspice`` and
+       ``test_every_trajectory_network_presents_its_target_in_ngspice``
+       require each target within 1 %.
    * - DR-7
      - The bypass is at least 2.2 pF with a few ohms of damping in series. A
        check inserts the estimated connection inductances, and twice them,
@@ -190,6 +192,36 @@ Rules from the second review
        inductances.
      - The DC currents are built (20 to 90 mA). The transient is
        ``release1:loadpull:corners:stability_under_drive``.
+
+Rules from the review after the first layout
+============================================
+
+.. list-table:: Finding R2-4 built so far
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Finding
+     - Severity
+     - What the design does
+     - The case that breaks the alternative
+     - Where it stands
+   * - R2-4
+     - major
+     - A project check holds the peak V_CB of the cascode device below
+       3.8 V, the least BVCBO of the process specification, at every load
+       point of the short form and every trajectory point of the long form,
+       at every RF corner, read at the gating drive.
+     - The probe read 4.05 V. The kit's HBT corners keep the avalanche
+       parameters fixed, so no corner shows a part at its least BVCBO, and
+       the 3.8 V row of the specification is a stretch row.
+     - Built in ``anole.vcb``, run by ``make test`` on the sign-off run and
+       by ``make characterise`` on the long form. ``tests/test_vcb.py``
+       holds 3.7999, 3.8 and 3.8001 V, the higher of two points in both
+       orders and every missing or garbled input. It reads 3.816 V at
+       fast_cold at the back-off load and stands open
+       (``release1:loadpull:corners:collector_base``). The inductances are
+       not in the load-pull, and the buffer's avalanche variant is not
+       built.
 
 Rules from the review of the stability study
 ============================================

@@ -10,7 +10,7 @@ import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from anole import design  # noqa: E402
+from anole import design, sizing  # noqa: E402
 
 GRID = 0.005
 
@@ -583,10 +583,14 @@ def main(argv=None):
                         "(default: paths.json in the cell's build folder next to the GDS folder)")
     parser.add_argument("--currents", help="current paths for the density check (default: currents.json beside "
                         "the paths)")
+    parser.add_argument("--sizing", help="sizes of the drawn parts (default: sizing.json in the cell's build "
+                        "folder next to the GDS folder)")
     args = parser.parse_args(argv)
     try:
-        params = design.load(args.design)
+        cell = design.load(args.design)["cell"]
         out = Path(args.out)
+        sizes = Path(args.sizing) if args.sizing else out.parent.parent / cell / sizing.FILE
+        params = sizing.apply(args.design, sizing.read(sizes))
         out.parent.mkdir(parents=True, exist_ok=True)
         paths = Path(args.paths) if args.paths else out.parent.parent / params["cell"] / "paths.json"
         currents = Path(args.currents) if args.currents else paths.parent / "currents.json"

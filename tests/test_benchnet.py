@@ -235,3 +235,39 @@ def test_bench_include_carries_the_bias_tee_of_the_sizing():
     tee = [line for line in deck.splitlines() if line.split()[:1] and line.split()[0] in
            ("LVB2", "LVB2P", "LTEE", "CTEE", "RVB2", "RVB2P", "RTEE", "RTEEC")]
     assert len(tee) == 8 and all("tee_" in line for line in tee)
+
+
+@pytest.mark.kit
+def test_every_trajectory_network_presents_its_target_in_ngspice(params, tmp_path):
+    # each load network of the trajectory include alone at its pin, against the target of bench.json, within 1 %
+    report = json.loads(built(BENCH_JSON).read_text())
+    include = ROOT / "build" / "pa_unit" / "trajectory.inc"
+    points = report["trajectory"]
+    assert len(points) >= 2 * 16
+    deck = spice.header("typical") + f".include {built(BENCH_INC)}\n.include {built(include)}\n"
+    for name in points:
+        deck += (f"I{name} 0 pin_{name} dc 0 ac 1\nXT{name} pin_{name} traps\n"
+                 f"LF{name} 0 pin_{name} {{l_feed_{name}}}\nRF{name} 0 pin_{name} {{r_feed_{name}}}\n"
+                 f"CT{name} pin_{name} 0 {{c_tune_{name}}}\nRT{name} pin_{name} 0 {{r_tune_{name}}}\n"
+                 f"CB{name} pin_{name} b_{name} {{c_block}}\nRB{name} b_{name} l_{name} {{r_block}}\n"
+                 f"RL{name} l_{name} 0 {{r_load_{name}}}\n")
+    deck += f".control\nac lin 1 {params['f0_hz']} {params['f0_hz']}\n"
+    for name in points:
+        deck += (f"let g = real(1 / v(pin_{name})) * 1e3\nlet b = imag(1 / v(pin_{name})) * 1e3\n"
+                 f'echo "g_{name} = $&g"\necho "b_{name} = $&b"\n')
+    found = spice.run("trajectory load networks\n" + deck + ".endc\n.end\n", tmp_path)
+    y_out = complex(*report["y_out_ms"])
+    for name, point in points.items():
+        network = complex(*spice.need(found, [f"g_{name}", f"b_{name}"]))
+        target = complex(*point["target_ms"])
+        assert abs(network - target) < 0.01 * abs(target), (name, network, target)
+        # the pin's target plus the cell's output admittance (rounded to 0.1 uS in bench.json) is the load at the
+        # collector
+        y = trajectory_load(params, point)
+        assert abs(target + y_out - y) < 1e-4 * abs(y), (name, target, y)
+
+
+def trajectory_load(params, point):
+    from anole import chireix
+    y1, y2 = chireix.admittances(point["x"], params["b_ch_rl"], params["r_load_ohm"])
+    return complex(y1 if point["port"] == "y1" else y2) * 1e3

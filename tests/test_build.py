@@ -27,7 +27,7 @@ def build(root, capsys):
 
 
 BUILT = ["build/gds/pa_unit.gds", "build/pa_unit/currents.json", "build/pa_unit/pa_unit.spice",
-         "build/pa_unit/paths.json"]
+         "build/pa_unit/paths.json", "build/pa_unit/sizing.json"]
 
 
 def views_left(root):
@@ -49,6 +49,7 @@ def test_a_good_build_writes_every_view_and_a_summary(tmp_path, capsys):
     layout.read(str(tmp_path / "build" / "gds" / "pa_unit.gds"))
     drawn = layout.top_cell().dbbox()
     assert f"{drawn.width():.2f} um x {drawn.height():.2f} um, {drawn.width() * drawn.height():.0f} um2" in out
+    assert f"sizes    core.q1_devices = {PARAMS['q1_devices']}, core.q2_devices = {PARAMS['q2_devices']}" in out
 
 
 @pytest.mark.kit

@@ -51,14 +51,15 @@ def test_design_table_at_b_0_866():
 
 
 def test_design_loads_are_the_trajectory_points():
+    # the loader takes the rows' load points from the same formulas, so no load is typed into the cell file
     data = tomllib.loads(DESIGN.read_text())
+    assert "loads" not in data
     b, r_load = data["design"]["b_ch_rl"], data["design"]["r_load_ohm"]
+    loads = design.load(DESIGN)["loads"]
     y1, y2 = chireix.admittances(1.0, b, r_load)
-    loads = data["loads"]
-    assert complex(*loads["peak_y1_ms"]) == pytest.approx(y1 * 1e3, abs=0.05)
-    assert complex(*loads["peak_y2_ms"]) == pytest.approx(y2 * 1e3, abs=0.05)
+    assert loads["peak_y1"] == pytest.approx(y1) and loads["peak_y2"] == pytest.approx(y2)
     backoff, _ = chireix.admittances(chireix.crossing_x(b)[0], b, r_load)
-    assert complex(*loads["backoff_ms"]) == pytest.approx(backoff * 1e3, abs=0.05)
+    assert loads["backoff"] == pytest.approx(backoff)
 
 
 # CLOSED FORM AGAINST THE NODAL SOLVE

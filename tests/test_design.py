@@ -18,8 +18,10 @@ def test_default_design_loads():
     ({"set": {"bench.settle_time_ns": 50.0}}, "bench.settle_time_ns: unknown key in section [bench]"),
     ({"set": {"biass": {"vb2_v": 1.5}}}, "[biass]: unknown section"),
     ({"set": {"vdd_v": 1.2}}, "vdd_v: unknown key at the top of the file"),
-    ({"set": {"loads": 3}}, "loads: must be a table"),
-], ids=["unknown key", "misspelt key", "unknown section", "unknown top key", "section not a table"])
+    ({"set": {"bias": 3}}, "bias: must be a table"),
+    ({"set": {"loads": {"peak_y1_ms": [40.0, 17.3]}}}, "[loads]: unknown section"),
+], ids=["unknown key", "misspelt key", "unknown section", "unknown top key", "section not a table",
+        "typed loads, which come from the trajectory"])
 def test_a_key_or_section_the_loader_does_not_read_fails(case, says):
     with pytest.raises(design.DesignError) as caught:
         design.check(edited(case))
@@ -60,14 +62,21 @@ def test_an_empty_cell_file_says_so(tmp_path, text, says):
 
 
 @pytest.mark.parametrize("values, says", [
-    ([40.0], "holds 1 number, must hold 2"),
-    ([40.0, 1.0, 2.0], "holds 3 numbers, must hold 2"),
-    ([], "holds 0 numbers, must hold 2"),
+    ([-20.0, -12.0], "holds 2 numbers, must hold at least 3"),
+    ([-20.0], "holds 1 number, must hold at least 3"),
 ])
-def test_a_load_of_the_wrong_length_counts_in_words_that_fit(values, says):
+def test_a_staircase_too_short_counts_in_words_that_fit(values, says):
     with pytest.raises(design.DesignError) as caught:
-        design.check(edited({"set": {"loads.peak_y1_ms": values}}))
+        design.check(edited({"set": {"bench.staircase_dbm": values}}))
     assert str(caught.value).endswith(says)
+
+
+def test_the_rows_load_points_are_the_plans_on_the_trajectory():
+    # Y1'(1) = 40 + j17.3 mS, Y2'(1) its conjugate, and 10 mS at the resistive crossing of 6 dB (b = 0.866)
+    loads = design.load(DESIGN)["loads"]
+    assert loads["peak_y1"] * 1e3 == pytest.approx(40 + 17.32j, abs=0.01)
+    assert loads["peak_y2"] == loads["peak_y1"].conjugate()
+    assert loads["backoff"] * 1e3 == pytest.approx(10.0, abs=0.01)
 
 
 def test_a_cell_key_unlike_the_file_name_fails(tmp_path):

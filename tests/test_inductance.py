@@ -4,7 +4,7 @@ import sys
 
 import pytest
 
-from anole import inductance
+from anole import inductance, sizing
 from conftest import CASES, DESIGN, PARAMS, ROOT
 
 PATHS = CASES / "inductance_paths.json"
@@ -193,9 +193,11 @@ def test_the_printout_fails_on_a_missing_stack(tmp_path, capsys):
 
 @pytest.mark.kit
 def test_the_layout_writes_a_path_per_row(tmp_path, stack):
+    sizes = tmp_path / sizing.FILE
+    sizing.write(sizes, "pa_unit", sizing.from_file(DESIGN), DESIGN)
     subprocess.run([sys.executable, str(ROOT / "layout" / "pa_unit.py"), "--design", str(DESIGN),
-                    "--out", str(tmp_path / "pa_unit.gds"), "--paths", str(tmp_path / "paths.json")],
-                   check=True, capture_output=True)
+                    "--out", str(tmp_path / "pa_unit.gds"), "--paths", str(tmp_path / "paths.json"),
+                    "--sizing", str(sizes)], check=True, capture_output=True)
     found = inductance.estimate(inductance.read_paths(tmp_path / "paths.json"), stack)
     assert len(found["emitter"]["rows"]) == PARAMS["q1_devices"]
     assert len(found["output"]["rows"]) == len(found["bypass"]["rows"]) == PARAMS["q2_devices"]

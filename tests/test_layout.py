@@ -1,4 +1,5 @@
 import importlib.util
+import json
 import re
 import subprocess
 import sys
@@ -6,7 +7,7 @@ import sys
 import klayout.db as db
 import pytest
 
-from anole import density, design, netlist
+from anole import density, design, netlist, sizing
 from conftest import DESIGN, ROOT, edited, instances
 from test_netlist import write_design
 
@@ -17,10 +18,17 @@ PCELLS = {"npn13G2": "npn13G2", "cmim": "cap_cmim", "rsil": "rsil", "rppd": "rpp
 EMWIND = (33, 0)
 
 
+def sized(design_path, folder):
+    """The sizing file that a build would write for the cell file, its sizes as written there."""
+    path = folder / sizing.FILE
+    sizing.write(path, "pa_unit", sizing.from_file(design_path), design_path)
+    return path
+
+
 def draw(design_path, gds):
     subprocess.run([sys.executable, str(GENERATOR), "--design", str(design_path), "--out", str(gds),
-                    "--paths", str(gds.parent / "paths.json"), "--currents", str(gds.parent / "currents.json")],
-                   check=True, capture_output=True)
+                    "--paths", str(gds.parent / "paths.json"), "--currents", str(gds.parent / "currents.json"),
+                    "--sizing", str(sized(design_path, gds.parent))], check=True, capture_output=True)
     layout = db.Layout()
     layout.read(str(gds))
     return layout
@@ -40,8 +48,9 @@ def refused(tmp_path, case):
     # runs the generator on an edited design that it must refuse, and returns its message
     write_design(tmp_path, edited(case))
     gds = tmp_path / "out.gds"
-    result = subprocess.run([sys.executable, str(GENERATOR), "--design", str(tmp_path / "cells" / "pa_unit.toml"),
-                             "--out", str(gds)], capture_output=True, text=True)
+    cell_file = tmp_path / "cells" / "pa_unit.toml"
+    result = subprocess.run([sys.executable, str(GENERATOR), "--design", str(cell_file), "--out", str(gds),
+                             "--sizing", str(sized(cell_file, tmp_path))], capture_output=True, text=True)
     assert result.returncode != 0
     assert not gds.exists()
     return result.stderr
@@ -92,6 +101,64 @@ def test_device_count_equals_the_netlist(drawn):
     counts, emitters = drawn_counts(drawn)
     assert counts == instances(text)
     assert emitters == params["nx"] * (params["q1_devices"] + params["q2_devices"])
+
+
+def test_every_size_agrees_between_netlist_and_layout(drawn):
+    # MIM plates on layer 36/0 and poly resistor bodies on 128/0, w x l, read back from the GDS against the
+    # instance lines of the netlist
+    params = design.load(DESIGN)
+    text = netlist.render(params, "pa_unit.toml")
+    top = drawn.top_cell()
+
+    def boxes(layer):
+        region = db.Region(top.begin_shapes_rec(drawn.layer(*layer))).merged()
+        return sorted(sorted((round(box.width() * drawn.dbu, 3), round(box.height() * drawn.dbu, 3)))
+                      for box in (polygon.bbox() for polygon in region.each()))
+
+    def listed(models):
+        found = []
+        for line in text.splitlines():
+            words = line.split()
+            if words and words[0].startswith("X") and any(word in models for word in words):
+                values = dict(word.split("=", 1) for word in words if "=" in word)
+                found.append(sorted((round(float(values["w"].replace("e-6", "")), 3),
+                                     round(float(values["l"].replace("e-6", "")), 3))))
+        return sorted(found)
+
+    assert boxes((36, 0)) == listed({"cap_cmim"})
+    assert boxes((128, 0)) == listed({"rsil", "rppd"})
+
+
+def test_the_generator_takes_its_sizes_from_the_sizing_file(tmp_path):
+    # the cell file says Nx = 8, the sizing file Nx = 4, and the drawing follows the sizing file
+    path = sized(DESIGN, tmp_path)
+    data = json.loads(path.read_text())
+    data["sizes"]["core.nx"] = 4
+    path.write_text(json.dumps(data))
+    gds = tmp_path / "four.gds"
+    subprocess.run([sys.executable, str(GENERATOR), "--design", str(DESIGN), "--out", str(gds), "--sizing", str(path),
+                    "--paths", str(tmp_path / "paths.json"), "--currents", str(tmp_path / "currents.json")],
+                   check=True, capture_output=True)
+    layout = db.Layout()
+    layout.read(str(gds))
+    params = design.load(DESIGN)
+    assert drawn_counts(layout)[1] == 4 * (params["q1_devices"] + params["q2_devices"])
+
+
+@pytest.mark.parametrize("edit, says", [
+    (lambda data: data["sizes"].pop("core.nx"), "core.nx: missing key in the sizing file"),
+    (lambda data: data["sizes"].update({"core.width": 1}), "core.width is not a size"),
+    (lambda data: data["sizes"].update({"core.nx": 1}), "core.nx: 1 out of range, must be at least 2"),
+], ids=["missing size", "unknown size", "size out of range"])
+def test_a_bad_sizing_file_stops_the_generator_with_the_key(tmp_path, edit, says):
+    path = sized(DESIGN, tmp_path)
+    data = json.loads(path.read_text())
+    edit(data)
+    path.write_text(json.dumps(data))
+    result = subprocess.run([sys.executable, str(GENERATOR), "--design", str(DESIGN), "--out", str(tmp_path / "x.gds"),
+                             "--sizing", str(path)], capture_output=True, text=True)
+    assert result.returncode != 0 and says in result.stderr
+    assert not (tmp_path / "x.gds").exists()
 
 
 @pytest.mark.parametrize("case, key", [

@@ -220,12 +220,12 @@ def test_a_kick_at_a_node_the_cell_lacks_fails():
 
 def planted(case, plain):
     """A copy of the extracted netlist with the case's patch: each instance of a model in short_models replaced by a
-    1 mohm resistor between its first two nodes, and each shunt placed as an ideal R-C to ground."""
+    resistor of short_ohm between its first two nodes, and each shunt placed as an ideal R-C to ground."""
     lines = []
     for line in plain.splitlines():
         words = line.split()
         if words and words[0][0] in "xX" and any(word.lower() in case.get("short_models", []) for word in words):
-            lines.append(f"R{words[0]}_SHORT {words[1]} {words[2]} 1e-3")
+            lines.append(f"R{words[0]}_SHORT {words[1]} {words[2]} {case['short_ohm']:g}")
         else:
             lines.append(line)
     text = "\n".join(lines) + "\n"

@@ -194,21 +194,6 @@ set = { "bias.vb2_v" = 2.51 }
 error = "bias.vb2_v"
 
 [[case]]
-name = "load with no real part"
-set = { "loads.backoff_ms" = [0.0, 5.0] }
-error = "loads.backoff_ms"
-
-[[case]]
-name = "load with three numbers"
-set = { "loads.peak_y1_ms" = [40.0, 17.3, 1.0] }
-error = "loads.peak_y1_ms"
-
-[[case]]
-name = "load just over its range"
-set = { "loads.peak_y2_ms" = [1000.1, -17.3] }
-error = "loads.peak_y2_ms"
-
-[[case]]
 name = "staircase that falls"
 set = { "bench.staircase_dbm" = [-20.0, -12.0, -13.0] }
 error = "bench.staircase_dbm"

@@ -9,17 +9,19 @@ The sizing rests on the current-mode Chireix theory of the outphasing PA dissert
 | command | what it does |
 |---|---|
 | `make` | creates `.venv` and installs the `anole` package (pip's output goes to `.venv/pip.log`), builds every view of every cell into `build/` with a summary of each, extracts the cell and sizes its bench networks, then runs `make theory` |
-| `make test` | runs pytest, the stability check, the bypass loop check, `signoff run signoff/pa_unit.toml`, the current-density check, the electrothermal check and the terminated stability check, and fails when any of them fails. It prints a line before sign-off, which then runs for about seven minutes on two cores without output. A sign-off verdict of SIGNOFF OPEN exits 0 (see below). |
+| `make test` | runs pytest, the stability check, the bypass loop check, `signoff run signoff/pa_unit.toml`, the current-density check, the electrothermal check, the terminated stability check and the collector-base check, and fails when any of them fails. It prints a line before sign-off, which then runs for about seven minutes on two cores without output. A sign-off verdict of SIGNOFF OPEN exits 0 (see below). |
 | `make theory` | prints the Chireix and SILC figures at the design's B_CH R_L into `build/theory/theory.txt` and draws the theory plots there |
 | `make stability` | the stability check alone |
 | `make loop` | the bypass loop check alone |
 | `make density` | the current-density check alone, at the current of the last sign-off run |
 | `make thermal` | the electrothermal check alone, at the currents of the last sign-off run |
 | `make terminated` | the terminated stability check alone, at the currents of the last sign-off run |
+| `make vcb` | the collector-base check alone, on the load-pull of the last sign-off run |
+| `make characterise` | the long form of the load-pull: every trajectory point, both ports, at the three RF corners, then the collector-base check on it; `JOBS=N` runs N at once (default 2) |
 | `make bypass` | the bypass study of `doc/bypass_study.md`, about 800 short runs, into `build/bypass_study.txt` |
 | `make review` | the short decks behind the second review (`doc/design_review.rst`) and the one that shows the device model's drift with the time step (`doc/characterisation.md`), one folder each under `build/review`, with corner includes written by `anole corner` |
 
-`anole build pa_unit` renders `build/pa_unit/pa_unit.spice` from `cells/pa_unit.toml` and `templates/pa_unit.spice.j2`, and runs `layout/pa_unit.py`, which writes `build/gds/pa_unit.gds`, `build/pa_unit/paths.json` (path segments for the inductance estimate) and `build/pa_unit/currents.json` (current paths for the density check). Both views are made in a temporary folder and moved into `build/` only when both succeed. When the build fails, no view of the cell is left in `build/`, not even an older one, so sign-off never reads a netlist and a layout of different inputs. Every build, good or failed, first removes the views derived from the older cell (`build/extracted/pa_unit.spice`, `bench.inc` and `bench.json`) and names them, so `signoff extract` and `anole benches` must run again, as `make` does. A successful build prints the devices, the emitter count, the MIM values and the layout's bounding box. `--root DIR` builds the tree at DIR, its templates and layout generator included.
+`anole build pa_unit` writes `build/pa_unit/sizing.json`, the one source of the sizes that both views read (today the override keys of `cells/pa_unit.toml`, which the build prints as overrides until a sizing rule fills it), renders `build/pa_unit/pa_unit.spice` from it and `templates/pa_unit.spice.j2`, and runs `layout/pa_unit.py --sizing build/pa_unit/sizing.json`, which writes `build/gds/pa_unit.gds`, `build/pa_unit/paths.json` (path segments for the inductance estimate) and `build/pa_unit/currents.json` (current paths for the density check). Both views are made in a temporary folder and moved into `build/` only when both succeed. When the build fails, no view of the cell is left in `build/`, not even an older one, so sign-off never reads a netlist and a layout of different inputs. Every build, good or failed, first removes the views derived from the older cell (`build/extracted/pa_unit.spice`, `bench.inc` and `bench.json`) and names them, so `signoff extract` and `anole benches` must run again, as `make` does. A successful build prints the devices, the emitter count, the MIM values and the layout's bounding box. `--root DIR` builds the tree at DIR, its templates and layout generator included.
 
 Every design input has a range: the PCells' own limits for sizes (1.14 um to 1 mm for a cmim side, 0.5 um to 1 mm for an rsil or rppd side), Nx from 2 to 10 (the PCell takes Nx = 1, but its collector strip is too low for the Via1 of the core's collector straps), up to 32 devices per column, and a physical range for f0 (1 GHz to 200 GHz), VCC (up to 5 V) and the target power (-30 dBm to 40 dBm). The `cell` key must equal the file's name. A key or section that the loader does not read stops the build with its name and the names it expected, for example `anole: cells/pa_unit.toml: design.vdd_v: unknown key in section [design], which takes f0_hz, r_load_ohm, b_ch_rl, vcc_v, p_peak_dbm, bench_q (did you mean vcc_v?)` (the message gives the full path). An empty file says so. A missing key, a value out of range or a value that is not a number stops the build with a message that names the key, for example `anole: cells/pa_unit.toml: bypass.damping_l_um: 1000000000.0 out of range, must be at most 1000.0` (the message gives the full path). A conflict found while drawing names the keys that cause it, for example `anole: layout: bypass.damping_w_um, bypass.mim_w_um: the bypass top plate does not reach under the damping resistor`, and the generator refuses any shape more than 1 mm from the cell's origin.
 
@@ -43,7 +45,13 @@ The core is drawn as two columns of rows, Q1 at the left and Q2 to its right, ha
 
 `python -m anole.bypass` runs the schematic core with bypass networks (MIM size, series damping, an R-C leg) and the bypass loop inductance swept from 0 to 60 pH, and prints for each network the largest loop at which Re(Zout) stays positive at every RF corner (`doc/bypass_study.md`). It is a study and not a gate, and the chosen network is not drawn yet.
 
+`anole benches pa_unit` also writes the trajectory of loads (`python -m anole.trajectory`): Y1'(x) and Y2'(x) of the Chireix combiner at the intrinsic collector from x = 1 down to x_switch on 18 points (a grid even in back-off with the peak, the two resistive crossings and x_switch merged in), below which the load stays at the x_switch point. It writes `build/pa_unit/trajectory.json`, a Smith chart `build/pa_unit/trajectory_smith.png` at the collector and at the pin, and `build/pa_unit/trajectory.inc`, the load network of every point and port at the pin, rendered from `templates/trajectory.inc.j2`, so that the pin presents Y'(x) less the cell's output admittance. The rows' three load points (`peak_y1`, `peak_y2` and `backoff`, the resistive crossing at 6 dB) are taken from the same formulas, so no load is typed into the design inputs.
+
+`python -m anole.characterise` (`make characterise`) load-pulls the extracted cell at every trajectory point and port at typical, slow_hot and fast_cold, each point in its own transient and folder under `build/characterise/CORNER/POINT/`, with a staircase from small signal up to the gating drive that the last sign-off run found for its corner. It writes the collector efficiency at the gating drive against back-off, beside ideal class B and an idealised VCCS cell on the same trajectory, into `doc/trajectory_loadpull.txt` and `doc/trajectory_loadpull.png`, and lays out each corner's step tables and a post.log so that the collector-base check reads the long form with `--loadpull build/characterise --loads ...`.
+
 `python -m anole.terminated` is the terminated stability check. It runs the extracted cell with the estimated connection inductances at 1x and 2x, terminated as the benches use it: the source and input match at RF_IN, the load network of each of the three load points at RF_OUT, and at VB1 and VB2 stand-ins of the planned base follower and cascode base buffer (an npn13G2 follower each, fed from a reference node of two junctions at `bias.reference_ua`, carrying its standing current plus the pin's DC current, coupled to the pin through 1 uF while a 1 H choke from an ideal source holds the pin's DC). At every RF corner, at rest and at the DC current of the gating drive of the last sign-off run, a 1 mA pulse of 2 ps goes into the mid node of the first row, RF_OUT and Q1's base node in turn. Each response must fall to 1/`stability.kick_decay` of its peak over the last two of `stability.kick_periods` periods of f0 and must not grow. Beside it the check prints the one-port view: at RF_IN, RF_OUT, VB1 and VB2, the real part of the cell's impedance plus the termination's where the imaginary part crosses zero, from 1 MHz to 100 GHz; it never passes or fails the cell. While the gate fails, `make test` fails unless `release1:loadpull:corners:terminated_stability` stands in `signoff/pending`, and then it prints OPEN. A run that does not finish, a missing or garbled table, a missing ngspice or a bias off its target by more than 2 % fails whatever the list says. Each case has its own folder under `build/terminated/`, for example `typical-rest-1x-peak_y1`.
+
+`python -m anole.vcb` holds the peak V_CB of the cascode device under 3.8 V, the least BVCBO of npn13G2 in the kit's process specification, at every load point and RF corner of the last sign-off run's load-pull. It reads each load's step table up to the gating drive, interpolating at the drive as the bench does, and requires the result to agree with the bench's own `vcb_peak_<load>_v` within 1 mV. While a point reaches 3.8 V, `make test` fails unless `release1:loadpull:corners:collector_base` stands in `signoff/pending`, and then it prints OPEN. A missing folder, table, point or figure fails whatever the list says. `--loads` takes other load names, so the same check reads the long form's folders.
 
 `python -m anole.attempts` runs the extracted cell with the added damping of the attempts at unconditional stability, with and without the connection inductances, and prints the least mu of each corner with its cost in gain, peak efficiency and OP1dB (`doc/unconditional_stability.md`). It is a study, not a gate, and none of its elements is in the cell.
 
