@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 CELLS := pa_unit
 
-.PHONY: all views theory test pytest stability loop signoff density thermal terminated vcb characterise bypass review clean
+.PHONY: all views theory test pytest stability loop signoff density thermal terminated vcb characterise bypass devices map sizing review clean
 
 all: views theory
 
@@ -82,9 +82,22 @@ characterise: views
 	$(BIN)/python -m anole.vcb --loadpull build/characterise \
 	  --loads $$($(BIN)/python -c "import json; print(' '.join(json.load(open('build/pa_unit/bench.json'))['trajectory']))")
 
+# The map of the extracted cell over emitter count, Q1 current and cascode base voltage, each point built, extracted
+# and run in a tree of its own under build/map; about 250 CPU-minutes. Writes doc/map.json and doc/map.png.
+map: views
+	$(BIN)/python -m anole.map --jobs $(or $(JOBS),2) --out doc/map.json
+
+# The sizing rule over doc/map.json against the specification's limits.
+sizing: $(BIN)/anole
+	$(BIN)/python -m anole.sizing
+
 # About 1400 short runs, a few minutes on 4 jobs; writes the table of doc/bypass_study.md.
 bypass: views
 	$(BIN)/python -m anole.bypass --jobs 4 --out build/bypass_study.txt
+
+# The npn13G2 figures of the kit model at the RF corners, about 70 short runs; writes doc/devices.txt.
+devices: views
+	$(BIN)/python -m anole.device --jobs 2 --out doc/devices.txt
 
 # Short decks behind the second review's cases and the device model's drift with the time step, one folder each
 # under build/review. Each corner include holds the locked corner's models and supplies with the design's cascode

@@ -349,8 +349,11 @@ def read_kick(path, count=len(NODES)):
     if len(header) != count + 1 or header[0].lower() != "time":
         raise TerminatedError(f"{path}: header {' '.join(header)!r} is not time and {count} voltages")
     table = numbers(path, rows, count + 1)
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise TerminatedError(f"{path}: the times do not rise")
+    steps = np.diff(table[:, 0])
+    if np.any(steps < 0):
+        raise TerminatedError(f"{path}: the times run backwards")
+    # At the short steps of a ringing run wrdata's digits repeat a time; the last sample of each time is kept.
+    table = table[np.append(steps > 0, True)]
     return table[:, 0], [table[:, k + 1] for k in range(count)]
 
 

@@ -81,8 +81,12 @@ Rules from the first review
        before the bias circuits are built on it.
      - On a bench with ideal traps, 24 emitters per device gave 36 % at
        typical and 31 % at slow_hot. 48 emitters gave 47 % and 42 %.
-     - 48 emitters per device. The extracted load-pull reads 39.50 % at
-       slow_hot against 40 %. ``pa_unit:spec:peak_efficiency``.
+     - The core is now 64 emitters per device. ``python -m anole.device``
+       (``doc/devices.txt``) gives the cascode knee per corner and the load
+       line, 34 to 42 emitters per column at 3.5 mA each for 18 dBm. The
+       extracted sign-off run reads 36.93 % at slow_hot against 40 %
+       (``pa_unit:spec:peak_efficiency``); the map finds 40.7 to 41.5 % with
+       the cascode base at 1.5 V.
    * - DR-5
      - Each hold is set from the measured time constants, the staircase is
        coarse and refined near compression, each load is its own deck, and
@@ -196,7 +200,7 @@ Rules from the second review
 Rules from the review after the first layout
 ============================================
 
-.. list-table:: Finding R2-4 built so far
+.. list-table:: Findings R2-1 and R2-4 built so far
    :header-rows: 1
    :widths: 6 8 30 28 28
 
@@ -205,6 +209,16 @@ Rules from the review after the first layout
      - What the design does
      - The case that breaks the alternative
      - Where it stands
+   * - R2-1
+     - critical
+     - The sizing study maps gain at the worst of ten mismatch samples at
+       slow_hot against bias power by the plan's formula, Q1's base current
+       on VDD through the follower, on the extracted cell.
+     - With everything on VCC the bias for 14 dB drew about 130 uW.
+     - Built in ``anole.map``. No point of the map reaches 14 dB at slow_hot
+       (11.31 dB at best), so gain binds
+       (``pa_unit:spec:gain``). The follower, its reference and their
+       mismatch are not built.
    * - R2-4
      - major
      - A project check holds the peak V_CB of the cascode device below
@@ -217,7 +231,7 @@ Rules from the review after the first layout
      - Built in ``anole.vcb``, run by ``make test`` on the sign-off run and
        by ``make characterise`` on the long form. ``tests/test_vcb.py``
        holds 3.7999, 3.8 and 3.8001 V, the higher of two points in both
-       orders and every missing or garbled input. It reads 3.816 V at
+       orders and every missing or garbled input. It reads 3.823 V at
        fast_cold at the back-off load and stands open
        (``release1:loadpull:corners:collector_base``). The inductances are
        not in the load-pull, and the buffer's avalanche variant is not
@@ -226,7 +240,7 @@ Rules from the review after the first layout
 Rules from the review of the stability study
 ============================================
 
-.. list-table:: Findings ST-1, ST-2, R3-1, R3-2 and R3-4 built so far, in part for R3-1
+.. list-table:: Findings ST-1, ST-2, R3-1 to R3-4 built so far, in part for R3-1 and R3-3
    :header-rows: 1
    :widths: 6 8 30 28 28
 
@@ -308,6 +322,20 @@ Rules from the review of the stability study
        just over the limit and a missing estimate. It stands OPEN at 74.2 pH
        (``release1:loadpull:corners:bypass_loop``): the MIMs on Q2's base bus
        do not fit between the collector bands of this core.
+   * - R3-3
+     - major
+     - The sizing rule weighs a fixed cascode base and a base that tracks
+       temperature between two voltages of the map, with V_CB at fast_cold
+       and efficiency at slow_hot read together.
+     - The knee moves one for one with the base voltage, so a fixed base
+       that takes V_CB under 3.8 V was thought to cost 4 to 8 points of
+       efficiency at slow_hot.
+     - Built in ``anole.sizing``. On the extracted cell's map a higher base
+       lowers V_CB at fast_cold and raises efficiency at slow_hot alike
+       (1.5 V: 3.660 to 3.751 V and up to 41.46 %), so the rule's law is a
+       fixed 1.5 V. The rule's choice is not drawn yet
+       (``release1:sizing:cell``), and V_CB is not read with the
+       inductances in place.
    * - R3-4
      - major
      - The gating drive of each corner is the available power at which the
@@ -355,6 +383,19 @@ Rules from the feasibility review
        either (``doc/characterisation.md``, the 64-emitter core), so
        ``pa_unit:spec:peak_efficiency`` stays open. The density check
        (``python -m anole.density`` in ``make test``) covers the drawing.
+   * - F-2
+     - major
+     - The map of the extracted cell reads bias power with the model's
+       avalanche and again with Q2 from a copy of the HBT model whose avc1
+       is 0, and the sizing rule weighs both against the 100 uW row.
+     - At 64 emitters and 11 mA, Q2's base current at slow_hot is +8.0 uA
+       with avalanche and +35.4 uA without it, which takes the formula's
+       bias power from 86.9 to 156.8 uW.
+     - Built in ``anole.map`` and ``anole.sizing`` (``doc/map.json``,
+       ``doc/characterisation.md``, map of the extracted cell). No point of
+       the map holds 100 uW without avalanche (132.1 uW at best), which
+       stands in ``pa_unit:spec:bias_power``. The power bench that reads the
+       row is not built.
 
 Short decks
 ===========

@@ -124,7 +124,7 @@ def test_a_kick_table_reads(tmp_path):
     ([[0, 1, 2, 3], [1e-12, 1, 2]], "time v(a) v(b) v(c)", "line 3 is garbled"),
     ([[0, 1, 2, 3], [1e-12, 1, 2, float("nan")]], "time v(a) v(b) v(c)", "line 3 is garbled"),
     ([[0, 1, 2, 3], [1e-12, 1, 2, 3]], "time v(a) v(b)", "is not time and 3 voltages"),
-    ([[1e-12, 1, 2, 3], [0, 1, 2, 3]], "time v(a) v(b) v(c)", "do not rise"),
+    ([[1e-12, 1, 2, 3], [0, 1, 2, 3]], "time v(a) v(b) v(c)", "run backwards"),
 ])
 def test_a_missing_or_garbled_kick_table_fails(tmp_path, rows, header, message):
     path = tmp_path / "kick.txt"
@@ -134,6 +134,12 @@ def test_a_missing_or_garbled_kick_table_fails(tmp_path, rows, header, message):
             path.write_text(header + "\n")
     with pytest.raises(terminated.TerminatedError, match=message):
         terminated.read_kick(path)
+
+
+def test_a_repeated_time_keeps_its_last_sample(tmp_path):
+    path = write_kick(tmp_path / "kick.txt", [[0, 1, 2, 3], [1e-12, 1, 2, 3], [1e-12, 4, 5, 6], [2e-12, 1, 2, 3]])
+    time, columns = terminated.read_kick(path)
+    assert list(time) == [0, 1e-12, 2e-12] and list(columns[0]) == [1, 4, 1]
 
 
 def test_a_garbled_view_table_fails(tmp_path):

@@ -353,7 +353,7 @@ def test_a_sign_off_run(tmp_path):
     worst = max(point.peak.volts for point in points)
     summaries = [vcb.read_post(SIGNOFF / corner / "post.log")["vcb_peak_v"] for corner in vcb.CORNERS]
     assert worst == pytest.approx(max(summaries), abs=vcb.AGREEMENT_V)
-    assert line.startswith("collector-base: FAIL (3.816 V at fast_cold, backoff")
+    assert line.startswith("collector-base: FAIL (3.823 V at fast_cold, backoff")
 
     listing = tmp_path / "pending"
     listing.write_text(f"{vcb.KEY}  listed\n")
