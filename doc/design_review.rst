@@ -81,12 +81,10 @@ Rules from the first review
        before the bias circuits are built on it.
      - On a bench with ideal traps, 24 emitters per device gave 36 % at
        typical and 31 % at slow_hot. 48 emitters gave 47 % and 42 %.
-     - The core is now 64 emitters per device. ``python -m anole.device``
+     - The core is now 56 emitters per device. ``python -m anole.device``
        (``doc/devices.txt``) gives the cascode knee per corner and the load
        line, 34 to 42 emitters per column at 3.5 mA each for 18 dBm. The
-       extracted sign-off run reads 36.93 % at slow_hot against 40 %
-       (``pa_unit:spec:peak_efficiency``); the map finds 40.7 to 41.5 % with
-       the cascode base at 1.5 V.
+       sized cell's sign-off run reads 40.78 % at slow_hot against 40 %.
    * - DR-5
      - Each hold is set from the measured time constants, the staircase is
        coarse and refined near compression, each load is its own deck, and
@@ -231,11 +229,12 @@ Rules from the review after the first layout
      - Built in ``anole.vcb``, run by ``make test`` on the sign-off run and
        by ``make characterise`` on the long form. ``tests/test_vcb.py``
        holds 3.7999, 3.8 and 3.8001 V, the higher of two points in both
-       orders and every missing or garbled input. It reads 3.823 V at
-       fast_cold at the back-off load and stands open
-       (``release1:loadpull:corners:collector_base``). The inductances are
-       not in the load-pull, and the buffer's avalanche variant is not
-       built.
+       orders and every missing or garbled input. The 64-emitter cell at
+       1.4 V read 3.823 V at fast_cold in the short form and up to 3.873 V
+       along the trajectory. The sized cell at 1.5 V reads 3.738 V in the
+       short form and at most 3.779 V along the trajectory, so the check
+       passes and its open item is removed. The inductances are not in the
+       load-pull, and the buffer's avalanche variant is not built.
 
 Rules from the review of the stability study
 ============================================
@@ -333,9 +332,9 @@ Rules from the review of the stability study
      - Built in ``anole.sizing``. On the extracted cell's map a higher base
        lowers V_CB at fast_cold and raises efficiency at slow_hot alike
        (1.5 V: 3.660 to 3.751 V and up to 41.46 %), so the rule's law is a
-       fixed 1.5 V. The rule's choice is not drawn yet
-       (``release1:sizing:cell``), and V_CB is not read with the
-       inductances in place.
+       fixed 1.5 V, and the cell is drawn at it through override keys
+       (``release1:sizing:cell``). V_CB is not read with the inductances in
+       place.
    * - R3-4
      - major
      - The gating drive of each corner is the available power at which the
@@ -370,19 +369,20 @@ Rules from the feasibility review
      - Where it stands
    * - F-1
      - critical
-     - The core is eight npn13G2 of Nx = 8 in each of Q1 and Q2 (64 emitters
-       per device), with Q1 at 11 mA and the cascode base at 1.4 V, the point
-       of the feasibility probe on the schematic. It is drawn with bands of
-       stacked metal that carry the gating drive's DC current within the
-       limits of the process specification.
+     - The core is seven npn13G2 of Nx = 8 in each of Q1 and Q2 (56 emitters
+       per device), with Q1 at 9 mA and the cascode base at 1.5 V, the choice
+       of the sizing rule over the map of the extracted cell. It is drawn
+       with bands of stacked metal that carry the gating drive's DC current
+       within the limits of the process specification.
      - 48 emitters read 39.2 to 39.3 % peak efficiency at slow_hot on the
        schematic at 7.6 and 9 mA, and 39.30 % on the extracted cell in the
        sign-off run, against 40 %.
      - Built in ``cells/pa_unit.toml`` and ``layout/pa_unit.py``. The
-       sign-off run on the extracted 64-emitter cell does not meet the row
-       either (``doc/characterisation.md``, the 64-emitter core), so
-       ``pa_unit:spec:peak_efficiency`` stays open. The density check
-       (``python -m anole.density`` in ``make test``) covers the drawing.
+       64-emitter cell at 11 mA and 1.4 V read 36.93 % at slow_hot. The
+       sized cell reads 44.08, 40.78 and 45.32 % at typical, slow_hot and
+       fast_cold in the sign-off run of 2026-12-20, so the row holds and its
+       open item is removed. The density check (``python -m anole.density``
+       in ``make test``) covers the drawing (0.923).
    * - F-2
      - major
      - The map of the extracted cell reads bias power with the model's

@@ -39,6 +39,8 @@ BUS_WIDTH = 1.3
 BAND_SPACE = 0.3        # Metal2 to Metal4 band to the next row's emitter
 COLLECTOR_RISE = 1.6    # Metal1 drawn above each collector strip for more Via1 rows
 Q2_FEED_DROP = 1.5      # Q2 emitter feed drawn this far below the emitter plate, over the base strip
+Q2_NECK_DROP = 2.0      # deeper where the band narrows onto the feed, clear of the Q2 base bus stitches
+STITCH_CLEAR = 0.21     # Metal2 and Metal3 space from the stitches of the Q2 base bus
 ISLAND_LIFT = 1.08      # Q2 collector islands on Metal2 and Metal3 start this far above the strip's bottom
 STUB_DROP = 0.54        # Q1 base stubs drawn this far below the base strip, to lower their resistance
 Q2_BAND_SPACE = 0.5     # Q2 collector band to the next row's emitter feed
@@ -209,6 +211,7 @@ def draw(params, gds_path, paths_path=None, currents_path=None):
     # bands of one row, relative to its device: the collector band reaches up to the next row's emitter
     band_top = snap(row_pitch + emitter.bottom - BAND_SPACE)
     feed_bottom = snap(emitter.bottom - Q2_FEED_DROP)
+    neck_bottom = snap(emitter.bottom - Q2_NECK_DROP)
     q2_band_top = snap(row_pitch + feed_bottom - Q2_BAND_SPACE)
     island_bottom = snap(collector.bottom + ISLAND_LIFT)
     gap_right = snap(x2 + emitter.left - BAND_SPACE)
@@ -247,25 +250,31 @@ def draw(params, gds_path, paths_path=None, currents_path=None):
     # The Q2 emitter feed reaches down over the Q2 base strip to widen its neck. No bus joins the rows, so each
     # Q2 carries exactly its own Q1's current and can't take more as it heats.
     mid_right = snap(emitter.right + 1.73)
+    stitch_right = snap(x2 + base.left - 0.625)     # the Q2 base bus's right edge, drawn below
     q1_landings, q2_feeds = [], []
     for (x, y), (qx, qy) in zip(q1_at, q2_at):
         q1_landings.append(collector_landing(x, y))
         band = box(x + collector.left, y + collector.bottom, gap_right, y + band_top)
         upper = box(band.left, y + island_bottom, band.right, y + band_top - BAND_SPACE_UPPER)
         feed = box(gap_right - 0.5, qy + feed_bottom, qx + emitter.right, qy + emitter.top)
+        # The neck carries a row's whole current on two layers, so it reaches further down where the gap is free of
+        # the base bus stitches.
+        neck = box(stitch_right + STITCH_CLEAR, qy + neck_bottom, qx + emitter.right, qy + emitter.top)
+        for metal in ("Metal2", "Metal3"):
+            canvas.rect(metal, neck)
         canvas.rect("Metal2", band)
         canvas.rect("Metal3", upper)
         for metal in ("Metal2", "Metal3"):
             canvas.rect(metal, feed)
         canvas.via("Metal2", upper)
-        over_q2 = box(qx + emitter.left, qy + feed_bottom, qx + emitter.right, qy + emitter.top)
+        over_q2 = box(qx + emitter.left, qy + neck_bottom, qx + emitter.right, qy + emitter.top)
         canvas.via("Metal2", over_q2)
         q2_feeds.append(over_q2)
 
     # Q2 BASE BUS
     # Metal5 strap over the bus, stitched to it between the mid-node bands, to keep the bypass path short in
     # resistance and inductance. Metal2 to Metal4 stay free for the mid node.
-    b2_right = snap(x2 + base.left - 0.625)
+    b2_right = stitch_right
     b2_bus = box(b2_right - BUS_WIDTH, y_low + base.bottom - 2.6, b2_right, q2_at[-1][1] + base.top)
     canvas.rect("Metal1", b2_bus)
     for x, y in q2_at:

@@ -112,9 +112,8 @@ def test_collect_lays_out_a_corner_for_the_collector_base_check(tmp_path):
 @pytest.mark.kit
 def test_the_peak_point_reads_as_the_short_form_at_the_gating_drive(tmp_path):
     # The long form's first point at typical is the short form's peak_y1 load, so its V_CB at the gating drive must
-    # agree with a sign-off run's (tests/cases/vcb/signoff). That run typed the load to 0.1 mS and read V_CB between
-    # two steps of its longer staircase by interpolation, so 50 mV is allowed; a swapped node or sense would be
-    # off by volts.
+    # agree with the sign-off run's (tests/cases/vcb/signoff), which read V_CB between two steps of its longer
+    # staircase by interpolation, so 50 mV is allowed; a swapped node or sense would be off by volts.
     short = spice.figures((ROOT / "tests" / "cases" / "vcb" / "signoff" / "typical" / "post.log").read_text())
     cell = (ROOT / "build" / "extracted" / "pa_unit.spice").read_text()
     found = characterise.run_point(tmp_path / "t00_y1", cell, "typical", PARAMS, "t00_y1", short["gating_dbm"])

@@ -1,4 +1,5 @@
 import math
+import re
 
 import pytest
 
@@ -73,7 +74,7 @@ def test_typical_figures_against_the_process_specification(typical_table):
 def test_load_line_of_the_design_by_hand():
     # 18 dBm is 63.096 mW; over a 0.56 V knee from 2.5 V: R_opt = 1.94^2 / (2 x 63.096 mW) = 29.825 ohm,
     # I1 = 65.047 mA, the class-B peak 130.094 mA is 2.0327 mA on each of 64 emitters and needs 38 at 3.5 mA
-    line = device.load_line(VCC, 0.56, P_DBM, DEVICES, NX)
+    line = device.load_line(VCC, 0.56, P_DBM, 8, 8)
     assert line["r_opt_ohm"] == pytest.approx(29.8245, rel=1e-5)
     assert line["i1_a"] == pytest.approx(65.0471e-3, rel=1e-5)
     assert line["peak_per_emitter_a"] == pytest.approx(2.03272e-3, rel=1e-5)
@@ -139,7 +140,7 @@ def test_a_missing_section_fails(tmp_path):
 
 
 @pytest.mark.parametrize("garble", [
-    lambda line: line.replace("0", "o"),
+    lambda line: re.sub(r"\d", "o", line, count=1),
     lambda line: line.rsplit(maxsplit=1)[0],
 ], ids=["letter for a digit", "value dropped"])
 def test_a_garbled_line_fails(tmp_path, garble):

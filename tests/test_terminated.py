@@ -287,7 +287,7 @@ def test_a_planted_amply_damped_cell_passes(tmp_path, capsys):
 def test_the_kick_rings_as_the_one_port_view_predicts(tmp_path, capsys):
     # a second method at one point, slow_hot at rest with the inductances doubled into peak_y1, where RF_OUT rings
     # and decays: the ringing of the kick at RF_OUT against the one-port view's crossing at RF_OUT, its frequency and
-    # the rate R / (dX/domega) of a series loop (1.66 and 2.02 per ns in the run of 2026-12-20)
+    # the rate R / (dX/domega) of a series loop (8.63 and 10.80 per ns on the sized cell in the run of 2026-12-20)
     case = {"corner": "slow_hot", "point": "rest", "scale": 2, "load": "peak_y1"}
     run_planted(tmp_path, case, capsys, netlist=built_extracted())
     folder = tmp_path / "runs" / terminated.case_name(*case.values())

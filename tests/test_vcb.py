@@ -7,7 +7,7 @@ from anole import vcb
 from anole.loadpull import STEP_COLUMNS
 from conftest import ROOT
 
-# post.log and the step tables of the load-pull of a sign-off run of 2026-12-20, copied from
+# post.log and the step tables of the load-pull of the sized cell's sign-off run of 2026-12-20, copied from
 # build/signoff/pa_unit/spec/loadpull
 SIGNOFF = ROOT / "tests" / "cases" / "vcb" / "signoff"
 HEADER = "step," + ",".join(STEP_COLUMNS)
@@ -353,10 +353,10 @@ def test_a_sign_off_run(tmp_path):
     worst = max(point.peak.volts for point in points)
     summaries = [vcb.read_post(SIGNOFF / corner / "post.log")["vcb_peak_v"] for corner in vcb.CORNERS]
     assert worst == pytest.approx(max(summaries), abs=vcb.AGREEMENT_V)
-    assert line.startswith("collector-base: FAIL (3.823 V at fast_cold, backoff")
+    assert line == "collector-base: PASS (worst 3.738 V at fast_cold, backoff)"
 
     listing = tmp_path / "pending"
     listing.write_text(f"{vcb.KEY}  listed\n")
     result = subprocess.run([sys.executable, "-m", "anole.vcb", "--loadpull", str(SIGNOFF), "--pending", str(listing)],
                             capture_output=True, text=True, cwd=ROOT)
-    assert result.returncode == 0 and result.stdout.splitlines()[-1].startswith("collector-base: OPEN")
+    assert result.returncode == 1 and "remove the row" in result.stdout.splitlines()[-1]

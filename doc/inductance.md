@@ -118,7 +118,7 @@ The check reads `build/pa_unit/paths.json` through `anole.inductance` and rewrit
 
 ## Loop limit
 
-`python -m anole.loopcheck`, run by `make test`, adds to the bypass path's estimate the plate inductance that the kit's RF MIM model books for the bypass MIM, with the coefficients read from the `lplate_val` line of the kit's `capacitors_mod.lib`, and requires the sum to stay under `bypass.loop_limit_ph` of the design inputs. That limit, 8 pH, is the largest loop at which the drawn network (2.29 pF behind the 5 um x 1 um rsil) keeps Re(Zout) > 0 from 1 GHz to 100 GHz at every RF corner in the bypass study (`doc/bypass_study.md`). On the 64-emitter core it reads 59.9 + 14.3 = 74.2 pH (run of 2026-12-20), and the check stands OPEN on `release1:loadpull:corners:bypass_loop`. The plate term was compared with a calculation from the model card: 0.353158 x 39 + 0.485684 x 39 / 39 = 14.26 pH (`tests/test_loopcheck.py`).
+`python -m anole.loopcheck`, run by `make test`, adds to the bypass path's estimate the plate inductance that the kit's RF MIM model books for the bypass MIM, with the coefficients read from the `lplate_val` line of the kit's `capacitors_mod.lib`, and requires the sum to stay under `bypass.loop_limit_ph` of the design inputs. That limit, 8 pH, is the largest loop at which the drawn network (2.29 pF behind the 5 um x 1 um rsil) keeps Re(Zout) > 0 from 1 GHz to 100 GHz at every RF corner in the bypass study (`doc/bypass_study.md`). On the 64-emitter core it read 59.9 + 14.3 = 74.2 pH and on the sized 56-emitter cell it reads 53.2 + 14.3 = 67.4 pH (runs of 2026-12-20), and the check stands OPEN on `release1:loadpull:corners:bypass_loop`. The plate term was compared with a calculation from the model card: 0.353158 x 39 + 0.485684 x 39 / 39 = 14.26 pH (`tests/test_loopcheck.py`).
 
 ## Wiring resistance
 
