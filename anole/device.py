@@ -172,7 +172,7 @@ def cascode_knee(folder, corner, nx, vb2_v, ic_a):
 # LOAD LINE
 
 def load_line(vcc_v, knee_v, p_dbm, devices, nx, max_emitters=MAX_EMITTERS):
-    """Optimum load and class-B peak current of one device column at p_dbm, by hand formula."""
+    """Optimum load and class-B peak current of one device column at p_dbm, from the closed-form load line."""
     for name, value in (("VCC", vcc_v), ("V_knee", knee_v), ("P_out", p_dbm)):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise DeviceError(f"{name} = {value!r} is not a finite number")
@@ -335,7 +335,8 @@ def table(params, corners, found, command):
         f"The knee is that of a cascode of two Nx = {nx} devices whose Q1 base is set for {KNEE_CURRENT_MA:g} mA per "
         f"emitter at VCC. It is the collector voltage at which the current falls to "
         f"{KNEE_FRACTION * 100:g} % of its value at VCC.",
-        f"The load line is by hand at VB2 = {vb2:g} V and P_out = {p_dbm:g} dBm. R_opt = (VCC - V_knee)^2 / (2 P), "
+        f"The load line is a closed-form calculation at VB2 = {vb2:g} V and P_out = {p_dbm:g} dBm. "
+        f"R_opt = (VCC - V_knee)^2 / (2 P), "
         f"I1 = 2 P / (VCC - V_knee), and the class-B peak of 2 I1 is spread over the {emitters} emitters of one "
         f"column. Emitters needed keeps the peak at or under {CURRENT_LIMIT_MA:g} mA each.",
     ]

@@ -246,7 +246,8 @@ def main(argv=None):
         print(f"sizing: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
-    drawn = (params["q1_devices"] * params["nx"], params["q1_quiescent_ma"], {"kind": "fixed", "vb2_v": params["vb2_v"]})
+    drawn = (params["q1_devices"] * params["nx"], params["q1_quiescent_ma"],
+             {"kind": "fixed", "vb2_v": params["vb2_v"]})
     chosen = (entry["emitters"], entry["current_ma"], entry["law"])
     state = "agree with the choice" if drawn == chosen else "differ from the choice"
     print(f"sizing: the override keys of {args.design} ({drawn[0]} emitters per device, Q1 at {drawn[1]:g} mA, "

@@ -82,7 +82,7 @@ def test_a_peak_point_that_did_not_run_voids_its_port():
     assert "error" not in table["t01_y2"]
 
 
-def test_class_b_by_hand():
+def test_class_b_against_a_calculation():
     # pi / 4 = 78.54 % at full swing, and half the voltage at 6.02 dB of back-off gives 39.27 %
     assert float(characterise.class_b(0.0)) == pytest.approx(78.54, abs=0.01)
     assert float(characterise.class_b(20 * math.log10(2))) == pytest.approx(39.27, abs=0.01)

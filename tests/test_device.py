@@ -23,7 +23,7 @@ def typical_table(tmp_path_factory):
 
 # TWO-PORT FIGURES
 
-def test_ft_and_fmax_of_a_hybrid_pi_by_hand():
+def test_ft_and_fmax_of_a_hybrid_pi_against_a_calculation():
     # gm 100 mS, C 40 fF, r_pi 5 kohm and r_o 2 kohm at 40 GHz: |Y11| = 10.055 mS, so fT = 40 GHz x 9.9452 =
     # 397.81 GHz (gm / (2 pi C) = 397.89 GHz), and U = gm^2 / (4 g_pi g_o) = 0.01 / (4 x 0.2 mS x 0.5 mS) = 25000,
     # so fmax = 40 GHz x 158.11 = 6324.6 GHz
@@ -71,7 +71,7 @@ def test_typical_figures_against_the_process_specification(typical_table):
 
 # LOAD LINE
 
-def test_load_line_of_the_design_by_hand():
+def test_load_line_of_the_design_against_a_calculation():
     # 18 dBm is 63.096 mW; over a 0.56 V knee from 2.5 V: R_opt = 1.94^2 / (2 x 63.096 mW) = 29.825 ohm,
     # I1 = 65.047 mA, the class-B peak 130.094 mA is 2.0327 mA on each of 64 emitters and needs 38 at 3.5 mA
     line = device.load_line(VCC, 0.56, P_DBM, 8, 8)
@@ -82,7 +82,7 @@ def test_load_line_of_the_design_by_hand():
 
 
 @pytest.mark.kit
-def test_load_line_of_the_table_by_hand(typical_table):
+def test_load_line_of_the_table_against_a_calculation(typical_table):
     knee = typical_table["load_line"]["knee V"]["typical"]
     assert knee == typical_table["knee"][f"VB2 {PARAMS['vb2_v']:.2f} V"]["typical"]
     power = 1e-3 * 10 ** (P_DBM / 10)

@@ -57,7 +57,7 @@ def test_plate_coefficients_are_the_kit_models():
     assert loopcheck.plate_coefficients(loopcheck.models_file()) == (0.353158, 0.485684)
 
 
-def test_plate_of_a_39_um_square_by_hand():
+def test_plate_of_a_39_um_square_against_a_calculation():
     # 0.353158 pH/um x 39 um + 0.485684 pH x 39/39 = 13.773 + 0.486 = 14.259 pH
     assert loopcheck.plate_ph(39.0, 39.0, (0.353158, 0.485684)) == pytest.approx(14.259, abs=1e-3)
 

@@ -51,7 +51,7 @@ def test_the_avalanche_pattern_reads_the_kit_line():
 
 # FIGURES
 
-def test_bias_power_by_hand():
+def test_bias_power_against_a_calculation():
     # slow_hot, Q1 35.0 uA on 1.08 V and Q2 8.0 uA on 2.375 V at 1.072 times, 8 uA reference on 2.375 V, 7 uW:
     # 1.072 x (37.8 + 19.0) + 19.0 + 7 = 86.9 uW
     assert sweep.bias_power_uw("slow_hot", 35.0, 8.0, PARAMS) == pytest.approx(86.89, abs=0.01)

@@ -18,7 +18,7 @@ def test_the_limits_are_the_specifications():
                       "collector_base_breakdown": 3.8}
 
 
-def test_margins_by_hand():
+def test_margins_against_a_calculation():
     # gain (14.5 - 14) / 14, efficiency (41 - 40) / 40, V_CB (3.8 - 3.7) / 3.8
     found = sizing.margins(point(), LIMITS)
     assert found["gain_worst_sample_db"] == pytest.approx(0.5 / 14)

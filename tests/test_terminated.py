@@ -31,7 +31,7 @@ def measured(sigma, factor=FACTOR, **kwargs):
 
 # THE DECAY AND ITS LIMIT
 
-def test_the_limit_from_the_design_inputs_by_hand():
+def test_the_limit_from_the_design_inputs_against_a_calculation():
     # a mode at f0 falling by kick_decay within kick_periods has a loaded Q of pi N / ln(factor)
     q = math.pi * PERIODS / math.log(FACTOR)
     assert q == pytest.approx(12.7, abs=0.05)
@@ -184,7 +184,7 @@ def test_a_response_without_ringing_fails_the_ringing_reader():
         terminated.ringing(time, values, KICK, PERIOD, 4, PERIODS - 2)
 
 
-def test_loop_rate_of_a_series_rlc_by_hand():
+def test_loop_rate_of_a_series_rlc_against_a_calculation():
     # R / 2L = 2 ohm / 200 pH = 1e10 per s
     hz = np.logspace(9, 11, 2001)
     omega = 2 * math.pi * hz
@@ -195,7 +195,7 @@ def test_loop_rate_of_a_series_rlc_by_hand():
 
 # THE REFERENCE NODE OF THE STAND-INS
 
-def test_reference_node_by_hand():
+def test_reference_node_against_a_calculation():
     # two junctions at 8 uA and 27 C: 2 kT/q / 8 uA = 2 x 25.85 mV / 8 uA = 6.46 kohm
     assert terminated.reference_ohm("typical", PARAMS) == pytest.approx(6463, rel=2e-3)
 

@@ -18,7 +18,10 @@ The sizing rests on the current-mode Chireix theory of the outphasing PA dissert
 | `make terminated` | the terminated stability check alone, at the currents of the last sign-off run |
 | `make vcb` | the collector-base check alone, on the load-pull of the last sign-off run |
 | `make characterise` | the long form of the load-pull: every trajectory point, both ports, at the three RF corners, then the collector-base check on it; `JOBS=N` runs N at once (default 2) |
-| `make bypass` | the bypass study of `doc/bypass_study.md`, about 800 short runs, into `build/bypass_study.txt` |
+| `make devices` | the npn13G2 figures of the kit model at the RF corners into `doc/devices.txt` |
+| `make map` | the map of the extracted cell over emitter count, Q1 current and cascode base voltage into `doc/map.json` and `doc/map.png`, about 230 CPU-minutes; `JOBS=N` runs N at once |
+| `make sizing` | the sizing rule over `doc/map.json`, with each choice and the figure that set it |
+| `make bypass` | the bypass study of `doc/bypass_study.md`, about 1400 short runs, into `build/bypass_study.txt` |
 | `make review` | the short decks behind the second review (`doc/design_review.rst`) and the one that shows the device model's drift with the time step (`doc/characterisation.md`), one folder each under `build/review`, with corner includes written by `anole corner` |
 
 `anole build pa_unit` writes `build/pa_unit/sizing.json`, the one source of the sizes that both views read (today the override keys of `cells/pa_unit.toml`, which the build prints as overrides until a sizing rule fills it), renders `build/pa_unit/pa_unit.spice` from it and `templates/pa_unit.spice.j2`, and runs `layout/pa_unit.py --sizing build/pa_unit/sizing.json`, which writes `build/gds/pa_unit.gds`, `build/pa_unit/paths.json` (path segments for the inductance estimate) and `build/pa_unit/currents.json` (current paths for the density check). Both views are made in a temporary folder and moved into `build/` only when both succeed. When the build fails, no view of the cell is left in `build/`, not even an older one, so sign-off never reads a netlist and a layout of different inputs. Every build, good or failed, first removes the views derived from the older cell (`build/extracted/pa_unit.spice`, `bench.inc` and `bench.json`) and names them, so `signoff extract` and `anole benches` must run again, as `make` does. A successful build prints the devices, the emitter count, the MIM values and the layout's bounding box. `--root DIR` builds the tree at DIR, its templates and layout generator included.
@@ -52,6 +55,8 @@ The core is drawn as two columns of rows, Q1 at the left and Q2 to its right, ha
 `python -m anole.terminated` is the terminated stability check. It runs the extracted cell with the estimated connection inductances at 1x and 2x, terminated as the benches use it: the source and input match at RF_IN, the load network of each of the three load points at RF_OUT, and at VB1 and VB2 stand-ins of the planned base follower and cascode base buffer (an npn13G2 follower each, fed from a reference node of two junctions at `bias.reference_ua`, carrying its standing current plus the pin's DC current, coupled to the pin through 1 uF while a 1 H choke from an ideal source holds the pin's DC). At every RF corner, at rest and at the DC current of the gating drive of the last sign-off run, a 1 mA pulse of 2 ps goes into the mid node of the first row, RF_OUT and Q1's base node in turn. Each response must fall to 1/`stability.kick_decay` of its peak over the last two of `stability.kick_periods` periods of f0 and must not grow. Beside it the check prints the one-port view: at RF_IN, RF_OUT, VB1 and VB2, the real part of the cell's impedance plus the termination's where the imaginary part crosses zero, from 1 MHz to 100 GHz; it never passes or fails the cell. While the gate fails, `make test` fails unless `release1:loadpull:corners:terminated_stability` stands in `signoff/pending`, and then it prints OPEN. A run that does not finish, a missing or garbled table, a missing ngspice or a bias off its target by more than 2 % fails whatever the list says. Each case has its own folder under `build/terminated/`, for example `typical-rest-1x-peak_y1`.
 
 `python -m anole.vcb` holds the peak V_CB of the cascode device under 3.8 V, the least BVCBO of npn13G2 in the kit's process specification, at every load point and RF corner of the last sign-off run's load-pull. It reads each load's step table up to the gating drive, interpolating at the drive as the bench does, and requires the result to agree with the bench's own `vcb_peak_<load>_v` within 1 mV. While a point reaches 3.8 V, `make test` fails unless `release1:loadpull:corners:collector_base` stands in `signoff/pending`, and then it prints OPEN. A missing folder, table, point or figure fails whatever the list says. `--loads` takes other load names, so the same check reads the long form's folders.
+
+The core is sized by a rule over a map of the extracted cell. `python -m anole.device` reads beta, fT, fmax, the output capacitance, the cascode knee and the load line from the kit model (`doc/devices.txt`). `python -m anole.map` draws, extracts and runs every point of a grid of emitter counts, Q1 currents and cascode base voltages in a tree of its own under `build/map/`, and records gain at the worst of ten mismatch samples, peak efficiency, OP1dB, V_CB and bias power with and without Q2's avalanche (`doc/map.json`). `python -m anole.sizing` chooses the point, or the temperature-tracking cascode base law between two points, that holds the most rows of the specification with the largest least margin, and names the row that binds. The cell is drawn at its choice (`doc/characterisation.md`), but the build still takes the sizes from the override keys of `cells/pa_unit.toml`.
 
 `python -m anole.attempts` runs the extracted cell with the added damping of the attempts at unconditional stability, with and without the connection inductances, and prints the least mu of each corner with its cost in gain, peak efficiency and OP1dB (`doc/unconditional_stability.md`). It is a study, not a gate, and none of its elements is in the cell.
 
