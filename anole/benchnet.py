@@ -268,11 +268,26 @@ def render(params, result, source, netlist, templates=netlist_module.TEMPLATES):
         first=result["networks"]["peak_y1"])
 
 
-def trajectory_points(params, y_out):
+def load_lines(suffix, pin, load, supply):
+    """SPICE lines of the load network of the load point or trajectory point named load at pin, its feed from
+    supply, with the parameters that bench.inc and trajectory.inc hold for it."""
+    return [
+        f"XTRAP{suffix} {pin} traps",
+        f"LFEED{suffix} {supply} {pin} {{l_feed_{load}}}",
+        f"RFEED{suffix} {supply} {pin} {{r_feed_{load}}}",
+        f"CTUNE{suffix} {pin} 0 {{c_tune_{load}}}",
+        f"RTUNE{suffix} {pin} 0 {{r_tune_{load}}}",
+        f"CBLOCK{suffix} {pin} blk{suffix} {{c_block}}",
+        f"RBLOCK{suffix} blk{suffix} lrs{suffix} {{r_block}}",
+        f"RLOAD{suffix} lrs{suffix} 0 {{r_load_{load}}}",
+    ]
+
+
+def trajectory_points(params, path, y_out):
     """The load network of every trajectory point at each port, sized so the pin presents Y'(x) less y_out. Each
     gets an id that SPICE takes as a parameter suffix (t00_y1, t00_y2, ...)."""
     points = []
-    for index, entry in enumerate(trajectory.compute(params)):
+    for index, entry in enumerate(path):
         for port in ("y1", "y2"):
             name = f"t{index:02d}_{port}"
             points.append({"id": name, "name": entry["name"], "x": entry["x"], "backoff_db": entry["backoff_db"],
@@ -320,12 +335,12 @@ def write(design_path, netlist, out_dir, corner="typical", root=spice.ROOT):
     result = design_benches(params, y)
     result["vb1_v"] = vb1
     (out_dir / "bench.inc").write_text(render(params, result, Path(design_path).name, netlist.name, templates))
-    points = trajectory_points(params, result["y_out"])
+    path = trajectory.compute(params)
+    points = trajectory_points(params, path, result["y_out"])
     (out_dir / "trajectory.inc").write_text(render_trajectory(params, result, points, Path(design_path).name,
                                                               netlist.name, templates))
-    trajectory.write(out_dir / "trajectory.json", params, trajectory.compute(params), result["y_out"])
-    trajectory.smith(out_dir / trajectory.SMITH_NAME, trajectory.compute(params), params["r_load_ohm"],
-                     result["y_out"])
+    trajectory.write(out_dir / "trajectory.json", params, path, result["y_out"])
+    trajectory.smith(out_dir / trajectory.SMITH_NAME, path, params["r_load_ohm"], result["y_out"])
     report = summary(params, result)
     report["vb1_v"] = vb1
     report["netlist"] = str(netlist)

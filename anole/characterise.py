@@ -90,6 +90,7 @@ def deck(corner, params, point_id, points, stop):
     pwl = "\n".join(f"+ {time:.10e} {amplitude:.10e}" for time, amplitude in points)
     step = 1 / params["f0_hz"] / params["points_per_period"]
     start, end, increment = VB1_SWEEP
+    network = "\n".join(benchnet.load_lines("", "pin", point_id, "feed"))
     return f"""pa_unit load-pull at trajectory point {point_id}, {corner}
 {spice.header(corner).rstrip()}
 .include cell.spice
@@ -115,15 +116,8 @@ XMATCH source rfin input_match
 * CELL AND THE POINT'S LOAD NETWORK
 XPA rfin rfout base1 base2 0 pa_unit
 VOUT rfout pin 0
-XTRAP pin traps
 VFEED supply feed 0
-LFEED feed pin {{l_feed_{point_id}}}
-RFEED feed pin {{r_feed_{point_id}}}
-CTUNE pin 0 {{c_tune_{point_id}}}
-RTUNE pin 0 {{r_tune_{point_id}}}
-CBLOCK pin block {{c_block}}
-RBLOCK block load {{r_block}}
-RLOAD load 0 {{r_load_{point_id}}}
+{network}
 
 .control
 set num_threads=1

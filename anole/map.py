@@ -15,7 +15,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from anole import design, loadpull, sizing, smallsignal, spice
+from anole import design, loadpull, sizing, smallsignal, spice, stability
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "cells" / "pa_unit.toml"
@@ -136,7 +136,7 @@ def bench(deck, header, netlist, root):
 
 
 def bias_deck(header, root, netlist, target_ma):
-    start, stop, step = 0.5, 1.3, 1e-3
+    start, stop, step = stability.VB1_SWEEP
     return "\n".join([
         "pa_unit base currents at rest",
         header.rstrip(),

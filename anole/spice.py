@@ -133,17 +133,18 @@ def need(found, keys, source="ngspice output"):
     return [found[key] for key in keys]
 
 
-def collector_search(start, stop, step, target_ma):
-    """Control lines that sweep VVB1 until the current into VVCC meets target_ma, then hold it there and echo it."""
+def collector_search(start, stop, step, target_ma, current="-i(vvcc)", node="v(vb1)"):
+    """Control lines that sweep VVB1 until the collector current (by default the current into VVCC) meets target_ma,
+    then hold it there and echo it."""
     return [
         "option numdgt=7",
         f"dc VVB1 {start:g} {stop:g} {step:g}",
-        "let collector = -i(vvcc)",
-        f"meas dc vb1_set find v(vb1) when collector={target_ma * 1e-3:.6e}",
+        f"let collector = {current}",
+        f"meas dc vb1_set find {node} when collector={target_ma * 1e-3:.6e}",
         "set vb1 = $&vb1_set",
         "alter VVB1 dc = $vb1",
         "op",
-        "let bias = -i(vvcc) * 1e3",
+        f"let bias = {current} * 1e3",
         'echo "bias_ma = $&bias"',
         'echo "vb1_v = $vb1"',
     ]

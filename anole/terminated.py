@@ -22,7 +22,7 @@ from pathlib import Path
 
 import numpy as np
 
-from anole import attempts, design, inductance, pending, spice, stability, thermal, wiring
+from anole import attempts, benchnet, design, inductance, pending, spice, stability, thermal, wiring
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "cells" / "pa_unit.toml"
@@ -49,10 +49,7 @@ PEAK_LEAST_V = 1e-4     # a kick response under a hundred vntol can't show a dec
 
 # STAND-INS OF THE BIAS FEEDS
 FOLLOWER_NX = 1
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
-KELVIN = 273.15
-VB1_SWEEP = (0.5, 1.3, 1e-3)    # VB1 for Q1's collector current, V
+VB1_SWEEP = stability.VB1_SWEEP
 VBE_GUESS_V = 0.8               # a stand-in's reference sits this far above its pin
 CHOKE_H = 1.0                   # holds a pin's DC, open from 1 MHz up
 COUPLING_F = 1e-6               # a stand-in to its pin, a short from 1 MHz up
@@ -118,7 +115,7 @@ def kick_times(params):
 def reference_ohm(corner, params):
     """Small-signal resistance of the planned reference node, two base-emitter junctions at reference_ua."""
     temp = spice.corners()[corner]["temp"]
-    return 2 * BOLTZMANN * (temp + KELVIN) / CHARGE / (params["reference_ua"] * 1e-6)
+    return 2 * thermal.BOLTZMANN * (temp + thermal.KELVIN) / thermal.CHARGE / (params["reference_ua"] * 1e-6)
 
 
 def stand_in(name, collector, node, corner, params):
@@ -142,24 +139,9 @@ def feeds(suffix, vb1_node, vb2_node, corner, params):
     ]
 
 
-def sink_ua(standing_ua, pin_ua):
-    """Emitter current of a stand-in: its standing current plus the pin's DC current in either direction, as the
-    conducting side of a class-AB buffer carries it."""
-    return standing_ua + abs(pin_ua)
-
-
 def load_network(suffix, pin, load, supply="supply0"):
     """The load point's network at pin, fed from supply: only the main cell's feed runs through the sense VFEED."""
-    return [
-        f"XTRAP{suffix} {pin} traps",
-        f"LFEED{suffix} {supply} {pin} {{l_feed_{load}}}",
-        f"RFEED{suffix} {supply} {pin} {{r_feed_{load}}}",
-        f"CTUNE{suffix} {pin} 0 {{c_tune_{load}}}",
-        f"RTUNE{suffix} {pin} 0 {{r_tune_{load}}}",
-        f"CBLOCK{suffix} {pin} blk{suffix} {{c_block}}",
-        f"RBLOCK{suffix} blk{suffix} lrs{suffix} {{r_block}}",
-        f"RLOAD{suffix} lrs{suffix} 0 {{r_load_{load}}}",
-    ]
+    return benchnet.load_lines(suffix, pin, load, supply)
 
 
 def source(suffix, rf_in):
@@ -219,16 +201,8 @@ def settle_feeds(params, suffixes=("",)):
 
 
 def search(target_ma):
-    start, stop, step = VB1_SWEEP
-    return [
-        "option numdgt=7",
-        f"dc VVB1 {start:g} {stop:g} {step:g}",
-        "let collector = i(vfeed)",
-        f"meas dc vb1_set find v(vb1src) when collector={target_ma * 1e-3:.6e}",
-        "set vb1 = $&vb1_set",
-        "alter VVB1 dc = $vb1",
-        "op",
-    ]
+    """The collector search on VVB1, the collector current being that of the main cell's sensed feed."""
+    return spice.collector_search(*VB1_SWEEP, target_ma, current="i(vfeed)", node="v(vb1src)")
 
 
 def kick_deck(corner, bench, params, load, target_ma, targets, stop):
@@ -463,11 +437,11 @@ def loop_rate(hz, loop, at_hz):
     return float(real / slope)
 
 
-def worst(results, key=lambda found: found["decay"]):
+def worst(results):
     """The result with the least decay; the first wins a tie. results maps a name to a dict with 'decay'."""
     if not results:
         raise TerminatedError("no result to compare")
-    name = min(results, key=lambda item: key(results[item]))
+    name = min(results, key=lambda item: results[item]["decay"])
     return name, results[name]
 
 

@@ -200,11 +200,6 @@ def test_reference_node_against_a_calculation():
     assert terminated.reference_ohm("typical", PARAMS) == pytest.approx(6463, rel=2e-3)
 
 
-@pytest.mark.parametrize("pin_ua, follower_ua", [(8.0, 10.0), (-48.4, 50.4), (0.0, 2.0)])
-def test_a_stand_in_carries_the_standing_and_the_pin_current(pin_ua, follower_ua):
-    assert terminated.sink_ua(2.0, pin_ua) == pytest.approx(follower_ua)
-
-
 # RUNS
 
 def test_ngspice_missing_fails_though_listed(tmp_path, monkeypatch):
