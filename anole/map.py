@@ -32,7 +32,7 @@ BIAS_CORNERS = ("typical", "slow_hot", "fast_cold", "leaky_hot")
 SAMPLES = 10
 SAMPLE_CORNER = "slow_hot"
 
-# BIAS POWER, THE PLAN'S FEASIBILITY TABLE
+# BIAS POWER, AS IN "ANOLE-DRIVE ARCHITECTURE", SECTION FEASIBILITY ON THE SCHEMATIC
 WORST_SAMPLE = 1.072        # Q1 current of the worst mismatch sample of the reference, follower and Q1
 STANDING_UW = 7.0           # follower and buffer standing currents
 
@@ -204,8 +204,9 @@ def run_job(folder, name, deck, post, current_ma):
 # FIGURES OF A POINT
 
 def bias_power_uw(corner, ib1_ua, ib2_ua, params):
-    """The plan's feasibility formula: Q1's base current on VDD and Q2's, when it flows in, on VCC, both at the worst
-    sample's current, the reference on VCC and the standing currents."""
+    """The feasibility formula of "anole-drive architecture" (section Feasibility on the schematic): Q1's base
+    current on VDD and Q2's, when it flows in, on VCC, both at the worst sample's current, the reference on VCC and
+    the standing currents."""
     values = spice.corners()[corner]
     vdd, vcc = values["vdd"], values["params"]["vcc"]
     return (WORST_SAMPLE * (ib1_ua * vdd + max(ib2_ua, 0.0) * vcc) + params["reference_ua"] * vcc + STANDING_UW)

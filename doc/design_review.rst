@@ -210,7 +210,8 @@ Rules from the review after the first layout
    * - R2-1
      - critical
      - The sizing study maps gain at the worst of ten mismatch samples at
-       slow_hot against bias power by the plan's formula, Q1's base current
+       slow_hot against bias power by the feasibility formula of the
+       architecture (section Feasibility on the schematic), Q1's base current
        on VDD through the follower, on the extracted cell.
      - With everything on VCC the bias for 14 dB drew about 130 uW.
      - Built in ``anole.map``. No point of the map reaches 14 dB at slow_hot
@@ -278,7 +279,7 @@ Rules from the review of the stability study
        reference voltage), so the pins' DC is held by the choke instead.
      - Built in ``anole.terminated``. The one-port view at VB1 and VB2 prints
        the loop with each stand-in. The bias network itself is not built, so
-       the stand-ins are the plan's, not the circuit's.
+       the stand-ins follow the architecture's figures, not a circuit.
    * - R3-2
      - major
      - The gate is a kick transient of the whole terminated cell at every RF
