@@ -5,7 +5,7 @@ pa_unit: design rules and their status
 The design as built
 ===================
 
-pa_unit is a cascode of eight npn13G2 (Nx = 8) in each of Q1 and Q2, 64
+pa_unit is a cascode of seven npn13G2 (Nx = 8) in each of Q1 and Q2, 56
 emitters per device, each Q1 on a mid node of its own row shared with the Q2
 above it. Q2's base is held at RF by a 39 um x 39 um cmim (about 2.29 pF)
 behind a 5 um x 1 um rsil of about 3 ohm. RF_IN reaches Q1's base through a
@@ -14,14 +14,14 @@ behind a 5 um x 1 um rsil of about 3 ohm. RF_IN reaches Q1's base through a
 pa_unit`` renders the netlist and draws the layout.
 
 The core passes DRC, LVS and extraction in ``signoff run
-signoff/pa_unit.toml``, whose verdict is SIGNOFF OPEN: gain, compression
-point, both efficiencies, bias power and sleep current stand in
-``signoff/pending``. It passes the project's current-density and
-electrothermal checks. The bias network, the sleep switches and the register
-are not built. The benches drive VB1 and VB2 from ideal stand-ins, with Q1 at
-11 mA at every corner and VB2 at 1.4 V. ``doc/characterisation.md`` holds
-the measured figures, the first cut's (six devices, 7.6 mA, 1.5 V) beside
-them.
+signoff/pa_unit.toml``, whose verdict is SIGNOFF OPEN: gain, back-off
+efficiency, bias power and sleep current stand in ``signoff/pending``. It
+passes the project's current-density and electrothermal checks. The bias
+network, the sleep switches and the register are not built. The benches drive
+VB1 and VB2 from ideal stand-ins, with Q1 at 9 mA at every corner and VB2 at
+1.5 V. ``doc/characterisation.md`` holds the measured figures, and those of
+the earlier cuts (eight devices at 11 mA and 1.4 V, and the first cut of six
+devices at 7.6 mA and 1.5 V) at its end.
 
 Where the rules come from
 =========================

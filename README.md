@@ -2,7 +2,7 @@
 
 anole-drive sizes one unit cell of a current-mode outphasing power amplifier. It takes the cell's design inputs, writes the schematic from Jinja2 templates and draws the layout with klayout.db, so that both views come from one source. It then sizes the testbench networks on the extracted cell and load-pulls it at every corner. The method is proved on pa_unit, a 28 GHz npn13G2 cascode on IHP SG13G2.
 
-The sizing rests on the current-mode Chireix theory of the outphasing PA dissertation, which `anole theory` prints and plots (`doc/theory.md`). Today the tool builds the RF core of pa_unit: Q1 and Q2 with 64 emitters each (eight npn13G2 of Nx = 8), the cascode base bypass with its damping resistor, the input DC block and the Q1 ballast. The small-signal and load-pull benches measure it, with ideal stand-ins for the bias network. The bias network, the sleep switches and the power-down register are not built yet. What is still open stands in `signoff/pending`. After `make test`, `build/signoff/pa_unit/spec/table.md` holds every row of the specification with its worst figure, corner and status, and `doc/characterisation.md` holds the measured figures with the runs that made them.
+The sizing rests on the current-mode Chireix theory of the outphasing PA dissertation, which `anole theory` prints and plots (`doc/theory.md`). Today the tool builds the RF core of pa_unit: Q1 and Q2 with 56 emitters each (seven npn13G2 of Nx = 8), Q1 at 9 mA and the cascode base at 1.5 V, the cascode base bypass with its damping resistor, the input DC block and the Q1 ballast. The small-signal and load-pull benches measure it, with ideal stand-ins for the bias network. The bias network, the sleep switches and the power-down register are not built yet. What is still open stands in `signoff/pending`. After `make test`, `build/signoff/pa_unit/spec/table.md` holds every row of the specification with its worst figure, corner and status, and `doc/characterisation.md` holds the measured figures with the runs that made them.
 
 ## Commands
 
@@ -60,7 +60,7 @@ The core is sized by a rule over a map of the extracted cell. `python -m anole.d
 
 `python -m anole.attempts` runs the extracted cell with the added damping of the attempts at unconditional stability, with and without the connection inductances, and prints the least mu of each corner with its cost in gain, peak efficiency and OP1dB (`doc/unconditional_stability.md`). It is a study, not a gate, and none of its elements is in the cell.
 
-`python -m anole.convergence` runs the load-pull deck of one corner (slow_hot unless `--corner` names another) on the extracted cell at a grid of largest time steps and transient tolerances, one run folder each under `build/convergence`, and prints OP1dB, Psat, both efficiencies, AM-PM, V_CB and the gating drive of each setting with the change at the next finer step and tolerance. `--out FILE` also writes the table. `doc/convergence.txt` (slow_hot) and `doc/convergence_fast_cold.txt` are its output for the first cut (48 emitters per device) and were not repeated on the 64-emitter core, and a test holds the bench's step and tolerance against the first.
+`python -m anole.convergence` runs the load-pull deck of one corner (slow_hot unless `--corner` names another) on the extracted cell at a grid of largest time steps and transient tolerances, one run folder each under `build/convergence`, and prints OP1dB, Psat, both efficiencies, AM-PM, V_CB and the gating drive of each setting with the change at the next finer step and tolerance. `--out FILE` also writes the table. `doc/convergence.txt` (slow_hot) and `doc/convergence_fast_cold.txt` are its output for the first cut (48 emitters per device) and were not repeated on the 64-emitter core or on the cell as built, and a test holds the bench's step and tolerance against the first.
 
 ## Benches
 

@@ -1,246 +1,92 @@
 # Characterisation of the pa_unit core
 
-The core is eight npn13G2 (Nx = 8) in each of Q1 and Q2, 64 emitters per device, with Q1 at 11 mA and the cascode base at 1.4 V, the point that the feasibility probe on the schematic found (F-1 of the design review). It keeps the first cut's 39 um bypass MIM behind a 3 ohm rsil, the 30 um DC block and the 200 ohm rppd ballast, and it is drawn anew for current density and ground. The first cut was six npn13G2 (Nx = 8) per device, 48 emitters, with Q1 at 7.6 mA and the cascode base at 1.5 V. We measured both with the smallsignal and loadpull benches on the extracted netlist at the three RF corners, and the first cut also on the schematic and before and after the repairs of the benches' measurement code. Every figure below comes from those benches and the runs named with it. All runs were made on 2026-12-20 from this repository.
+pa_unit as built is seven npn13G2 (Nx = 8) in each of Q1 and Q2, 56 emitters per device, with Q1 at 9 mA and the cascode base at 1.5 V, the choice of the sizing rule over the map of the extracted cell. It has the 39 um bypass MIM behind a 3 ohm rsil, the 30 um DC block and the 200 ohm rppd ballast. We measured it with the smallsignal and loadpull benches on the extracted netlist at the three RF corners, and with the project's own checks. Every figure below comes from those benches and the runs named with it, made on 2026-12-20 from this repository. The two earlier cuts, the 64-emitter core and the first cut of 48 emitters, are described at the end under their own heading.
 
 ## Conditions
 
 The bias network is not built yet, so the benches use ideal stand-ins for it.
 
-- Q1 carries 11 mA at every corner (7.6 mA in the first cut). The deck searches VB1 for that collector current, as the bias reference will set it. VB1 hangs from the VDD rail, so Q1's base current is drawn from VDD as the follower will draw it.
-- VB2 is 1.4 V at DC (1.5 V in the first cut). The smallsignal bench feeds it through a 1 uH choke, because the cascode base buffer runs on microamps at rest and only the bypass holds the base at RF. The loadpull bench feeds it through 20 nH in parallel with 47 ohm, a stand-in for the buffer under drive that is damped against the bypass, so that each drive step settles. The tool's AC run, from which the pin targets and the match are sized, used the 1 uH choke in the first runs and now uses the load-pull's feed (below).
-- The load points are the plan's Y1'(1) = 40 + j17.3 mS, Y2'(1) = 40 - j17.3 mS and the 10 mS back-off point. Each is taken at the intrinsic collector, so the pin sees it minus the cell's output admittance.
+- Q1 carries 9 mA at every corner. The deck searches VB1 for that collector current, as the bias reference will set it. VB1 hangs from the VDD rail, so Q1's base current is drawn from VDD as the follower will draw it.
+- VB2 is 1.5 V at DC. The smallsignal bench feeds it through a 1 uH choke, because the cascode base buffer runs on microamps at rest and only the bypass holds the base at RF. The loadpull bench feeds it through 20 nH in parallel with 47 ohm, a stand-in for the buffer under drive that is damped against the bypass, so that each drive step settles. The tool's AC run, from which the pin targets and the match are sized, uses the load-pull's feed.
+- The load points are Y1'(1) = 40 + j17.3 mS, Y2'(1) = 40 - j17.3 mS and the 10 mS resistive crossing at 6 dB, from the trajectory. Each is taken at the intrinsic collector, so the pin sees it minus the cell's output admittance.
 
-An earlier set of runs tied VB2 straight to an ideal source. That shorts the cascode base at RF, so those runs never saw the bypass. Their figures appear only in the attempts below.
+`anole benches pa_unit` (`make views` of 2026-12-21) reads an output admittance of -0.37 + j45.89 mS and an input impedance of 5.95 - j13.45 ohm on the extracted cell at typical and 9 mA, with VB2 through the load-pull's feed, and predicts 13.12 dB into the peak-power loads.
 
-For the 64-emitter core, `anole benches pa_unit` reads an output admittance of 1.66 + j53.27 mS and an input impedance of 7.27 - j11.96 ohm on the extracted cell at typical and 11 mA, with VB2 through the load-pull's feed, and predicts 12.69 dB into the peak-power loads. The schematic reads 1.36 - j13.84 ohm at its input (`anole benches pa_unit --netlist build/pa_unit/pa_unit.spice`), so extraction again adds about 6 ohm. The output conductance was -0.03 mS on the first cut.
+## The sized cell
 
-For the first cut, `anole benches pa_unit` sized the bench networks from a two-port AC run at typical and 7.6 mA. The table gives the first runs, with VB2 through the 1 uH choke.
+The core is drawn at the rule's choice: seven npn13G2 of Nx = 8 in each of Q1 and Q2, Q1 at 9 mA and the cascode base at 1.5 V. At fast_cold the gating drive draws 91.9 mA, 13.1 mA per row, and the first drawing at this size read 1.070 of the Metal2 and Metal3 limit at the neck where each Q1 collector band narrows onto its Q2 emitter. The neck now reaches 0.5 um further down on the device side of the gap, clear of the Q2 base bus stitches (`Q2_NECK_DROP` in `layout/pa_unit.py`), and reads 0.923. The rule does not weigh current density yet, and the map's points were run with the shallower neck.
 
-| figure | extracted | schematic |
-|---|---|---|
-| output admittance at f0 | 0.53 + j33.05 mS | -0.90 + j24.97 mS |
-| input impedance at f0 | 7.73 - j16.00 ohm | 2.63 - j17.87 ohm |
-| peak_y1 pin target, load resistor | 39.47 - j15.75 mS, 26.13 ohm | 40.90 - j7.67 mS, 25.01 ohm |
-| peak_y2 pin target, load resistor | 39.47 - j50.35 mS, 26.96 ohm | 40.90 - j42.27 mS, 25.76 ohm |
-| back-off pin target, load resistor | 9.47 - j33.05 mS, 133.89 ohm | 10.90 - j24.97 mS, 109.13 ohm |
-| input match (series L, shunt C at the source) | 205 pH, 237 fF, 0.80 dB loss | 181 pH, 381 fF, 1.39 dB loss |
+`signoff run signoff/pa_unit.toml` of 2026-12-20 (7 min on six cores) passes DRC, LVS and extraction. Figures at typical / slow_hot / fast_cold, against the 64-emitter cell at 11 mA and 1.4 V of the sign-off run of the same day:
 
-Every pin target is inductive, so the tuning inductor goes to VCC and carries the DC feed. The extracted input is about 5.1 ohm more resistive than the schematic's, from the input wiring that extraction adds.
-
-With VB2 through the load-pull's feed, the extracted cell's output admittance reads -0.03 + j32.33 mS and its input 7.73 - j16.26 ohm. The choke had left the cell in the load-pull at its target plus 0.56 + j0.72 mS. The pin targets are now 40.03 - j15.03, 40.03 - j49.63 and 10.03 - j32.33 mS, and the tool predicts 12.58 dB into the peak-power loads. One ngspice run reads the cell's output admittance at RF_OUT with the source and match at its input, and each load network alone at its pin (`test_networks_alone_present_their_targets_in_ngspice`). The cell read -0.027 + j32.331 mS against the tool's -0.027 + j32.325 mS, and cell and back-off network summed to 9.9996 + j0.006 mS against the 10 mS load.
-
-## Results
-
-### The 64-emitter core
-
-The figures below come from `signoff run signoff/pa_unit.toml` on this tree (the 64-emitter columns) and from the same command on the first cut at commit 4f5cc79. The middle columns are the first cut's drawing, generated by that commit's `layout/pa_unit.py`, at the new size and operating point (`signoff run` in a copy of the tree). Gain is the range of the ten mismatch samples. Every load-pull figure is the worse of the two peak-power loads, and V_CB is read at the gating drive.
-
-| figure | limit | first cut typ / slow / fast | first cut's drawing at 64 emitters | 64-emitter core |
-|---|---|---|---|---|
-| gain (dB), ten samples | >= 14 | 11.97-12.62 / 8.72-9.40 / 15.58-16.26 | 12.19-12.84 / 8.81-9.48 / 15.90-16.66 | 11.87-12.52 / 8.48-9.14 / 15.61-16.34 |
-| OP1dB (dBm) | >= 15 | 17.30 / 15.80 / 18.48 | 16.65 / 14.40 / 17.98 | 16.26 / 13.94 / 17.45 |
-| peak efficiency (%) | >= 40 | 42.70 / 39.30 / 44.04 | 42.34 / 37.55 / 43.04 | 41.88 / 36.85 / 42.91 |
-| back-off efficiency (%) | >= 35 | 44.17 / 39.25 / 47.39 | 28.14 / 22.90 / 32.82 | 21.75 / 18.39 / 29.55 |
-| Psat at 3 dB (dBm), stretch | >= 18 | 18.02 / 16.65 / 19.03 | 17.73 / 15.94 / 18.98 | 17.58 / 15.81 / 18.82 |
-| AM-PM (deg), stretch | <= 10 | 5.40 / 5.90 / 12.75 | 5.16 / 3.99 / 11.85 | 4.39 / 4.96 / 11.33 |
-| least mu, stretch | >= 1 | 0.72 / 0.76 / 0.67 | 0.68 / 0.72 / 0.63 | 0.67 / 0.71 / 0.63 |
-| peak V_CB (V), stretch | <= 3.8 | 3.44 / 3.00 / 3.86 | 3.49 / 3.06 / 3.92 | 3.42 / 3.01 / 3.82 |
-| gating drive (dBm available) | | 9.12 / 11.51 / 6.29 | 9.82 / 11.33 / 7.27 | 9.95 / 11.50 / 7.40 |
-| DC collector current at the gating drive (mA) | | 71.2 / 56.4 / 87.0 | 66.9 / 52.5 / 84.1 | 65.8 / 51.9 / 81.9 |
-
-The move to 64 emitters does not reach the peak efficiency row on the extracted cell. Against the first cut, at slow_hot, peak efficiency falls by 2.45 points, OP1dB by 1.86 dB and back-off efficiency by 20.9 points, and gain by 0.24 dB. Compression point and back-off efficiency, which the first cut met, now miss. Most of each loss comes with the new size and operating point, since the first cut's drawing at 64 emitters loses 1.75 points, 1.40 dB and 16.4 points. The new drawing costs 0.7 points, 0.46 dB and 4.5 points more, for the reason given under the layout below. The feasibility probe's 41.1 % was read on the schematic with ideal input wiring.
-
-One attempt separates the operating point from the size. With the cascode base at 1.5 V instead of 1.4 V, and everything else as above, the 64-emitter core meets the peak efficiency and compression rows at every corner, and its peak V_CB falls under the least BVCBO (`signoff sim signoff/pa_unit.toml loadpull --corner slow_hot,typical` and `--corner fast_cold` in a copy of the tree).
-
-| figure, cascode base at 1.5 V | typical | slow_hot | fast_cold |
+| row | limit | sized cell (56 emitters, 9 mA, 1.5 V) | 64-emitter cell (11 mA, 1.4 V) |
 |---|---|---|---|
-| OP1dB (dBm) | 17.66 | 15.61 | 18.75 |
-| peak efficiency (%) | 44.10 | 41.06 | 45.37 |
-| back-off efficiency (%) | 21.82 | 18.44 | 29.37 |
-| Psat at 3 dB (dBm) | 18.43 | 16.92 | 19.49 |
-| AM-PM (deg) | 7.07 | 5.39 | 15.06 |
-| peak V_CB (V) | 3.31 | 2.90 | 3.71 |
+| gain, ten samples (dB) | 14 | 12.28-13.01 / 8.91-9.66 / 16.07-16.87 | 12.69-13.34 / 9.24-9.93 / 16.60-17.16 |
+| OP1dB (dBm) | 15 | 17.68 / 16.15 / 18.84 | 16.45 / 14.19 / 17.61 |
+| peak efficiency (%) | 40 | 44.08 / 40.78 / 45.32 | 41.34 / 36.93 / 42.31 |
+| back-off efficiency (%) | 35 | 29.18 / 24.51 / 38.60 | 21.68 / 18.80 / 28.53 |
+| Psat (dBm), stretch | 18 | 18.36 / 16.96 / 19.42 | 17.63 / 15.87 / 18.88 |
+| AM-PM (deg), stretch | 10 | 6.17 / 6.55 / 14.59 | 4.03 / 5.54 / 12.11 |
+| least mu, stretch | 1 | 0.66 / 0.70 / 0.61 | 0.64 / 0.68 / 0.59 |
+| peak V_CB (V), stretch | 3.8 | 3.33 / 2.91 / 3.74 | 3.42 / 3.01 / 3.82 |
+| DC current at the gating drive (mA) | | 73.1 / 58.3 / 91.9 | 66.8 / 52.4 / 83.3 |
 
-At 1.4 V the mid node sits about 0.6 V above ground, so Q1 runs close to its knee as the collector swings. The plan took 1.4 V for the bias power row, which the power bench does not measure yet: on the schematic the lower cascode base saved 19 to 29 uW of Q2 base current, and the probe's point at 1.5 V and 10 mA booked 108.5 uW against the 100 uW limit. AM-PM at fast_cold also grows at 1.5 V. The back-off load's gain falls from small signal on both cores, but the 64-emitter core reaches 3 dB compression there at 7.7 dBm out at slow_hot, against 12.1 dBm on the first cut, where its efficiency is 19 % against 40 %. The back-off point is the plan's fixed 10 mS, not yet the trajectory's for the larger core. We keep the inputs at the probe's point until the operating point is mapped on the extracted cell.
+OP1dB and peak efficiency hold at every corner, and V_CB stays under 3.8 V in the short form, so `python -m anole.vcb` passes. Gain and back-off efficiency still miss, and bias power and sleep current are not measured.
 
-### First runs
+The project's own checks on the sized cell: current density 0.923 (Q1 collector neck, Metal2), electrothermal loop gain 0.446 at fast_cold at the gating drive (Q1), stability with inductance open (bypass loop 53.2 pH, emitter 12.2 pH, output 19.2 pH; Re(Zout) -11.5 to -28.1 ohm at 1x), and the drawn bypass loop 67.4 pH against 8 pH, open.
 
-These are the figures of the benches as first written, with the output admittance taken through the 1 uH choke, the default transient tolerance, and V_CB read up to each load's own 3 dB compression. The extracted columns come from `signoff run signoff/pa_unit.toml` (small signal) and `signoff sim signoff/pa_unit.toml loadpull` (after the back-off staircase was added). The schematic columns come from `signoff sim ... --schematic` with bench networks sized on the schematic. The schematic load-pull at typical was run with Gear integration, because the trapezoidal rule aborts there (see the misses below). Gain is given as the nominal run and the range of the ten mismatch samples.
+## Along the trajectory
 
-| figure | limit | typical extr. | slow_hot extr. | fast_cold extr. | typical sch. | slow_hot sch. | fast_cold sch. |
-|---|---|---|---|---|---|---|---|
-| gain (dB) | >= 14 | 12.47 (12.05 to 12.72) | 9.26 (8.83 to 9.51) | 15.94 (15.55 to 16.22) | 17.26 (17.10 to 17.39) | 13.81 (13.57 to 14.04) | 20.23 (20.11 to 20.38) |
-| OP1dB (dBm) | >= 15 | 17.38 | 15.99 | 18.47 | 17.89 | 16.51 | 19.07 |
-| peak efficiency (%) | >= 40 | 42.16 | 39.50 | 43.36 | 40.66 | 39.24 | 41.39 |
-| back-off efficiency (%) | >= 35 | 42.72 | 37.90 | 45.40 | 42.75 | 40.05 | 45.73 |
-| Psat at 3 dB (dBm), stretch | >= 18 | 18.05 | 16.82 | 19.01 | 18.45 | 17.28 | 19.41 |
-| AM-PM (deg), stretch | <= 10 | 7.20 | 5.55 | 15.03 | 9.65 | 9.52 | 23.40 |
-| least mu, 1 to 100 GHz, stretch | >= 1 | 0.722 (11 GHz) | 0.759 (10 GHz) | 0.671 (12 GHz) | 0.621 (18 GHz) | 0.658 (16 GHz) | 0.578 (20 GHz) |
-| peak V_CB (V), stretch | <= 3.8 | 2.90 | 2.51 | 3.28 | 3.17 | 2.85 | 3.73 |
+`python -m anole.characterise --jobs 3 --out doc/trajectory_loadpull.txt` load-pulled the extracted sized cell at all 18 trajectory points (x from 1 to x_switch = 0.158), both ports, at typical, slow_hot and fast_cold on 2026-12-20, 108 transients with 3 jobs on three cores in about 17 minutes. Each point is driven to the gating drive of its corner from the sized cell's sign-off run (9.77, 12.09 and 7.11 dBm available). `doc/trajectory_loadpull.txt` holds every point and `doc/trajectory_loadpull.png` the plot, both generated by that command. `doc/trajectory_smith.png` is the trajectory on a Smith chart at the collector and at the pin, as `anole benches pa_unit` wrote it into `build/pa_unit/` for the 64-emitter cell on the same day, copied with `cp`.
 
-On the extracted cell, compression point and back-off efficiency pass at every corner. Peak efficiency misses by 0.50 points at slow_hot. Gain misses by about 2 dB at typical and about 5 dB at slow_hot. Every efficiency and power figure is the worse of the two peak-power loads. OP1dB has a margin of 0.99 dB at slow_hot, and V_CB stays 0.52 V under the least BVCBO on the extracted cell, but only 0.07 V under it on the schematic at fast_cold.
-
-### After the measurement repairs
-
-The figures below come from `signoff run signoff/pa_unit.toml` on this tree, with the networks sized through the load-pull's feed, reltol 1e-5 and the largest step at T/50 (see the convergence study below), and V_CB read at the gating drive. Gain is the range of the ten mismatch samples. The least mu is unchanged, because the smallsignal bench measures it on a second cell between 50 ohm ports.
-
-| figure | limit | typical | slow_hot | fast_cold |
-|---|---|---|---|---|
-| gain (dB), ten samples | >= 14 | 11.97 to 12.62 | 8.72 to 9.40 | 15.58 to 16.26 |
-| OP1dB (dBm) | >= 15 | 17.30 | 15.80 | 18.48 |
-| peak efficiency (%) | >= 40 | 42.70 | 39.30 | 44.04 |
-| back-off efficiency (%) | >= 35 | 44.17 | 39.25 | 47.39 |
-| Psat at 3 dB (dBm), stretch | >= 18 | 18.02 | 16.65 | 19.03 |
-| AM-PM (deg), stretch | <= 10 | 5.40 | 5.90 | 12.75 |
-| least mu, stretch | >= 1 | 0.722 | 0.759 | 0.671 |
-| gating drive (dBm available) | | 9.12 | 11.51 | 6.29 |
-| peak V_CB at the gating drive (V), stretch | <= 3.8 | 3.44 | 3.00 | 3.86 |
-| V_CB of the top step, for information (V) | | 3.46 | 3.01 | 3.87 |
-| DC collector current at the gating drive (mA) | | 71.2 | 56.4 | 87.0 |
-
-The gating drive is set at every corner by the peak_y1 load, which saturates lower than peak_y2. The peak V_CB sits at the back-off load at every corner, at the gating drive, and at fast_cold it passes the least BVCBO of the process specification (3.86 V against 3.8 V), by 0.06 V. The first runs read 3.28 V there, because they stopped the back-off load at its own 3 dB compression (about -7 dBm available at fast_cold), some 13 dB below the gating drive. The convergence study below reads 3.862 to 3.864 V at fast_cold at every step and tolerance that ran, so this figure does not rest on the step.
-
-The other changes against the first runs have two causes, which the convergence study separates at slow_hot. Sizing the networks through the load-pull's feed, with the longer staircases, moved peak efficiency by -0.46 points and back-off efficiency by +1.13 points at the default tolerance (39.05 and 39.02 % against 39.50 and 37.90 %). The tighter tolerance then moved OP1dB by -0.15 dB, Psat by -0.17 dB and both efficiencies by about +0.24 points. Peak efficiency at slow_hot now misses by 0.70 points instead of 0.50, and gain at slow_hot by 5.28 dB instead of 5.17 dB.
-
-The load-pull also reads, at 3 dB compression, what the bias network must supply. The table gives the first runs, and the repaired runs read 46.5, 114.4 and 11.9 mV of droop and 239, 544 and 67 uA of Q1 base current at typical, slow_hot and fast_cold.
-
-| figure | typical | slow_hot | fast_cold |
-|---|---|---|---|
-| droop of Q1's base node behind the ballast (mV) | 36.9 | 98.9 | 8.0 |
-| Q1 base current (uA) | 191.7 | 472.1 | 45.8 |
-| Q2 base current, least to most (uA) | +17.0 to +123.2 | +63.6 to +318.8 | -127.7 to -15.9 |
-| largest DC collector current of any step (mA) | 80.7 | 60.4 | 108.0 |
-
-## Layout of the 64-emitter core
-
-The core is drawn as two columns of eight rows. Q2's rows sit half a row higher than Q1's, so each Q1 collector band runs straight across the gap onto the Q2 emitter that faces it. Every high-current path is a band of stacked metal between the rows:
-
-| path | layers | drawn |
-|---|---|---|
-| Q1 emitter to ground | Metal2 plate, Metal3 and Metal4 on the plate, Metal5 and TopMetal1 over the column | full via arrays on every plate |
-| Q1 collector to Q2 emitter | Metal1 raised 1.1 um over the collector strip for three rows of Via1, then Metal2 and Metal3 bands 5.0 and 3.9 um high, narrowing to 3.06 um on the Q2 emitter | Metal3 kept 0.83 um from the Q1 emitter stack |
-| Q2 collector to RF_OUT | Metal2 and Metal3 islands on the raised collector, then Metal4, Metal5 and TopMetal1 bands 2.7 um high into the RF_OUT bus | nothing of the mid node above Metal3 over Q2 |
-| ground return | TopMetal1 plates over the Q1 column and the gap, TopMetal2 plates over the Q2 column to the ground bar beside RF_OUT | plates 19.9 um high, under the 30 um at which the kit asks for slits |
-
-RF_OUT is a 4 um bus stacked from Metal2 to TopMetal2, with a TopMetal2 ground bar 2.1 um away on each side, joined by rails above and below it. RF_IN is a TopMetal2 pad on the DC block's feed, with ground bars 2.1 um above and below it on TopMetal2, tied by rails round the DC block to a spine over the TopMetal1 plates. The Q2 base bus has a Metal5 strap, stitched to it between the bands, because Metal2 to Metal4 carry the mid node across the gap.
-
-The first attempt of this drawing ran the mid node on Metal2 to Metal4 over the Q2 emitter and the Q2 collector on Metal2 to Metal4 beside it, 0.25 um apart. Extraction then gave 129 fF from RF_OUT to the mid node and 205 fF from the mid node to ground, against 31 and 67 fF for the first cut's drawing at the same size. The cell's output conductance at f0 read -6.2 mS, and the load-pull compressed by 1 dB at 2.6 dBm at slow_hot. Walls of stacked metal facing each other act as capacitors. The drawing therefore keeps the two nets of Q2 on different layers and holds Metal3 back from the ground stacks. That brought the couplings to 44 and 114 fF and the output conductance to +1.66 mS. What remains above the first cut's drawing is the reason the new drawing reads 0.7 points and 0.46 dB lower than that drawing at the same size.
-
-### Current density
-
-`python -m anole.density` holds the paths above to the limits of the kit's process specification (section 2.15) at the largest DC collector current of the gating drive over the corners. The table gives the worst ratio of current to limit on each layer. The first cut and its drawing at the new size were measured with a copy of the first cut's generator that writes the same kind of path file (`Q1 collector` there ends at the mid bus, and the Q2 emitter feed is a path of its own), at the currents of their own sign-off runs.
-
-| layer | first cut, 87.0 mA | first cut's drawing at 64 emitters, 84.1 mA | 64-emitter core, 81.9 mA |
-|---|---|---|---|
-| Via1 | 1.169 | 0.848 | 0.413 |
-| Metal2 | 16.477 | 11.948 | 0.838 |
-| Via2 | 0.390 | 0.283 | 0.413 |
-| Metal3 | 2.939 | 2.842 | 0.838 |
-| Via3 | 0.319 | 0.308 | 0.413 |
-| Metal4 | 0.279 | 0.270 | 0.263 |
-| Via4 | 0.319 | 0.308 | 0.275 |
-| Metal5 | 0.279 | 0.270 | 0.263 |
-| TopVia1 | | | 0.114 |
-| TopMetal1 | 0.279 | 0.270 | 0.263 |
-| TopVia2 | | | 0.512 |
-| TopMetal2 | 0.279 | 0.270 | 0.263 |
-
-The worst place of the new core is the neck where each Q1 collector band meets its Q2 emitter. From the drawn geometry, the neck is 0.77 - (-2.285) = 3.055 um high on Metal2 and on Metal3, so it carries 2 x 3.055 x 2 mA/um = 12.22 mA, and each row's share of 81.932 mA is 10.24 mA, which gives 0.838. The check reports the same. On the first cut, the 0.44 um Metal2 collector strap and its 31 Via1 cuts were computed from the geometry in the same way (0.88 mA and 12.4 mA against 14.50 mA, 16.48 and 1.169), and the check reported the same.
-
-### Emitter return and ground
-
-On the first cut each row's emitter current ran down a 14.8 um Metal3 plate to one ground join below the column. At 14.50 mA per row, one row pitch of that plate is 0.088 ohm x 7.11 / 14.8 = 42.3 mohm, and the five pitches from the top row to the bottom one carry 15 row currents, so the top row's emitter sat 15 x 14.50 mA x 42.3 mohm = 9.2 mV above the bottom row's (2.9 mV more to the join). On the new core every row rises straight through its own via stack to Metal5 and TopMetal1 and returns sideways, so all rows see the same path. Only the plates differ: two carry three rows and one carries two. At 10.24 mA per row, the TopMetal1 part (9.05 um over 19.9 um, 18 mohm per square) is 8.2 mohm and the TopMetal2 part (20.1 um, 11 mohm per square) is 11.1 mohm, so a plate of three rows drops 0.59 mV and a plate of two 0.40 mV. The step between rows is thus about 0.2 mV. This estimate leaves out where along the column each row's current enters the plate.
-
-The first cut had no ground on TopMetal1 or TopMetal2. Its nearest ground to the RF_OUT bus was the Metal1 substrate ring, and to the RF_IN feed the same ring 32.1 um away. Both ports of the new core are on TopMetal2 with ground 2.1 um away on each side. The connection inductances of `doc/inductance.md` read 59.9 pH for the bypass loop (40.6 pH on the first cut), 12.1 pH for the emitter return (22.5 pH) and 21.0 pH for the output (20.9 pH). The bypass loop grew with the Metal5 strap over eight rows.
-
-## Second layout step: input feed, output coupling and current sharing
-
-The second step changed four things in the drawing and one in the schematic, and measured the result with `signoff run signoff/pa_unit.toml`, the stability check, the density check and the thermal check in a copy of this tree on 2026-12-20.
-
-- The feed from the DC block is a Metal5 arm as high as the block's bottom plate (29 um), landing on Q1's base bus along all of that height, and the bus is stacked from Metal1 to Metal5 over its whole length. The base stubs are 0.78 um high instead of 0.24 um.
-- The ballast hangs beside the landing, below the DC block, instead of below the column.
-- The Metal1 over each collector strip rises 1.6 um, and the Q2 collector's Metal2 and Metal3 islands start 1.08 um above the strip, 1.33 um from the Q2 emitter feed.
-- The mid-node bus between the rows is gone, and the schematic draws each Q1 on a mid node of its own row (MID0 to MID7), shared only with the Q2 above it.
-
-| figure | after the first step (commit 3f60ed1) | after the second step |
-|---|---|---|
-| extracted input impedance at f0, typical | 7.27 - j11.96 ohm | 5.59 - j11.74 ohm |
-| resistance in the extracted netlist from the DC block to the node of the Q1 bases | 8.2 ohm | 6.3 ohm |
-| RF_OUT to the mid node, sum of the extracted couplings | 43.9 fF | 39.1 fF |
-| mid node to ground, the same | 113.9 fF | 109.8 fF |
-| output conductance at f0, through the match | 1.66 mS | 1.05 mS |
-| tool's predicted gain into the peak-power loads | 12.69 dB | 13.52 dB |
-| gain (dB), ten samples, typ / slow / fast | 11.87-12.52 / 8.48-9.14 / 15.61-16.34 | 12.69-13.34 / 9.24-9.93 / 16.60-17.17 |
-| OP1dB (dBm) | 16.26 / 13.94 / 17.45 | 16.45 / 14.19 / 17.61 |
-| peak efficiency (%) | 41.88 / 36.85 / 42.91 | 41.35 / 36.94 / 42.32 |
-| back-off efficiency (%) | 21.75 / 18.39 / 29.55 | 21.68 / 18.80 / 28.53 |
-| least mu of the extracted cell | 0.67 / 0.71 / 0.63 | 0.64 / 0.68 / 0.59 |
-| peak V_CB (V) | 3.42 / 3.01 / 3.82 | 3.42 / 3.01 / 3.82 |
-| worst current-density ratio | 0.838 at 81.9 mA | 0.852 at 83.3 mA |
-| electrothermal loop gain, hottest device | 1.217 (Q2, fast_cold, gating drive) | 0.309 (Q1, fast_cold, gating drive) |
-
-The schematic's input reads 1.36 - j13.84 ohm before and after (`anole benches pa_unit --netlist build/pa_unit/pa_unit.spice`), so extraction still adds 4.2 ohm. Most of it is not wiring that the RF current crosses. The extracted netlist ties all eight Q1 bases to one node, and that node sits on the ballast's terminal with 0.001 ohm. The 6.3 ohm is the ballast's own contacts and vias between that terminal and the landing. A scratch build of the same layout without the ballast (not kept) tied the bases within 0.07 ohm of the DC block. The full-height arm and the ballast beside the landing took 1.9 ohm out of that path, and in scratch builds (not kept) the input read 6.44 ohm with the arm alone and 5.79 ohm with the ballast moved as well. On the schematic, with the bench networks sized there, the gain row reads 14.92 dB at the worst of the ten samples at slow_hot (`signoff sim signoff/pa_unit.toml smallsignal --schematic` in a copy of the tree before this step). Extraction's gap of 5.7 dB to that figure comes mostly from this tie, which the wiring estimate of `doc/inductance.md` does not carry. A scratch run (not kept) moved the tie in a copy of the extracted netlist to the landing, through the 0.029 ohm that the wiring estimate gives for the eight bases in parallel, and sized the bench networks on it. The input then read 0.74 - j11.88 ohm and the output conductance -12.59 mS. The smallsignal deck read 18.47, 13.66 and 23.43 dB into peak_y1 at typical, slow_hot and fast_cold without mismatch samples, against 13.11, 9.70 and 16.98 dB on the extracted netlist as it is, and the least mu fell from 0.64, 0.68 and 0.59 to 0.40, 0.46 and 0.35. So the gain row would still miss at slow_hot, and the resistance that the tie puts before the bases is also what keeps the cell's output conductance positive.
-
-Splitting the mid node removes the loop by which a hot Q2 draws more current from every Q1. `python -m anole.thermal` reads 1.217 for Q2 at fast_cold at the gating drive with the shared node, and 0.309 with the split, now set by Q1 (`doc/thermal.md`). By symmetry of the rows, the split changes no node voltage at small signal, and the bypass study ran before it. The split costs the coupling between rows that the bus gave. A base resistor per Q1 device, which `doc/thermal.md` proposes against heating between neighbouring devices, is not drawn.
-
-## Convergence of the load-pull
-
-`python -m anole.convergence` ran the load-pull of slow_hot, the corner that binds, at largest steps of T/50 to T/400 and tolerances of 1e-3 to 1e-6, and of fast_cold at T/50 to T/200 and 1e-4 to 1e-6, each with the repaired networks on the extracted cell. Its tables are committed as `doc/convergence.txt` and `doc/convergence_fast_cold.txt`, each with the command that made it. At slow_hot:
-
-| step | reltol | OP1dB (dBm) | Psat (dBm) | peak eff. (%) | back-off eff. (%) | V_CB (V) |
+| corner | port | peak point (dBm, %) | best efficiency (%, at dB back-off) | resistive crossing at 6 dB (dB back-off, %) | x_switch (dB back-off, %) | peak V_CB (V) |
 |---|---|---|---|---|---|---|
-| T/50 | 1e-3 | 15.952 | 16.811 | 39.045 | 39.024 | 3.020 |
-| T/50 | 1e-4 | 15.887 | 16.753 | 39.194 | 39.046 | 3.020 |
-| T/50 | 1e-5 | 15.801 | 16.646 | 39.295 | 39.249 | 3.003 |
-| T/50 | 1e-6 | 15.669 | 16.461 | 39.212 | 39.227 | 2.911 |
-| T/100 | 1e-5 | 15.796 | 16.643 | 39.293 | 39.210 | 3.003 |
-| T/100 | 1e-6 | 15.670 | 16.461 | 39.212 | 39.213 | 2.931 |
-| T/200 | 1e-5 | 15.729 | 16.541 | 39.264 | 39.224 | 2.994 |
-| T/200 | 1e-6 | 15.667 | 16.460 | 39.210 | 39.202 | 2.899 |
-| T/400 | 1e-5 | 15.578 | 16.328 | 39.037 | 39.187 | 2.960 |
-| T/400 | 1e-6 | 15.562 | 16.310 | 39.020 | 39.183 | 2.971 |
+| typical | 1 | 18.64, 44.20 | 47.92 at -0.08 | 3.53, 34.31 | 5.21, 26.17 | 3.380 |
+| typical | 2 | 19.07, 44.17 | 47.81 at 0.50 | 3.96, 34.31 | 5.60, 26.25 | 3.381 |
+| slow_hot | 1 | 17.28, 41.30 | 46.56 at 0.17 | 3.08, 32.81 | 4.70, 23.66 | 2.986 |
+| slow_hot | 2 | 17.75, 43.02 | 46.80 at 0.41 | 3.55, 32.81 | 5.15, 25.27 | 2.978 |
+| fast_cold | 1 | 19.65, 44.44 | 46.59 at -0.08 | 3.72, 33.07 | 5.46, 26.17 | 3.779 |
+| fast_cold | 2 | 20.07, 42.29 | 46.02 at 0.52 | 4.13, 33.07 | 5.83, 25.31 | 3.776 |
 
-The figures do not settle as the step shrinks. At reltol 1e-5, T/50 and T/100 agree within 0.005 dB and 0.04 points, but T/200 reads 0.07 dB lower OP1dB and 0.10 dB lower Psat, and T/400 0.22 and 0.32 dB lower than T/100. A tighter tolerance moves them the same way, because it makes the simulator take smaller steps, and reltol 1e-6 aborts with "timestep too small" in Q1 at fast_cold at every step. At fast_cold, at reltol 1e-5, the figures hold within 0.005 dB and 0.03 points from T/50 to T/200, while going from 1e-4 to 1e-5 moves the efficiencies by up to 0.25 points.
+The cell does not back off as the combiner asks. Between the peak and x_switch the theory lowers the output by 8.02 dB, while the extracted cell at the gating drive falls by only 4.7 to 5.8 dB, so its efficiency falls nearly as a class-B cell's would, from 46 to 48 % near the peak to 23.7 to 26.3 % at x_switch, against the ideal Chireix pair's flat curve. The idealised VCCS cell with a knee, at a drive that swings 0.95 of VCC into the peak load, stays at 65.6 to 73.4 % on the same trajectory. The peak point reads 2.2 to 4.5 points below its neighbour at x = 0.88, because Y1'(1) and Y2'(1) carry the most reactance (power factor 0.92). The resistive crossing at 6 dB, where both ports see 100 ohm, reads 32.8 to 34.3 % at the gating drive. The back-off efficiency row is read differently, as the largest efficiency up to 3 dB compression at that load, and the sign-off run reads 24.51 % at slow_hot there.
 
-The cause is the device model, not the bench. The short deck `benches/review/step_drift.sp` (`make review`, run once at slow_hot) drives one npn13G2 (Nx = 8) with a 28 GHz sine into an AC-coupled base and reads, after ten time constants of the base coupling, a mean base voltage of 0.781, 0.780, 0.776, 0.769 and 0.761 V and a mean collector current of 29.48, 29.36, 29.08, 28.65 and 28.07 mA at T/100, T/200, T/400, T/800 and T/1600. Scratch runs (not kept) found the drift in the full load-pull deck with plain resistors in place of rppd and rsil and with a SIN source in place of the B-source, and in the single stage with self-heating off and with the transit-time, junction or overlap capacitances of a copy of the model card set to zero. In the single stage it vanished (0.14 mV between T/100 and T/800, against 4.0 mV) with the epi charge of the quasi-saturation model, qco = 1e-18 C in the kit's card, set to 1e-25 C. With the card as it is, the stage's mean base voltage (self-heating off) reads 0.803, 0.802, 0.796, 0.780, 0.774 and 0.771 V at T/100, T/400, T/1600, T/3200, T/6400 and T/12800, so the model's own limit lies about 35 mV below the quasi-static reading and needs steps of a few femtoseconds, which a load-pull staircase cannot afford.
+V_CB rises as the load impedance rises and peaks near x_switch. It stays under 3.8 V at every point and corner, at most 3.779 V at fast_cold, and `python -m anole.vcb --loadpull build/characterise` passes on all 108 points. The 64-emitter cell at 11 mA and 1.4 V read up to 3.873 V at fast_cold in the same long form earlier that day, past 3.8 V at 13 of 108 points.
 
-We keep the bench at T/50 and reltol 1e-5. There the next finer step moves every judged figure by less than 0.05 dB and 0.1 points at both corners, and the run completes at every corner. The next tighter tolerance moves OP1dB by -0.13 dB and Psat by -0.19 dB at slow_hot, so the study's criterion is met for the step and not for the tolerance. This stands in `signoff/pending` as `miss:loadpull:step_drift`, with the spread seen. Read against it, the compression row at slow_hot has 0.80 dB of margin at the bench setting and 0.47 dB at the lowest reading of the study with reltol at 1e-4 or tighter (15.47 dBm at T/400 and 1e-4), and the peak efficiency row misses by 0.70 points at the bench setting and by up to 1.04 points in the study.
+The long form's peak point at typical repeats the short form's peak_y1 load at the same gating drive with a shorter staircase. `test_the_peak_point_reads_as_the_short_form_at_the_gating_drive` holds its V_CB within 50 mV of the sign-off run's (`tests/cases/vcb/signoff`), whose V_CB at the drive is interpolated between two steps.
 
-## Attempts
+## Terminated stability
 
-Each attempt changed one size in `cells/pa_unit.toml`, was redrawn by `make views` and passed through extraction before it was run.
+`python -m anole.terminated` (README) ran on the sized cell on 2026-12-20: 36 cases, the three RF corners at rest (9 mA) and at the DC current of the gating drive of its sign-off run (73.1, 58.3 and 91.9 mA), the inductances at 1x and 2x, and the three load points, with 3 jobs on three cores. The gate fails and stands in `signoff/pending`: 64 of 108 kicks do not fall by 1000 within 28 periods. A first version of the check took 4 min 14 s with 2 jobs pinned to two cores on the 64-emitter cell, where 87 of 108 kicks failed.
 
-| attempt | gain typ / slow / fast (dB) | peak eff. typ / slow / fast (%) | back-off eff. (%) | OP1dB (dBm) | least mu | outcome |
-|---|---|---|---|---|---|---|
-| 1, first cut, VB2 ideal | 12.68 / 9.74 / 15.84 | 44.09 / 40.85 / 47.78 | 48.47 / 42.23 / 50.36 | 18.17 / 17.07 / 19.10 | 0.90 to 0.92 | bypass not seen, so superseded by 4 |
-| 2, Nx = 6 (36 emitters), VB2 ideal | 13.86 / 11.01 / 16.96 | 38.95 / 36.54 / 41.79 | 49.26 / 43.53 / 48.08 | 16.95 / 15.74 / 18.03 | 0.90 to 0.92 | gains 1.2 dB, loses 5 points of peak efficiency |
-| 3, ballast 4 um long, VB2 ideal | 12.99 / 9.99 / 16.24 | 45.39 / 42.28 / 48.30 | 48.91 / 42.69 / 49.90 | 18.05 / 16.77 / 19.06 | 0.87 to 0.90 | looked useful, so rerun as 5 |
-| 4, first cut, VB2 through the feeds | 12.47 / 9.26 / 15.94 | 42.16 / 39.50 / 43.36 | 42.72 / 37.90 / 45.40 | 17.38 / 15.99 / 18.47 | 0.67 to 0.76 | kept |
-| 5, ballast 4 um long, VB2 through the feeds | 12.74 / 9.48 / 16.30 | 43.46 / 39.67 / 43.82 | 41.63 / 34.24 / 44.61 | 17.18 / 15.07 / 18.43 | 0.57 to 0.69 | loses back-off efficiency at slow_hot, not kept |
+Cases that pass, every node falling by more than 1000: peak_y1 and peak_y2 at 1x at every corner and bias point except peak_y2 at fast_cold at the gating drive (14 of 36), and peak_y1 at 2x at typical at the gating drive and at slow_hot at rest and at the gating drive. Worst decay of each corner and node (peak over the amplitude of the last two periods; under 1 the response grew):
 
-Attempts 1 to 3 used a coarser staircase at the back-off load, which read fast_cold 3.5 points low, so their back-off figures compare only with each other. In attempt 5 the longer ballast droops 219 mV at slow_hot and pushes Q1 towards class C under drive.
+| corner | mid node | RF_OUT | Q1 base |
+|---|---|---|---|
+| typical | 1.004, rest 1x back-off, grows | 0.915, rest 1x back-off, rings on | 1.006, gating 2x back-off, grows |
+| slow_hot | 1.046, rest 2x peak_y2, grows | 0.905, gating 1x back-off, grows | 0.961, rest 1x back-off, grows |
+| fast_cold | 1.102, rest 1x back-off, grows | 0.936, rest 1x back-off, grows | 1.038, gating 2x back-off, grows |
 
-No size in the design inputs closes the gain gap without breaking efficiency. The extracted input is 5.1 ohm more resistive than the schematic input, and the schematic reaches 13.6 to 20.4 dB at the same current. That points at the input feed of the layout and at Q1's current density, which the sizing study weighs.
+Into the back-off load the cell oscillates at every corner, bias point and scale, up to 2.04 V of amplitude at RF_OUT. The one-port view agrees: where the imaginary part of cell plus load at RF_OUT crosses zero its real part reads -0.32 to -10.94 ohm between 23.0 and 27.6 GHz in those twelve cases. At RF_IN it reads down to -57.1 ohm, and at VB1 and VB2 the real part at every crossing is 561 ohm or more.
+
+Stand-ins of the bias feeds, from the same run: each is an npn13G2 (Nx = 1) follower fed from a reference node of 2 kT/q over 8 uA (6.46 kohm at typical), carrying its standing current of 2 uA plus the DC current of its pin, coupled to the pin through 1 uF while a 1 H choke from an ideal source holds the pin's DC. Impedance at the pin, choke included:
+
+| corner, point | follower at VB1 | at 1 MHz / 1 GHz / 28 GHz (ohm) | buffer stand-in at VB2 | at 1 MHz / 1 GHz / 28 GHz (ohm) |
+|---|---|---|---|---|
+| typical, rest | 13.3 uA | 1664 + j438 / 5487 - j166 / 2699 - j2697 | 11.6 uA | 1894 + j573 / 6268 - j227 / 2672 - j3048 |
+| typical, gating | 128.3 uA | 360 + j5 / 783 + j31 / 772 - j99 | 48.6 uA | 606 + j36 / 1688 + j15 / 1542 - j461 |
+| slow_hot, rest | 30.6 uA | 1079 + j52 / 3149 + j13 / 2234 - j1394 | 18.0 uA | 1661 + j146 / 5136 - j109 / 2452 - j2507 |
+| slow_hot, gating | 242.8 uA | 343 + j1 / 613 + j89 / 635 - j66 | 220.0 uA | 355 + j1 / 655 + j88 / 671 - j75 |
+| fast_cold, rest | 5.2 uA | 5003 + j3695 / 9941 - j580 / 2682 - j4359 | 27.9 uA | 638 + j213 / 2039 - j15 / 1832 - j604 |
+| fast_cold, gating | 51.1 uA | 421 + j67 / 1201 + j1 / 1157 - j219 | 141.4 uA | 263 + j10 / 552 + j8 / 548 - j43 |
+
+At microamps the planned feeds are high impedances at RF, so the bypass alone holds the cascode base and the ballast and the follower together leave Q1's base almost open to its feed. A first version fed the pins' DC through the followers themselves; at fast_cold at rest the cell then held two operating points at one reference voltage (11.0 mA on the sweep, 15.5 mA from a fresh operating point, the devices 0.8 K hotter), and the run took whichever it reached first, so the pins' DC is now held by the chokes and the followers only set the RF impedance.
+
+Second method at one point: at slow_hot at rest with the inductances doubled into peak_y1, the kick at RF_OUT rings at 24.79 GHz and decays at 8.63 per ns on the sized cell, while the one-port view's crossing at RF_OUT lies at 25.07 GHz with a real part of 4.81 ohm, where a series loop of its real part over the slope of its reactance, R / (dX/domega), decays at 10.80 per ns. `test_the_kick_rings_as_the_one_port_view_predicts` holds the frequency within 3 % and the rate within a factor of 1.5. On the 64-emitter cell the same point read 22.56 against 22.62 GHz and 1.66 against 2.02 per ns, and two other points there differed in rate by factors of 1.3 and 1.7 (typical, 1x, peak_y2, at the gating drive and at rest), so the series-loop reading is a guide, not a measure.
 
 ## Stability with inductance
 
-`python -m anole.stability` inserts the connection inductances of `doc/inductance.md` into the schematic, with VB2 through a 1 uH choke. On the 64-emitter core (bypass loop 59.9 pH, emitter return 12.1 pH, output 21.0 pH) it fails at every corner, at 1x and 2x, at 11 mA and at DC currents of 20 to 90 mA. In a run on this tree, Re(Zout) falls to -10.3 to -24.1 ohm between 27 and 30 GHz at 1x, and to -12.1 to -29.0 ohm between 24 and 27 GHz at 2x, and mu is 0.32 to 0.54 with no inductance inserted. The paragraphs below are the first cut's.
+`python -m anole.stability` inserts the connection inductances of `doc/inductance.md` into the schematic, with VB2 through a 1 uH choke. On the sized cell (bypass loop 53.2 pH, emitter return 12.2 pH, output 19.2 pH) it fails at every corner, scale and bias point: Re(Zout) falls to -11.5 to -28.1 ohm between 28 and 31 GHz at 1x and to -18.5 to -39.0 ohm between 26 and 29 GHz at 2x, and mu is 0.31 to 0.60 even with no inductance inserted (run of 2026-12-20).
 
 The bypass study (`doc/bypass_study.md`) finds that the drawn network holds Re(Zout) > 0 at every RF corner only up to 8 pH of loop and MIM plate together, which the design inputs now state as `bypass.loop_limit_ph`. `python -m anole.loopcheck` read the drawn loop at 74.2 pH on the 64-emitter core (59.9 pH of path and 14.3 pH of plate) and reads 67.4 pH on the sized cell (53.2 and 14.3 pH, 2026-12-20), and stands OPEN.
-
-On the first cut (bypass loop 40.6 pH, emitter return 22.5 pH, output 20.9 pH) it failed at every corner, at 1x and 2x, at 7.6 mA and at DC currents of 20 to 90 mA. In a run with the via heights of the kit's 2.5D stack, Re(Zout) falls to -6.9 to -21.7 ohm between 30 and 34 GHz at 1x, and to -15.5 to -36.7 ohm at 2x. With no inductance inserted, mu is still 0.32 to 0.66. The first runs, with the bypass loop at 41.8 pH from via heights that counted each metal twice, read -7.3 to -22.5 ohm and -16.0 to -37.5 ohm. At 7.6 mA it reads 0.621, 0.658 and 0.578 at typical, slow_hot and fast_cold, the same as the smallsignal bench on the schematic, whose run is a second simulation of the same figure.
-
-We tried the sizes in the design inputs against it, at typical.
-
-| bypass change | least mu with no inductance, 40 mA | least Re(Zout) at 1x, 7.6 mA |
-|---|---|---|
-| first cut, rsil 5 x 1 um, 39 um MIM | 0.351 | -10.98 ohm |
-| rsil 5 x 3 um | 0.161 | |
-| rsil 5 x 6 um | -0.011 | |
-| 60 um MIM (5.4 pF) | 0.248 | -13.64 ohm |
-| rsil 10 x 0.5 um | not drawn: the layout generator stops at "ground tab runs into the damping node" | |
-
-More series resistance and more capacitance both make it worse. A larger capacitor moves the series resonance with the loop inductance down, and above it the base impedance is inductive. The bypass needs less inductance, that is, MIMs split against Q2's base bus. The item stands in `signoff/pending`.
 
 The attempts at unconditional stability on the extracted 64-emitter core stand in `doc/unconditional_stability.md`. The only attempt to reach mu > 1 at every corner, with and without the inductances, costs binding rows, so none is placed in the cell. The same runs show that the extracted bypass carries about 5.2 ohm of wiring around its rsil, and that peak efficiency and OP1dB would meet their rows at slow_hot without it.
 
@@ -305,79 +151,11 @@ The point of the cell drawn before the rule (64 emitters, 11 mA, 1.4 V) repeats 
 | bias power without avalanche | 132.6 uW | 100 uW | -32.6 %, misses |
 | V_CB at fast_cold | 3.751 V | 3.8 V | +1.3 % |
 
-No candidate holds every row. Gain binds, 5.1 dB short at the worst sample, and bias power misses without avalanche. The 64-emitter cell drawn until then held only bias power with avalanche (86.9 uW). The law of the cascode base is fixed: on this map 1.5 V holds V_CB at fast_cold as well as efficiency at slow_hot, so a law that drops to 1.4 V at cold holds no more rows. The cell is now drawn at the rule's choice (next section), through override keys of the cell file that the build prints (`release1:sizing:cell`).
-
-## The sized cell
-
-The core is now drawn at the rule's choice: seven npn13G2 of Nx = 8 in each of Q1 and Q2, Q1 at 9 mA and the cascode base at 1.5 V. At fast_cold the gating drive draws 91.9 mA, 13.1 mA per row, and the first drawing at this size read 1.070 of the Metal2 and Metal3 limit at the neck where each Q1 collector band narrows onto its Q2 emitter. The neck now reaches 0.5 um further down on the device side of the gap, clear of the Q2 base bus stitches (`Q2_NECK_DROP` in `layout/pa_unit.py`), and reads 0.923. The rule does not weigh current density yet, and the map's points were run with the shallower neck.
-
-`signoff run signoff/pa_unit.toml` on this tree (2026-12-20, 7 min on six cores) passes DRC, LVS and extraction. Figures at typical / slow_hot / fast_cold, against the 64-emitter cell at 11 mA and 1.4 V of the sign-off run of the same day:
-
-| row | limit | sized cell (56 emitters, 9 mA, 1.5 V) | 64-emitter cell (11 mA, 1.4 V) |
-|---|---|---|---|
-| gain, ten samples (dB) | 14 | 12.28-13.01 / 8.91-9.66 / 16.07-16.87 | 12.69-13.34 / 9.24-9.93 / 16.60-17.16 |
-| OP1dB (dBm) | 15 | 17.68 / 16.15 / 18.84 | 16.45 / 14.19 / 17.61 |
-| peak efficiency (%) | 40 | 44.08 / 40.78 / 45.32 | 41.34 / 36.93 / 42.31 |
-| back-off efficiency (%) | 35 | 29.18 / 24.51 / 38.60 | 21.68 / 18.80 / 28.53 |
-| Psat (dBm), stretch | 18 | 18.36 / 16.96 / 19.42 | 17.63 / 15.87 / 18.88 |
-| AM-PM (deg), stretch | 10 | 6.17 / 6.55 / 14.59 | 4.03 / 5.54 / 12.11 |
-| least mu, stretch | 1 | 0.66 / 0.70 / 0.61 | 0.64 / 0.68 / 0.59 |
-| peak V_CB (V), stretch | 3.8 | 3.33 / 2.91 / 3.74 | 3.42 / 3.01 / 3.82 |
-| DC current at the gating drive (mA) | | 73.1 / 58.3 / 91.9 | 66.8 / 52.4 / 83.3 |
-
-OP1dB and peak efficiency now hold at every corner, and V_CB stays under 3.8 V in the short form, so `python -m anole.vcb` passes. Gain and back-off efficiency still miss, and bias power and sleep current are not measured.
-
-The project's own checks on the sized cell: current density 0.923 (Q1 collector neck, Metal2), electrothermal loop gain 0.446 at fast_cold at the gating drive (Q1), stability with inductance open (bypass loop 53.2 pH, emitter 12.2 pH, output 19.2 pH; Re(Zout) -11.5 to -28.1 ohm at 1x), and the drawn bypass loop 67.4 pH against 8 pH, open.
-
-## Along the trajectory
-
-`python -m anole.characterise --jobs 3 --out doc/trajectory_loadpull.txt` load-pulled the extracted sized cell at all 18 trajectory points (x from 1 to x_switch = 0.158), both ports, at typical, slow_hot and fast_cold on 2026-12-20, 108 transients with 3 jobs on three cores in about 17 minutes. Each point is driven to the gating drive of its corner from the sized cell's sign-off run (9.77, 12.09 and 7.11 dBm available). `doc/trajectory_loadpull.txt` holds every point and `doc/trajectory_loadpull.png` the plot, both generated by that command. `doc/trajectory_smith.png` is the trajectory on a Smith chart at the collector and at the pin, as `anole benches pa_unit` wrote it into `build/pa_unit/` for the 64-emitter cell on the same day, copied with `cp`.
-
-| corner | port | peak point (dBm, %) | best efficiency (%, at dB back-off) | resistive crossing at 6 dB (dB back-off, %) | x_switch (dB back-off, %) | peak V_CB (V) |
-|---|---|---|---|---|---|---|
-| typical | 1 | 18.64, 44.20 | 47.92 at -0.08 | 3.53, 34.31 | 5.21, 26.17 | 3.380 |
-| typical | 2 | 19.07, 44.17 | 47.81 at 0.50 | 3.96, 34.31 | 5.60, 26.25 | 3.381 |
-| slow_hot | 1 | 17.28, 41.30 | 46.56 at 0.17 | 3.08, 32.81 | 4.70, 23.66 | 2.986 |
-| slow_hot | 2 | 17.75, 43.02 | 46.80 at 0.41 | 3.55, 32.81 | 5.15, 25.27 | 2.978 |
-| fast_cold | 1 | 19.65, 44.44 | 46.59 at -0.08 | 3.72, 33.07 | 5.46, 26.17 | 3.779 |
-| fast_cold | 2 | 20.07, 42.29 | 46.02 at 0.52 | 4.13, 33.07 | 5.83, 25.31 | 3.776 |
-
-The cell does not back off as the combiner asks. Between the peak and x_switch the theory lowers the output by 8.02 dB, while the extracted cell at the gating drive falls by only 4.7 to 5.8 dB, so its efficiency falls nearly as a class-B cell's would, from 46 to 48 % near the peak to 23.7 to 26.3 % at x_switch, against the ideal Chireix pair's flat curve. The idealised VCCS cell with a knee, at a drive that swings 0.95 of VCC into the peak load, stays at 65.6 to 73.4 % on the same trajectory. The peak point reads 2.2 to 4.5 points below its neighbour at x = 0.88, because Y1'(1) and Y2'(1) carry the most reactance (power factor 0.92). The resistive crossing at 6 dB, where both ports see 100 ohm, reads 32.8 to 34.3 % at the gating drive. The back-off efficiency row is read differently, as the largest efficiency up to 3 dB compression at that load, and the sign-off run reads 24.51 % at slow_hot there.
-
-V_CB rises as the load impedance rises and peaks near x_switch. It stays under 3.8 V at every point and corner, at most 3.779 V at fast_cold, and `python -m anole.vcb --loadpull build/characterise` passes on all 108 points. The 64-emitter cell at 11 mA and 1.4 V read up to 3.873 V at fast_cold in the same long form earlier that day, past 3.8 V at 13 of 108 points.
-
-The long form's peak point at typical repeats the short form's peak_y1 load at the same gating drive with a shorter staircase. `test_the_peak_point_reads_as_the_short_form_at_the_gating_drive` holds its V_CB within 50 mV of the sign-off run's (`tests/cases/vcb/signoff`), whose V_CB at the drive is interpolated between two steps.
-
-## Terminated stability
-
-`python -m anole.terminated` (README) ran on the sized cell on 2026-12-20: 36 cases, the three RF corners at rest (9 mA) and at the DC current of the gating drive of its sign-off run (73.1, 58.3 and 91.9 mA), the inductances at 1x and 2x, and the three load points, with 3 jobs on three cores. The gate fails and stands in `signoff/pending`: 64 of 108 kicks do not fall by 1000 within 28 periods. A first version of the check took 4 min 14 s with 2 jobs pinned to two cores on the 64-emitter cell, where 87 of 108 kicks failed.
-
-Cases that pass, every node falling by more than 1000: peak_y1 and peak_y2 at 1x at every corner and bias point except peak_y2 at fast_cold at the gating drive (14 of 36), and peak_y1 at 2x at typical at the gating drive and at slow_hot at rest and at the gating drive. Worst decay of each corner and node (peak over the amplitude of the last two periods; under 1 the response grew):
-
-| corner | mid node | RF_OUT | Q1 base |
-|---|---|---|---|
-| typical | 1.004, rest 1x back-off, grows | 0.915, rest 1x back-off, rings on | 1.006, gating 2x back-off, grows |
-| slow_hot | 1.046, rest 2x peak_y2, grows | 0.905, gating 1x back-off, grows | 0.961, rest 1x back-off, grows |
-| fast_cold | 1.102, rest 1x back-off, grows | 0.936, rest 1x back-off, grows | 1.038, gating 2x back-off, grows |
-
-Into the back-off load the cell oscillates at every corner, bias point and scale, up to 2.04 V of amplitude at RF_OUT. The one-port view agrees: where the imaginary part of cell plus load at RF_OUT crosses zero its real part reads -0.32 to -10.94 ohm between 23.0 and 27.6 GHz in those twelve cases. At RF_IN it reads down to -57.1 ohm, and at VB1 and VB2 the real part at every crossing is 561 ohm or more.
-
-Stand-ins of the bias feeds, from the same run: each is an npn13G2 (Nx = 1) follower fed from a reference node of 2 kT/q over 8 uA (6.46 kohm at typical), carrying its standing current of 2 uA plus the DC current of its pin, coupled to the pin through 1 uF while a 1 H choke from an ideal source holds the pin's DC. Impedance at the pin, choke included:
-
-| corner, point | follower at VB1 | at 1 MHz / 1 GHz / 28 GHz (ohm) | buffer stand-in at VB2 | at 1 MHz / 1 GHz / 28 GHz (ohm) |
-|---|---|---|---|---|
-| typical, rest | 13.3 uA | 1664 + j438 / 5487 - j166 / 2699 - j2697 | 11.6 uA | 1894 + j573 / 6268 - j227 / 2672 - j3048 |
-| typical, gating | 128.3 uA | 360 + j5 / 783 + j31 / 772 - j99 | 48.6 uA | 606 + j36 / 1688 + j15 / 1542 - j461 |
-| slow_hot, rest | 30.6 uA | 1079 + j52 / 3149 + j13 / 2234 - j1394 | 18.0 uA | 1661 + j146 / 5136 - j109 / 2452 - j2507 |
-| slow_hot, gating | 242.8 uA | 343 + j1 / 613 + j89 / 635 - j66 | 220.0 uA | 355 + j1 / 655 + j88 / 671 - j75 |
-| fast_cold, rest | 5.2 uA | 5003 + j3695 / 9941 - j580 / 2682 - j4359 | 27.9 uA | 638 + j213 / 2039 - j15 / 1832 - j604 |
-| fast_cold, gating | 51.1 uA | 421 + j67 / 1201 + j1 / 1157 - j219 | 141.4 uA | 263 + j10 / 552 + j8 / 548 - j43 |
-
-At microamps the planned feeds are high impedances at RF, so the bypass alone holds the cascode base and the ballast and the follower together leave Q1's base almost open to its feed. A first version fed the pins' DC through the followers themselves; at fast_cold at rest the cell then held two operating points at one reference voltage (11.0 mA on the sweep, 15.5 mA from a fresh operating point, the devices 0.8 K hotter), and the run took whichever it reached first, so the pins' DC is now held by the chokes and the followers only set the RF impedance.
-
-Second method at one point: at slow_hot at rest with the inductances doubled into peak_y1, the kick at RF_OUT rings at 24.79 GHz and decays at 8.63 per ns on the sized cell, while the one-port view's crossing at RF_OUT lies at 25.07 GHz with a real part of 4.81 ohm, where a series loop of its real part over the slope of its reactance, R / (dX/domega), decays at 10.80 per ns. `test_the_kick_rings_as_the_one_port_view_predicts` holds the frequency within 3 % and the rate within a factor of 1.5. On the 64-emitter cell the same point read 22.56 against 22.62 GHz and 1.66 against 2.02 per ns, and two other points there differed in rate by factors of 1.3 and 1.7 (typical, 1x, peak_y2, at the gating drive and at rest), so the series-loop reading is a guide, not a measure.
+No candidate holds every row. Gain binds, 5.1 dB short at the worst sample, and bias power misses without avalanche. The 64-emitter cell drawn until then held only bias power with avalanche (86.9 uW). The law of the cascode base is fixed: on this map 1.5 V holds V_CB at fast_cold as well as efficiency at slow_hot, so a law that drops to 1.4 V at cold holds no more rows. The cell is drawn at the rule's choice (section The sized cell), through override keys of the cell file that the build prints (`release1:sizing:cell`).
 
 ## Checks of the benches themselves
+
+These checks ran on the first cut.
 
 - **Settling.** At slow_hot with the ideal VB2 source, a five times longer settle (5 ns against 1 ns) moved OP1dB by 0.011 dB, peak efficiency by 0.04 points, back-off efficiency by 0.002 points and AM-PM by 0.10 degrees. The run took 3 min 11 s against about 1 min. After a jump from small signal to about 11 dBm, output power was within 0.1 dB of its final value 0.5 ns later. The thermal tail (rth cth = 5.4 ns) moved it 0.1 dB more over 40 ns.
 - **Transient against AC.** At typical on the extracted cell with the ideal VB2 source, the load-pull's lowest step read a gain of 12.66 dB against 12.68 dB from the AC run of the smallsignal bench.
@@ -386,6 +164,29 @@ Second method at one point: at slow_hot at rest with the inductances doubled int
 - **Droop.** At slow_hot the droop of Q1's base node at the peak_y1 load read 100.6 mV. The kit's rppd of the ballast measures 219.9 ohm at slow_hot, and the base current rose from 25.1 to 481.1 uA, which gives 100.3 mV. The run used the ideal VB2 source.
 - **Integration.** The trapezoidal rule and Gear agree within 0.03 points of peak efficiency and 0.07 dB of OP1dB on the extracted cell. Gear reads V_CB 0.04 to 0.08 V lower and back-off efficiency up to 0.8 points lower, so the benches keep the trapezoidal rule.
 - **Oscillation.** The worst content between the harmonics of f0, up to the step past 3 dB compression, is -70 dBc at typical, -61 dBc at slow_hot and -57 dBc at fast_cold on the extracted cell. Deeper in compression, at the back-off load at fast_cold, a run with the ideal VB2 source showed -27 dBc at f0 +- f0/4.
+
+## Convergence of the load-pull
+
+`python -m anole.convergence` ran the load-pull of slow_hot, the corner that binds, at largest steps of T/50 to T/400 and tolerances of 1e-3 to 1e-6, and of fast_cold at T/50 to T/200 and 1e-4 to 1e-6, each with the repaired networks on the extracted cell. Its tables are committed as `doc/convergence.txt` and `doc/convergence_fast_cold.txt`, each with the command that made it. At slow_hot:
+
+| step | reltol | OP1dB (dBm) | Psat (dBm) | peak eff. (%) | back-off eff. (%) | V_CB (V) |
+|---|---|---|---|---|---|---|
+| T/50 | 1e-3 | 15.952 | 16.811 | 39.045 | 39.024 | 3.020 |
+| T/50 | 1e-4 | 15.887 | 16.753 | 39.194 | 39.046 | 3.020 |
+| T/50 | 1e-5 | 15.801 | 16.646 | 39.295 | 39.249 | 3.003 |
+| T/50 | 1e-6 | 15.669 | 16.461 | 39.212 | 39.227 | 2.911 |
+| T/100 | 1e-5 | 15.796 | 16.643 | 39.293 | 39.210 | 3.003 |
+| T/100 | 1e-6 | 15.670 | 16.461 | 39.212 | 39.213 | 2.931 |
+| T/200 | 1e-5 | 15.729 | 16.541 | 39.264 | 39.224 | 2.994 |
+| T/200 | 1e-6 | 15.667 | 16.460 | 39.210 | 39.202 | 2.899 |
+| T/400 | 1e-5 | 15.578 | 16.328 | 39.037 | 39.187 | 2.960 |
+| T/400 | 1e-6 | 15.562 | 16.310 | 39.020 | 39.183 | 2.971 |
+
+The figures do not settle as the step shrinks. At reltol 1e-5, T/50 and T/100 agree within 0.005 dB and 0.04 points, but T/200 reads 0.07 dB lower OP1dB and 0.10 dB lower Psat, and T/400 0.22 and 0.32 dB lower than T/100. A tighter tolerance moves them the same way, because it makes the simulator take smaller steps, and reltol 1e-6 aborts with "timestep too small" in Q1 at fast_cold at every step. At fast_cold, at reltol 1e-5, the figures hold within 0.005 dB and 0.03 points from T/50 to T/200, while going from 1e-4 to 1e-5 moves the efficiencies by up to 0.25 points.
+
+The cause is the device model, not the bench. The short deck `benches/review/step_drift.sp` (`make review`, run once at slow_hot) drives one npn13G2 (Nx = 8) with a 28 GHz sine into an AC-coupled base and reads, after ten time constants of the base coupling, a mean base voltage of 0.781, 0.780, 0.776, 0.769 and 0.761 V and a mean collector current of 29.48, 29.36, 29.08, 28.65 and 28.07 mA at T/100, T/200, T/400, T/800 and T/1600. Scratch runs (not kept) found the drift in the full load-pull deck with plain resistors in place of rppd and rsil and with a SIN source in place of the B-source, and in the single stage with self-heating off and with the transit-time, junction or overlap capacitances of a copy of the model card set to zero. In the single stage it vanished (0.14 mV between T/100 and T/800, against 4.0 mV) with the epi charge of the quasi-saturation model, qco = 1e-18 C in the kit's card, set to 1e-25 C. With the card as it is, the stage's mean base voltage (self-heating off) reads 0.803, 0.802, 0.796, 0.780, 0.774 and 0.771 V at T/100, T/400, T/1600, T/3200, T/6400 and T/12800, so the model's own limit lies about 35 mV below the quasi-static reading and needs steps of a few femtoseconds, which a load-pull staircase cannot afford.
+
+We keep the bench at T/50 and reltol 1e-5. There the next finer step moves every judged figure by less than 0.05 dB and 0.1 points at both corners, and the run completes at every corner. The next tighter tolerance moves OP1dB by -0.13 dB and Psat by -0.19 dB at slow_hot, so the study's criterion is met for the step and not for the tolerance. This stands in `signoff/pending` as `miss:loadpull:step_drift`, with the spread seen. Read against it, the compression row at slow_hot has 0.80 dB of margin at the bench setting and 0.47 dB at the lowest reading of the study with reltol at 1e-4 or tighter (15.47 dBm at T/400 and 1e-4), and the peak efficiency row misses by 0.70 points at the bench setting and by up to 1.04 points in the study.
 
 ## Run time
 
@@ -408,15 +209,228 @@ The load-pull transients were timed with `farm-bench` on this 8-core machine.
 
 ## Not run
 
-- The convergence study on the 64-emitter core. `doc/convergence.txt` and `doc/convergence_fast_cold.txt` are the first cut's, and the bench keeps their step and tolerance.
+- The convergence study on the sized cell and the 64-emitter core. `doc/convergence.txt` and `doc/convergence_fast_cold.txt` are the first cut's, and the bench keeps their step and tolerance.
 - The schematic columns of the 64-emitter core, and the attempt at 1.5 V with mismatch samples or the stability check.
 - The mutual-inductance estimate of the bypass on the 64-emitter core.
 - `make characterise` as a whole (only `python -m anole.characterise` and `python -m anole.vcb` on its folders were run), and the long form with mismatch samples or with the connection inductances.
 - The terminated check with mismatch samples, with the bias network itself (not built), with the partner cell through the combiner, and along the trajectory; the loop-gain benches of the bias loops from 1 kHz.
 
-- The load-pull along the whole trajectory, and the load-pull transient with the inductances inserted.
+- The load-pull transient with the inductances inserted.
 - The schematic columns and the attempts after the measurement repairs.
 - A load-pull at steps near the device model's own limit (a few femtoseconds).
 - Mismatch samples of the load-pull (the rows hold none).
 - The power bench, so no bias power or sleep current.
 - The attempts on the schematic, and attempts 2 and 3 with the current cascode base feeds.
+
+## Earlier cuts
+
+Before the sizing rule, the core was drawn at two other sizes. The 64-emitter core was eight npn13G2 (Nx = 8) in each of Q1 and Q2, with Q1 at 11 mA and the cascode base at 1.4 V, the point that the feasibility probe on the schematic found (F-1 of the design review). It kept the first cut's 39 um bypass MIM behind a 3 ohm rsil, the 30 um DC block and the 200 ohm rppd ballast, and was drawn anew for current density and ground. The first cut was six npn13G2 (Nx = 8) per device, 48 emitters, with Q1 at 7.6 mA and the cascode base at 1.5 V. Both were measured with the same benches on the extracted netlist at the three RF corners, and the first cut also on the schematic and before and after the repairs of the benches' measurement code.
+
+### The 64-emitter core
+
+For the 64-emitter core, `anole benches pa_unit` read an output admittance of 1.66 + j53.27 mS and an input impedance of 7.27 - j11.96 ohm on the extracted cell at typical and 11 mA, with VB2 through the load-pull's feed, and predicts 12.69 dB into the peak-power loads. The schematic reads 1.36 - j13.84 ohm at its input (`anole benches pa_unit --netlist build/pa_unit/pa_unit.spice`), so extraction again adds about 6 ohm. The output conductance was -0.03 mS on the first cut.
+
+The figures below come from `signoff run signoff/pa_unit.toml` on the 64-emitter core and from the same command on the first cut at commit 4f5cc79. The middle columns are the first cut's drawing, generated by that commit's `layout/pa_unit.py`, at the new size and operating point (`signoff run` in a copy of the tree). Gain is the range of the ten mismatch samples. Every load-pull figure is the worse of the two peak-power loads, and V_CB is read at the gating drive.
+
+| figure | limit | first cut typ / slow / fast | first cut's drawing at 64 emitters | 64-emitter core |
+|---|---|---|---|---|
+| gain (dB), ten samples | >= 14 | 11.97-12.62 / 8.72-9.40 / 15.58-16.26 | 12.19-12.84 / 8.81-9.48 / 15.90-16.66 | 11.87-12.52 / 8.48-9.14 / 15.61-16.34 |
+| OP1dB (dBm) | >= 15 | 17.30 / 15.80 / 18.48 | 16.65 / 14.40 / 17.98 | 16.26 / 13.94 / 17.45 |
+| peak efficiency (%) | >= 40 | 42.70 / 39.30 / 44.04 | 42.34 / 37.55 / 43.04 | 41.88 / 36.85 / 42.91 |
+| back-off efficiency (%) | >= 35 | 44.17 / 39.25 / 47.39 | 28.14 / 22.90 / 32.82 | 21.75 / 18.39 / 29.55 |
+| Psat at 3 dB (dBm), stretch | >= 18 | 18.02 / 16.65 / 19.03 | 17.73 / 15.94 / 18.98 | 17.58 / 15.81 / 18.82 |
+| AM-PM (deg), stretch | <= 10 | 5.40 / 5.90 / 12.75 | 5.16 / 3.99 / 11.85 | 4.39 / 4.96 / 11.33 |
+| least mu, stretch | >= 1 | 0.72 / 0.76 / 0.67 | 0.68 / 0.72 / 0.63 | 0.67 / 0.71 / 0.63 |
+| peak V_CB (V), stretch | <= 3.8 | 3.44 / 3.00 / 3.86 | 3.49 / 3.06 / 3.92 | 3.42 / 3.01 / 3.82 |
+| gating drive (dBm available) | | 9.12 / 11.51 / 6.29 | 9.82 / 11.33 / 7.27 | 9.95 / 11.50 / 7.40 |
+| DC collector current at the gating drive (mA) | | 71.2 / 56.4 / 87.0 | 66.9 / 52.5 / 84.1 | 65.8 / 51.9 / 81.9 |
+
+The move to 64 emitters does not reach the peak efficiency row on the extracted cell. Against the first cut, at slow_hot, peak efficiency falls by 2.45 points, OP1dB by 1.86 dB and back-off efficiency by 20.9 points, and gain by 0.24 dB. Compression point and back-off efficiency, which the first cut met, now miss. Most of each loss comes with the new size and operating point, since the first cut's drawing at 64 emitters loses 1.75 points, 1.40 dB and 16.4 points. The new drawing costs 0.7 points, 0.46 dB and 4.5 points more, for the reason given under its layout below. The feasibility probe's 41.1 % was read on the schematic with ideal input wiring.
+
+One attempt separates the operating point from the size. With the cascode base at 1.5 V instead of 1.4 V, and everything else as above, the 64-emitter core meets the peak efficiency and compression rows at every corner, and its peak V_CB falls under the least BVCBO (`signoff sim signoff/pa_unit.toml loadpull --corner slow_hot,typical` and `--corner fast_cold` in a copy of the tree).
+
+| figure, cascode base at 1.5 V | typical | slow_hot | fast_cold |
+|---|---|---|---|
+| OP1dB (dBm) | 17.66 | 15.61 | 18.75 |
+| peak efficiency (%) | 44.10 | 41.06 | 45.37 |
+| back-off efficiency (%) | 21.82 | 18.44 | 29.37 |
+| Psat at 3 dB (dBm) | 18.43 | 16.92 | 19.49 |
+| AM-PM (deg) | 7.07 | 5.39 | 15.06 |
+| peak V_CB (V) | 3.31 | 2.90 | 3.71 |
+
+At 1.4 V the mid node sits about 0.6 V above ground, so Q1 runs close to its knee as the collector swings. The plan took 1.4 V for the bias power row, which the power bench does not measure yet: on the schematic the lower cascode base saved 19 to 29 uW of Q2 base current, and the probe's point at 1.5 V and 10 mA booked 108.5 uW against the 100 uW limit. AM-PM at fast_cold also grows at 1.5 V. The back-off load's gain falls from small signal on both cores, but the 64-emitter core reaches 3 dB compression there at 7.7 dBm out at slow_hot, against 12.1 dBm on the first cut, where its efficiency is 19 % against 40 %. The back-off point is the plan's fixed 10 mS, not yet the trajectory's for the larger core. We keep the inputs at the probe's point until the operating point is mapped on the extracted cell.
+
+#### Stability with inductance
+
+On the 64-emitter core (bypass loop 59.9 pH, emitter return 12.1 pH, output 21.0 pH) the stability check failed at every corner, at 1x and 2x, at 11 mA and at DC currents of 20 to 90 mA. Re(Zout) fell to -10.3 to -24.1 ohm between 27 and 30 GHz at 1x, and to -12.1 to -29.0 ohm between 24 and 27 GHz at 2x, and mu was 0.32 to 0.54 with no inductance inserted.
+
+#### Layout
+
+The core is drawn as two columns of eight rows. Q2's rows sit half a row higher than Q1's, so each Q1 collector band runs straight across the gap onto the Q2 emitter that faces it. Every high-current path is a band of stacked metal between the rows:
+
+| path | layers | drawn |
+|---|---|---|
+| Q1 emitter to ground | Metal2 plate, Metal3 and Metal4 on the plate, Metal5 and TopMetal1 over the column | full via arrays on every plate |
+| Q1 collector to Q2 emitter | Metal1 raised 1.1 um over the collector strip for three rows of Via1, then Metal2 and Metal3 bands 5.0 and 3.9 um high, narrowing to 3.06 um on the Q2 emitter | Metal3 kept 0.83 um from the Q1 emitter stack |
+| Q2 collector to RF_OUT | Metal2 and Metal3 islands on the raised collector, then Metal4, Metal5 and TopMetal1 bands 2.7 um high into the RF_OUT bus | nothing of the mid node above Metal3 over Q2 |
+| ground return | TopMetal1 plates over the Q1 column and the gap, TopMetal2 plates over the Q2 column to the ground bar beside RF_OUT | plates 19.9 um high, under the 30 um at which the kit asks for slits |
+
+RF_OUT is a 4 um bus stacked from Metal2 to TopMetal2, with a TopMetal2 ground bar 2.1 um away on each side, joined by rails above and below it. RF_IN is a TopMetal2 pad on the DC block's feed, with ground bars 2.1 um above and below it on TopMetal2, tied by rails round the DC block to a spine over the TopMetal1 plates. The Q2 base bus has a Metal5 strap, stitched to it between the bands, because Metal2 to Metal4 carry the mid node across the gap.
+
+The first attempt of this drawing ran the mid node on Metal2 to Metal4 over the Q2 emitter and the Q2 collector on Metal2 to Metal4 beside it, 0.25 um apart. Extraction then gave 129 fF from RF_OUT to the mid node and 205 fF from the mid node to ground, against 31 and 67 fF for the first cut's drawing at the same size. The cell's output conductance at f0 read -6.2 mS, and the load-pull compressed by 1 dB at 2.6 dBm at slow_hot. Walls of stacked metal facing each other act as capacitors. The drawing therefore keeps the two nets of Q2 on different layers and holds Metal3 back from the ground stacks. That brought the couplings to 44 and 114 fF and the output conductance to +1.66 mS. What remains above the first cut's drawing is the reason the new drawing reads 0.7 points and 0.46 dB lower than that drawing at the same size.
+
+##### Current density
+
+`python -m anole.density` holds the paths above to the limits of the kit's process specification (section 2.15) at the largest DC collector current of the gating drive over the corners. The table gives the worst ratio of current to limit on each layer. The first cut and its drawing at the new size were measured with a copy of the first cut's generator that writes the same kind of path file (`Q1 collector` there ends at the mid bus, and the Q2 emitter feed is a path of its own), at the currents of their own sign-off runs.
+
+| layer | first cut, 87.0 mA | first cut's drawing at 64 emitters, 84.1 mA | 64-emitter core, 81.9 mA |
+|---|---|---|---|
+| Via1 | 1.169 | 0.848 | 0.413 |
+| Metal2 | 16.477 | 11.948 | 0.838 |
+| Via2 | 0.390 | 0.283 | 0.413 |
+| Metal3 | 2.939 | 2.842 | 0.838 |
+| Via3 | 0.319 | 0.308 | 0.413 |
+| Metal4 | 0.279 | 0.270 | 0.263 |
+| Via4 | 0.319 | 0.308 | 0.275 |
+| Metal5 | 0.279 | 0.270 | 0.263 |
+| TopVia1 | | | 0.114 |
+| TopMetal1 | 0.279 | 0.270 | 0.263 |
+| TopVia2 | | | 0.512 |
+| TopMetal2 | 0.279 | 0.270 | 0.263 |
+
+The worst place of the new core is the neck where each Q1 collector band meets its Q2 emitter. From the drawn geometry, the neck is 0.77 - (-2.285) = 3.055 um high on Metal2 and on Metal3, so it carries 2 x 3.055 x 2 mA/um = 12.22 mA, and each row's share of 81.932 mA is 10.24 mA, which gives 0.838. The check reports the same. On the first cut, the 0.44 um Metal2 collector strap and its 31 Via1 cuts were computed from the geometry in the same way (0.88 mA and 12.4 mA against 14.50 mA, 16.48 and 1.169), and the check reported the same.
+
+##### Emitter return and ground
+
+On the first cut each row's emitter current ran down a 14.8 um Metal3 plate to one ground join below the column. At 14.50 mA per row, one row pitch of that plate is 0.088 ohm x 7.11 / 14.8 = 42.3 mohm, and the five pitches from the top row to the bottom one carry 15 row currents, so the top row's emitter sat 15 x 14.50 mA x 42.3 mohm = 9.2 mV above the bottom row's (2.9 mV more to the join). On the new core every row rises straight through its own via stack to Metal5 and TopMetal1 and returns sideways, so all rows see the same path. Only the plates differ: two carry three rows and one carries two. At 10.24 mA per row, the TopMetal1 part (9.05 um over 19.9 um, 18 mohm per square) is 8.2 mohm and the TopMetal2 part (20.1 um, 11 mohm per square) is 11.1 mohm, so a plate of three rows drops 0.59 mV and a plate of two 0.40 mV. The step between rows is thus about 0.2 mV. This estimate leaves out where along the column each row's current enters the plate.
+
+The first cut had no ground on TopMetal1 or TopMetal2. Its nearest ground to the RF_OUT bus was the Metal1 substrate ring, and to the RF_IN feed the same ring 32.1 um away. Both ports of the new core are on TopMetal2 with ground 2.1 um away on each side. The connection inductances of `doc/inductance.md` read 59.9 pH for the bypass loop (40.6 pH on the first cut), 12.1 pH for the emitter return (22.5 pH) and 21.0 pH for the output (20.9 pH). The bypass loop grew with the Metal5 strap over eight rows.
+
+#### Second layout step: input feed, output coupling and current sharing
+
+The second step changed four things in the drawing and one in the schematic, and measured the result with `signoff run signoff/pa_unit.toml`, the stability check, the density check and the thermal check in a copy of the tree on 2026-12-20.
+
+- The feed from the DC block is a Metal5 arm as high as the block's bottom plate (29 um), landing on Q1's base bus along all of that height, and the bus is stacked from Metal1 to Metal5 over its whole length. The base stubs are 0.78 um high instead of 0.24 um.
+- The ballast hangs beside the landing, below the DC block, instead of below the column.
+- The Metal1 over each collector strip rises 1.6 um, and the Q2 collector's Metal2 and Metal3 islands start 1.08 um above the strip, 1.33 um from the Q2 emitter feed.
+- The mid-node bus between the rows is gone, and the schematic draws each Q1 on a mid node of its own row (MID0 to MID7), shared only with the Q2 above it.
+
+| figure | after the first step (commit 3f60ed1) | after the second step |
+|---|---|---|
+| extracted input impedance at f0, typical | 7.27 - j11.96 ohm | 5.59 - j11.74 ohm |
+| resistance in the extracted netlist from the DC block to the node of the Q1 bases | 8.2 ohm | 6.3 ohm |
+| RF_OUT to the mid node, sum of the extracted couplings | 43.9 fF | 39.1 fF |
+| mid node to ground, the same | 113.9 fF | 109.8 fF |
+| output conductance at f0, through the match | 1.66 mS | 1.05 mS |
+| tool's predicted gain into the peak-power loads | 12.69 dB | 13.52 dB |
+| gain (dB), ten samples, typ / slow / fast | 11.87-12.52 / 8.48-9.14 / 15.61-16.34 | 12.69-13.34 / 9.24-9.93 / 16.60-17.17 |
+| OP1dB (dBm) | 16.26 / 13.94 / 17.45 | 16.45 / 14.19 / 17.61 |
+| peak efficiency (%) | 41.88 / 36.85 / 42.91 | 41.35 / 36.94 / 42.32 |
+| back-off efficiency (%) | 21.75 / 18.39 / 29.55 | 21.68 / 18.80 / 28.53 |
+| least mu of the extracted cell | 0.67 / 0.71 / 0.63 | 0.64 / 0.68 / 0.59 |
+| peak V_CB (V) | 3.42 / 3.01 / 3.82 | 3.42 / 3.01 / 3.82 |
+| worst current-density ratio | 0.838 at 81.9 mA | 0.852 at 83.3 mA |
+| electrothermal loop gain, hottest device | 1.217 (Q2, fast_cold, gating drive) | 0.309 (Q1, fast_cold, gating drive) |
+
+The schematic's input reads 1.36 - j13.84 ohm before and after (`anole benches pa_unit --netlist build/pa_unit/pa_unit.spice`), so extraction still adds 4.2 ohm. Most of it is not wiring that the RF current crosses. The extracted netlist ties all eight Q1 bases to one node, and that node sits on the ballast's terminal with 0.001 ohm. The 6.3 ohm is the ballast's own contacts and vias between that terminal and the landing. A scratch build of the same layout without the ballast (not kept) tied the bases within 0.07 ohm of the DC block. The full-height arm and the ballast beside the landing took 1.9 ohm out of that path, and in scratch builds (not kept) the input read 6.44 ohm with the arm alone and 5.79 ohm with the ballast moved as well. On the schematic, with the bench networks sized there, the gain row reads 14.92 dB at the worst of the ten samples at slow_hot (`signoff sim signoff/pa_unit.toml smallsignal --schematic` in a copy of the tree before this step). Extraction's gap of 5.7 dB to that figure comes mostly from this tie, which the wiring estimate of `doc/inductance.md` does not carry. A scratch run (not kept) moved the tie in a copy of the extracted netlist to the landing, through the 0.029 ohm that the wiring estimate gives for the eight bases in parallel, and sized the bench networks on it. The input then read 0.74 - j11.88 ohm and the output conductance -12.59 mS. The smallsignal deck read 18.47, 13.66 and 23.43 dB into peak_y1 at typical, slow_hot and fast_cold without mismatch samples, against 13.11, 9.70 and 16.98 dB on the extracted netlist as it is, and the least mu fell from 0.64, 0.68 and 0.59 to 0.40, 0.46 and 0.35. So the gain row would still miss at slow_hot, and the resistance that the tie puts before the bases is also what keeps the cell's output conductance positive.
+
+Splitting the mid node removes the loop by which a hot Q2 draws more current from every Q1. `python -m anole.thermal` reads 1.217 for Q2 at fast_cold at the gating drive with the shared node, and 0.309 with the split, now set by Q1 (`doc/thermal.md`). By symmetry of the rows, the split changes no node voltage at small signal, and the bypass study ran before it. The split costs the coupling between rows that the bus gave. A base resistor per Q1 device, which `doc/thermal.md` proposes against heating between neighbouring devices, is not drawn.
+
+### The first cut
+
+For the first cut, `anole benches pa_unit` sized the bench networks from a two-port AC run at typical and 7.6 mA. The table gives the first runs, with VB2 through the 1 uH choke.
+
+| figure | extracted | schematic |
+|---|---|---|
+| output admittance at f0 | 0.53 + j33.05 mS | -0.90 + j24.97 mS |
+| input impedance at f0 | 7.73 - j16.00 ohm | 2.63 - j17.87 ohm |
+| peak_y1 pin target, load resistor | 39.47 - j15.75 mS, 26.13 ohm | 40.90 - j7.67 mS, 25.01 ohm |
+| peak_y2 pin target, load resistor | 39.47 - j50.35 mS, 26.96 ohm | 40.90 - j42.27 mS, 25.76 ohm |
+| back-off pin target, load resistor | 9.47 - j33.05 mS, 133.89 ohm | 10.90 - j24.97 mS, 109.13 ohm |
+| input match (series L, shunt C at the source) | 205 pH, 237 fF, 0.80 dB loss | 181 pH, 381 fF, 1.39 dB loss |
+
+Every pin target is inductive, so the tuning inductor goes to VCC and carries the DC feed. The extracted input is about 5.1 ohm more resistive than the schematic's, from the input wiring that extraction adds.
+
+With VB2 through the load-pull's feed, the extracted cell's output admittance reads -0.03 + j32.33 mS and its input 7.73 - j16.26 ohm. The choke had left the cell in the load-pull at its target plus 0.56 + j0.72 mS. The pin targets are now 40.03 - j15.03, 40.03 - j49.63 and 10.03 - j32.33 mS, and the tool predicts 12.58 dB into the peak-power loads. One ngspice run reads the cell's output admittance at RF_OUT with the source and match at its input, and each load network alone at its pin (`test_networks_alone_present_their_targets_in_ngspice`). The cell read -0.027 + j32.331 mS against the tool's -0.027 + j32.325 mS, and cell and back-off network summed to 9.9996 + j0.006 mS against the 10 mS load.
+
+An earlier set of runs tied VB2 straight to an ideal source. That shorts the cascode base at RF, so those runs never saw the bypass. Their figures appear only in the attempts below.
+
+#### First runs
+
+These are the figures of the benches as first written, with the output admittance taken through the 1 uH choke, the default transient tolerance, and V_CB read up to each load's own 3 dB compression. The extracted columns come from `signoff run signoff/pa_unit.toml` (small signal) and `signoff sim signoff/pa_unit.toml loadpull` (after the back-off staircase was added). The schematic columns come from `signoff sim ... --schematic` with bench networks sized on the schematic. The schematic load-pull at typical was run with Gear integration, because the trapezoidal rule aborts there (see the misses below). Gain is given as the nominal run and the range of the ten mismatch samples.
+
+| figure | limit | typical extr. | slow_hot extr. | fast_cold extr. | typical sch. | slow_hot sch. | fast_cold sch. |
+|---|---|---|---|---|---|---|---|
+| gain (dB) | >= 14 | 12.47 (12.05 to 12.72) | 9.26 (8.83 to 9.51) | 15.94 (15.55 to 16.22) | 17.26 (17.10 to 17.39) | 13.81 (13.57 to 14.04) | 20.23 (20.11 to 20.38) |
+| OP1dB (dBm) | >= 15 | 17.38 | 15.99 | 18.47 | 17.89 | 16.51 | 19.07 |
+| peak efficiency (%) | >= 40 | 42.16 | 39.50 | 43.36 | 40.66 | 39.24 | 41.39 |
+| back-off efficiency (%) | >= 35 | 42.72 | 37.90 | 45.40 | 42.75 | 40.05 | 45.73 |
+| Psat at 3 dB (dBm), stretch | >= 18 | 18.05 | 16.82 | 19.01 | 18.45 | 17.28 | 19.41 |
+| AM-PM (deg), stretch | <= 10 | 7.20 | 5.55 | 15.03 | 9.65 | 9.52 | 23.40 |
+| least mu, 1 to 100 GHz, stretch | >= 1 | 0.722 (11 GHz) | 0.759 (10 GHz) | 0.671 (12 GHz) | 0.621 (18 GHz) | 0.658 (16 GHz) | 0.578 (20 GHz) |
+| peak V_CB (V), stretch | <= 3.8 | 2.90 | 2.51 | 3.28 | 3.17 | 2.85 | 3.73 |
+
+On the extracted cell, compression point and back-off efficiency pass at every corner. Peak efficiency misses by 0.50 points at slow_hot. Gain misses by about 2 dB at typical and about 5 dB at slow_hot. Every efficiency and power figure is the worse of the two peak-power loads. OP1dB has a margin of 0.99 dB at slow_hot, and V_CB stays 0.52 V under the least BVCBO on the extracted cell, but only 0.07 V under it on the schematic at fast_cold.
+
+#### After the measurement repairs
+
+The figures below come from `signoff run signoff/pa_unit.toml` on the first cut, with the networks sized through the load-pull's feed, reltol 1e-5 and the largest step at T/50 (section Convergence of the load-pull), and V_CB read at the gating drive. Gain is the range of the ten mismatch samples. The least mu is unchanged, because the smallsignal bench measures it on a second cell between 50 ohm ports.
+
+| figure | limit | typical | slow_hot | fast_cold |
+|---|---|---|---|---|
+| gain (dB), ten samples | >= 14 | 11.97 to 12.62 | 8.72 to 9.40 | 15.58 to 16.26 |
+| OP1dB (dBm) | >= 15 | 17.30 | 15.80 | 18.48 |
+| peak efficiency (%) | >= 40 | 42.70 | 39.30 | 44.04 |
+| back-off efficiency (%) | >= 35 | 44.17 | 39.25 | 47.39 |
+| Psat at 3 dB (dBm), stretch | >= 18 | 18.02 | 16.65 | 19.03 |
+| AM-PM (deg), stretch | <= 10 | 5.40 | 5.90 | 12.75 |
+| least mu, stretch | >= 1 | 0.722 | 0.759 | 0.671 |
+| gating drive (dBm available) | | 9.12 | 11.51 | 6.29 |
+| peak V_CB at the gating drive (V), stretch | <= 3.8 | 3.44 | 3.00 | 3.86 |
+| V_CB of the top step, for information (V) | | 3.46 | 3.01 | 3.87 |
+| DC collector current at the gating drive (mA) | | 71.2 | 56.4 | 87.0 |
+
+The gating drive is set at every corner by the peak_y1 load, which saturates lower than peak_y2. The peak V_CB sits at the back-off load at every corner, at the gating drive, and at fast_cold it passes the least BVCBO of the process specification (3.86 V against 3.8 V), by 0.06 V. The first runs read 3.28 V there, because they stopped the back-off load at its own 3 dB compression (about -7 dBm available at fast_cold), some 13 dB below the gating drive. The convergence study below reads 3.862 to 3.864 V at fast_cold at every step and tolerance that ran, so this figure does not rest on the step.
+
+The other changes against the first runs have two causes, which the convergence study separates at slow_hot. Sizing the networks through the load-pull's feed, with the longer staircases, moved peak efficiency by -0.46 points and back-off efficiency by +1.13 points at the default tolerance (39.05 and 39.02 % against 39.50 and 37.90 %). The tighter tolerance then moved OP1dB by -0.15 dB, Psat by -0.17 dB and both efficiencies by about +0.24 points. Peak efficiency at slow_hot now misses by 0.70 points instead of 0.50, and gain at slow_hot by 5.28 dB instead of 5.17 dB.
+
+The load-pull also reads, at 3 dB compression, what the bias network must supply. The table gives the first runs, and the repaired runs read 46.5, 114.4 and 11.9 mV of droop and 239, 544 and 67 uA of Q1 base current at typical, slow_hot and fast_cold.
+
+| figure | typical | slow_hot | fast_cold |
+|---|---|---|---|
+| droop of Q1's base node behind the ballast (mV) | 36.9 | 98.9 | 8.0 |
+| Q1 base current (uA) | 191.7 | 472.1 | 45.8 |
+| Q2 base current, least to most (uA) | +17.0 to +123.2 | +63.6 to +318.8 | -127.7 to -15.9 |
+| largest DC collector current of any step (mA) | 80.7 | 60.4 | 108.0 |
+
+#### Stability with inductance
+
+On the first cut (bypass loop 40.6 pH, emitter return 22.5 pH, output 20.9 pH) the stability check failed at every corner, at 1x and 2x, at 7.6 mA and at DC currents of 20 to 90 mA. In a run with the via heights of the kit's 2.5D stack, Re(Zout) falls to -6.9 to -21.7 ohm between 30 and 34 GHz at 1x, and to -15.5 to -36.7 ohm at 2x. With no inductance inserted, mu is still 0.32 to 0.66. The first runs, with the bypass loop at 41.8 pH from via heights that counted each metal twice, read -7.3 to -22.5 ohm and -16.0 to -37.5 ohm. At 7.6 mA it reads 0.621, 0.658 and 0.578 at typical, slow_hot and fast_cold, the same as the smallsignal bench on the schematic, whose run is a second simulation of the same figure.
+
+We tried the sizes in the design inputs against it, at typical.
+
+| bypass change | least mu with no inductance, 40 mA | least Re(Zout) at 1x, 7.6 mA |
+|---|---|---|
+| first cut, rsil 5 x 1 um, 39 um MIM | 0.351 | -10.98 ohm |
+| rsil 5 x 3 um | 0.161 | |
+| rsil 5 x 6 um | -0.011 | |
+| 60 um MIM (5.4 pF) | 0.248 | -13.64 ohm |
+| rsil 10 x 0.5 um | not drawn: the layout generator stops at "ground tab runs into the damping node" | |
+
+More series resistance and more capacitance both make it worse. A larger capacitor moves the series resonance with the loop inductance down, and above it the base impedance is inductive. The bypass needs less inductance, that is, MIMs split against Q2's base bus. The item stands in `signoff/pending`.
+
+#### Attempts
+
+Each attempt changed one size in `cells/pa_unit.toml`, was redrawn by `make views` and passed through extraction before it was run.
+
+| attempt | gain typ / slow / fast (dB) | peak eff. typ / slow / fast (%) | back-off eff. (%) | OP1dB (dBm) | least mu | outcome |
+|---|---|---|---|---|---|---|
+| 1, first cut, VB2 ideal | 12.68 / 9.74 / 15.84 | 44.09 / 40.85 / 47.78 | 48.47 / 42.23 / 50.36 | 18.17 / 17.07 / 19.10 | 0.90 to 0.92 | bypass not seen, so superseded by 4 |
+| 2, Nx = 6 (36 emitters), VB2 ideal | 13.86 / 11.01 / 16.96 | 38.95 / 36.54 / 41.79 | 49.26 / 43.53 / 48.08 | 16.95 / 15.74 / 18.03 | 0.90 to 0.92 | gains 1.2 dB, loses 5 points of peak efficiency |
+| 3, ballast 4 um long, VB2 ideal | 12.99 / 9.99 / 16.24 | 45.39 / 42.28 / 48.30 | 48.91 / 42.69 / 49.90 | 18.05 / 16.77 / 19.06 | 0.87 to 0.90 | looked useful, so rerun as 5 |
+| 4, first cut, VB2 through the feeds | 12.47 / 9.26 / 15.94 | 42.16 / 39.50 / 43.36 | 42.72 / 37.90 / 45.40 | 17.38 / 15.99 / 18.47 | 0.67 to 0.76 | kept |
+| 5, ballast 4 um long, VB2 through the feeds | 12.74 / 9.48 / 16.30 | 43.46 / 39.67 / 43.82 | 41.63 / 34.24 / 44.61 | 17.18 / 15.07 / 18.43 | 0.57 to 0.69 | loses back-off efficiency at slow_hot, not kept |
+
+Attempts 1 to 3 used a coarser staircase at the back-off load, which read fast_cold 3.5 points low, so their back-off figures compare only with each other. In attempt 5 the longer ballast droops 219 mV at slow_hot and pushes Q1 towards class C under drive.
+
+No size in the design inputs closes the gain gap without breaking efficiency. The extracted input is 5.1 ohm more resistive than the schematic input, and the schematic reaches 13.6 to 20.4 dB at the same current. That points at the input feed of the layout and at Q1's current density, which the sizing study weighs.

@@ -1,6 +1,8 @@
 # Electrothermal loop gain of the pa_unit core
 
-Q1 and Q2 are eight npn13G2 (Nx = 8) each. The Q1 bases share node B1, fed from VB1 through one 200 ohm rppd (XRBAL) and from RF_IN through one MIM (XCBLK), and the Q1 emitters go straight to ground. The Q2 bases share the bypassed VB2 bus and the Q2 emitters share the mid node. A device that runs warmer than its neighbours draws more current and warms further. Its loop gain is
+On the cell as built, seven npn13G2 (Nx = 8) in each of Q1 and Q2 with the mid node split per row, `python -m anole.thermal` reads a largest loop gain of 0.446, for Q1 at fast_cold at the gating drive (run of 2026-12-20). The study below was made on the 64-emitter core with one shared mid node, and it led to the split.
+
+On that core Q1 and Q2 were eight npn13G2 (Nx = 8) each. The Q1 bases share node B1, fed from VB1 through one 200 ohm rppd (XRBAL) and from RF_IN through one MIM (XCBLK), and the Q1 emitters go straight to ground. The Q2 bases share the bypassed VB2 bus and the Q2 emitters share the mid node. A device that runs warmer than its neighbours draws more current and warms further. Its loop gain is
 
 G = R_th x V_CE x gm x phi / (1 + gm x (R_E + R_B / beta)), with gm = Ic / V_T
 
@@ -17,7 +19,7 @@ where R_E and R_B are the device's own emitter and base resistors. A resistor sh
 - **beta.** The small-signal beta of the same sweep at Ic +-1 %. The DC beta is printed beside it.
 - **Probe.** As a second simulation of G, the cell is run with every device's thermal node (npn13G2_5t) driven at its own rise, the hottest device stepped by +-0.25 K and VB1 held. G_probe = R_th x dP/dT of that device. The probe contains what the formula leaves out: the card's own emitter and base resistance, high injection, and the other seven devices sharing a fixed current. The check judges the larger of G and G_probe.
 
-## Results as built
+## Results with one mid node
 
 Run: `python -m anole.thermal` (`build/thermal/as_built`). V_CE, P, rise, phi and beta come from the runs named above, gm from the junction temperature.
 
@@ -44,7 +46,7 @@ Q2's base current is negative at rest at typical and fast_cold (DC beta -415 and
 
 ## Hand calculations
 
-Q2 at fast_cold, gating drive, as built:
+Q2 at fast_cold, gating drive, with one mid node:
 
 - R_th = 3260 x 0.5^0.9 = 1747.0 K/W. The run reads 38.06 K over 21.79 mW = 1746.7 K/W.
 - T_j = 233.15 + 38.06 = 271.21 K, so V_T = 23.371 mV and gm = 10.242 mA / 23.371 mV = 0.4382 S.
@@ -71,7 +73,7 @@ Each was run with `--gain`, which adds a unilateral estimate of the matched gain
 
 | arrangement | run | largest G | largest G_probe | gain change at f0, typ / slow / fast (dB) | DC cost |
 |---|---|---|---|---|---|
-| as built | `as_built` | 1.217 | 0.445 | | |
+| one mid node | `as_built` | 1.217 | 0.445 | | |
 | mid node split | `split` | 0.305 | 0.102 | 0.00 / 0.00 / 0.00 | none |
 | split, Q1 base 1.6 kohm rppd | `q1base1600-split` | 0.206 | 0.081 | +0.08 / +0.01 / +0.23 | none (200 ohm in parallel, as today) |
 | split, Q1 emitter 1 ohm rsil | `q1emitter1-split` | 0.200 | 0.083 | -0.25 / -0.20 / -0.34 | 10 mV of Q1 headroom |
