@@ -84,7 +84,8 @@ Rules from the first review
      - The core is now 56 emitters per device. ``python -m anole.device``
        (``doc/devices.txt``) gives the cascode knee per corner and the load
        line, 34 to 42 emitters per column at 3.5 mA each for 18 dBm. The
-       sized cell's sign-off run reads 40.78 % at slow_hot against 40 %.
+       sized cell's sign-off run of 2026-12-21 reads 39.95 % at slow_hot
+       against 40 % (``pa_unit:spec:peak_efficiency``).
    * - DR-5
      - Each hold is set from the measured time constants, the staircase is
        coarse and refined near compression, each load is its own deck, and
@@ -92,11 +93,11 @@ Rules from the first review
      - With self-heating the cascode simulates at 0.28 s per ns and settles
        in five thermal time constants (5.4 ns). Twenty-step transients at
        every corner and fault came to 34 to 63 minutes.
-     - Built for the three load points: ``bench.settle_ns`` plus ten periods
-       per step. One load-pull run (three transients) took about 130 s on one
-       core at the bench's tolerance of 1e-5, as ``signoff/pa_unit.toml``
-       records.
-       ``release1:loadpull:corners``.
+     - Built for the three load points: ``bench.settle_ns`` (3 ns, set by the
+       ring of the cascode feed with the bypass) plus ten periods per step.
+       One load-pull run (three transients) took 632 s at slow_hot and 869 s
+       at fast_cold on one core of a busy machine at the bench's tolerance of
+       1e-5, as ``signoff/pa_unit.toml`` records.
    * - DR-6
      - The load network is computed from its whole admittance at f0, traps
        and feed included, against the cell's output admittance from an AC run
@@ -380,10 +381,12 @@ Rules from the feasibility review
        sign-off run, against 40 %.
      - Built in ``cells/pa_unit.toml`` and ``layout/pa_unit.py``. The
        64-emitter cell at 11 mA and 1.4 V read 36.93 % at slow_hot. The
-       sized cell reads 44.08, 40.78 and 45.32 % at typical, slow_hot and
-       fast_cold in the sign-off run of 2026-12-20, so the row holds and its
-       open item is removed. The density check (``python -m anole.density``
-       in ``make test``) covers the drawing (0.923).
+       sized cell reads 42.98, 39.95 and 44.06 % at typical, slow_hot and
+       fast_cold in the sign-off run of 2026-12-21, with the load-pull's
+       cascode base fed through 500 ohm at RF as the planned buffer would
+       feed it, so the row stands open at slow_hot
+       (``pa_unit:spec:peak_efficiency``). The density check (``python -m
+       anole.density`` in ``make test``) covers the drawing (0.906).
    * - F-2
      - major
      - The map of the extracted cell reads bias power with the model's

@@ -7,36 +7,37 @@ pa_unit as built is seven npn13G2 (Nx = 8) in each of Q1 and Q2, 56 emitters per
 The bias network is not built yet, so the benches use ideal stand-ins for it.
 
 - Q1 carries 9 mA at every corner. The deck searches VB1 for that collector current, as the bias reference will set it. VB1 hangs from the VDD rail, so Q1's base current is drawn from VDD as the follower will draw it.
-- VB2 is 1.5 V at DC. The smallsignal bench feeds it through a 1 uH choke, because the cascode base buffer runs on microamps at rest and only the bypass holds the base at RF. The loadpull bench feeds it through 20 nH in parallel with 47 ohm, a stand-in for the buffer under drive that is damped against the bypass, so that each drive step settles. The tool's AC run, from which the pin targets and the match are sized, uses the load-pull's feed.
+- VB2 is 1.5 V at DC. The cascode base buffer runs on microamps, so at RF it is a high impedance and only the cell's own bypass holds the base. The smallsignal bench therefore feeds VB2 through a 1 uH choke, and the loadpull bench through 20 nH in parallel with 500 ohm, ideal at DC and about 500 ohm at f0. With the bypass this feed rings near 0.74 GHz and decays with a time constant of about 1.7 ns, so each drive step is held for 3 ns before its window (`bench.settle_ns`). The tool's AC run, from which the pin targets and the match are sized, uses the load-pull's feed.
 - The load points are Y1'(1) = 40 + j17.3 mS, Y2'(1) = 40 - j17.3 mS and the 10 mS resistive crossing at 6 dB, from the trajectory. Each is taken at the intrinsic collector, so the pin sees it minus the cell's output admittance.
 
-`anole benches pa_unit` (`make views` of 2026-12-21) reads an output admittance of -0.37 + j45.89 mS and an input impedance of 5.95 - j13.45 ohm on the extracted cell at typical and 9 mA, with VB2 through the load-pull's feed, and predicts 13.12 dB into the peak-power loads.
+`anole benches pa_unit` (`make views` of 2026-12-21) reads an output admittance of 0.41 + j46.78 mS and an input impedance of 5.97 - j13.20 ohm on the extracted cell at typical and 9 mA, with VB2 through the load-pull's feed, and predicts 12.98 dB into the peak-power loads.
 
 ## The sized cell
 
-The core is drawn at the rule's choice: seven npn13G2 of Nx = 8 in each of Q1 and Q2, Q1 at 9 mA and the cascode base at 1.5 V. At fast_cold the gating drive draws 91.9 mA, 13.1 mA per row, and the first drawing at this size read 1.070 of the Metal2 and Metal3 limit at the neck where each Q1 collector band narrows onto its Q2 emitter. The neck now reaches 0.5 um further down on the device side of the gap, clear of the Q2 base bus stitches (`Q2_NECK_DROP` in `layout/pa_unit.py`), and reads 0.923. The rule does not weigh current density yet, and the map's points were run with the shallower neck.
+The core is drawn at the rule's choice: seven npn13G2 of Nx = 8 in each of Q1 and Q2, Q1 at 9 mA and the cascode base at 1.5 V. At fast_cold the gating drive drew 91.9 mA in the sign-off run of 2026-12-20, 13.1 mA per row, and the first drawing at this size read 1.070 of the Metal2 and Metal3 limit at the neck where each Q1 collector band narrows onto its Q2 emitter. The neck now reaches 0.5 um further down on the device side of the gap, clear of the Q2 base bus stitches (`Q2_NECK_DROP` in `layout/pa_unit.py`), and read 0.923 at that current. The rule does not weigh current density yet, and the map's points were run with the shallower neck.
 
-`signoff run signoff/pa_unit.toml` of 2026-12-20 (7 min on six cores) passes DRC, LVS and extraction. Figures at typical / slow_hot / fast_cold, against the 64-emitter cell at 11 mA and 1.4 V of the sign-off run of the same day:
+`signoff run signoff/pa_unit.toml` of 2026-12-21 passes DRC, LVS and extraction. Its figures:
 
-| row | limit | sized cell (56 emitters, 9 mA, 1.5 V) | 64-emitter cell (11 mA, 1.4 V) |
-|---|---|---|---|
-| gain, ten samples (dB) | 14 | 12.28-13.01 / 8.91-9.66 / 16.07-16.87 | 12.69-13.34 / 9.24-9.93 / 16.60-17.16 |
-| OP1dB (dBm) | 15 | 17.68 / 16.15 / 18.84 | 16.45 / 14.19 / 17.61 |
-| peak efficiency (%) | 40 | 44.08 / 40.78 / 45.32 | 41.34 / 36.93 / 42.31 |
-| back-off efficiency (%) | 35 | 29.18 / 24.51 / 38.60 | 21.68 / 18.80 / 28.53 |
-| Psat (dBm), stretch | 18 | 18.36 / 16.96 / 19.42 | 17.63 / 15.87 / 18.88 |
-| AM-PM (deg), stretch | 10 | 6.17 / 6.55 / 14.59 | 4.03 / 5.54 / 12.11 |
-| least mu, stretch | 1 | 0.66 / 0.70 / 0.61 | 0.64 / 0.68 / 0.59 |
-| peak V_CB (V), stretch | 3.8 | 3.33 / 2.91 / 3.74 | 3.42 / 3.01 / 3.82 |
-| DC current at the gating drive (mA) | | 73.1 / 58.3 / 91.9 | 66.8 / 52.4 / 83.3 |
+| row | limit | typical / slow_hot / fast_cold |
+|---|---|---|
+| gain, ten samples (dB) | 14 | 12.42-13.14 / 9.05-9.80 / 16.05-17.00 |
+| OP1dB (dBm) | 15 | 17.45 / 15.84 / 18.69 |
+| peak efficiency (%) | 40 | 42.98 / 39.95 / 44.06 |
+| back-off efficiency (%) | 35 | 26.37 / 22.44 / 35.50 |
+| Psat (dBm), stretch | 18 | 18.20 / 16.71 / 19.32 |
+| AM-PM (deg), stretch | 10 | 5.55 / 6.47 / 14.19 |
+| least mu, stretch | 1 | 0.66 / 0.70 / 0.61 |
+| peak V_CB (V), stretch | 3.8 | 3.30 / 2.88 / 3.72 |
+| gating drive (dBm available) | | 9.83 / 12.09 / 7.20 |
+| DC current at the gating drive (mA) | | 71.3 / 56.7 / 90.1 |
 
-OP1dB and peak efficiency hold at every corner, and V_CB stays under 3.8 V in the short form, so `python -m anole.vcb` passes. Gain and back-off efficiency still miss, and bias power and sleep current are not measured.
+OP1dB holds at every corner and peak efficiency at typical and fast_cold. At slow_hot peak efficiency misses by 0.05 points. V_CB stays under 3.8 V in the short form, so `python -m anole.vcb` passes. Gain and back-off efficiency miss, and bias power and sleep current are not measured.
 
-The project's own checks on the sized cell: current density 0.923 (Q1 collector neck, Metal2), electrothermal loop gain 0.446 at fast_cold at the gating drive (Q1), stability with inductance open (bypass loop 53.2 pH, emitter 12.2 pH, output 19.2 pH; Re(Zout) -11.5 to -28.1 ohm at 1x), and the drawn bypass loop 67.4 pH against 8 pH, open.
+The project's own checks on the sized cell, at the currents of the same run: current density 0.906 (Q1 collector neck, Metal2), electrothermal loop gain 0.439 at fast_cold at the gating drive (Q1), stability with inductance open (bypass loop 53.2 pH, emitter 12.2 pH, output 19.2 pH), and the drawn bypass loop 67.4 pH against 8 pH, open.
 
 ## Along the trajectory
 
-`python -m anole.characterise --jobs 3 --out doc/trajectory_loadpull.txt` load-pulled the extracted sized cell at all 18 trajectory points (x from 1 to x_switch = 0.158), both ports, at typical, slow_hot and fast_cold on 2026-12-20, 108 transients with 3 jobs on three cores in about 17 minutes. Each point is driven to the gating drive of its corner from the sized cell's sign-off run (9.77, 12.09 and 7.11 dBm available). `doc/trajectory_loadpull.txt` holds every point and `doc/trajectory_loadpull.png` the plot, both generated by that command. `doc/trajectory_smith.png` is the trajectory on a Smith chart at the collector and at the pin, as `anole benches pa_unit` wrote it into `build/pa_unit/` for the 64-emitter cell on the same day, copied with `cp`.
+`python -m anole.characterise --jobs 3 --out doc/trajectory_loadpull.txt` load-pulled the extracted sized cell at all 18 trajectory points (x from 1 to x_switch = 0.158), both ports, at typical, slow_hot and fast_cold on 2026-12-20, 108 transients with 3 jobs on three cores in about 17 minutes. Each point is driven to the gating drive of its corner from the sized cell's sign-off run of that day (9.77, 12.09 and 7.11 dBm available). These runs fed VB2 through 20 nH in parallel with 47 ohm and held each step for 1 ns, and they were not repeated with the load-pull's present feed of 500 ohm. `doc/trajectory_loadpull.txt` holds every point and `doc/trajectory_loadpull.png` the plot, both generated by that command. `doc/trajectory_smith.png` is the trajectory on a Smith chart at the collector and at the pin, as `anole benches pa_unit` wrote it into `build/pa_unit/` for the 64-emitter cell on the same day, copied with `cp`.
 
 | corner | port | peak point (dBm, %) | best efficiency (%, at dB back-off) | resistive crossing at 6 dB (dB back-off, %) | x_switch (dB back-off, %) | peak V_CB (V) |
 |---|---|---|---|---|---|---|
@@ -55,32 +56,32 @@ The long form's peak point at typical repeats the short form's peak_y1 load at t
 
 ## Terminated stability
 
-`python -m anole.terminated` (README) ran on the sized cell on 2026-12-20: 36 cases, the three RF corners at rest (9 mA) and at the DC current of the gating drive of its sign-off run (73.1, 58.3 and 91.9 mA), the inductances at 1x and 2x, and the three load points, with 3 jobs on three cores. The gate fails and stands in `signoff/pending`: 64 of 108 kicks do not fall by 1000 within 28 periods. A first version of the check took 4 min 14 s with 2 jobs pinned to two cores on the 64-emitter cell, where 87 of 108 kicks failed.
+`python -m anole.terminated` (README) ran on the sized cell on 2026-12-21: 36 cases, the three RF corners at rest (9 mA) and at the DC current of the gating drive of its sign-off run (71.3, 56.7 and 90.1 mA), the inductances at 1x and 2x, and the three load points, with the bench networks sized through the load-pull's cascode feed. The gate fails and stands in `signoff/pending`: 71 of 108 kicks do not fall by 1000 within 28 periods. A first version of the check took 4 min 14 s with 2 jobs pinned to two cores on the 64-emitter cell, where 87 of 108 kicks failed.
 
-Cases that pass, every node falling by more than 1000: peak_y1 and peak_y2 at 1x at every corner and bias point except peak_y2 at fast_cold at the gating drive (14 of 36), and peak_y1 at 2x at typical at the gating drive and at slow_hot at rest and at the gating drive. Worst decay of each corner and node (peak over the amplitude of the last two periods; under 1 the response grew):
+Cases that pass, every node falling by more than 1000 (9 of 36): peak_y1 at 1x at every corner at rest and at typical and fast_cold at the gating drive, peak_y2 at 1x at rest at every corner, and peak_y1 at 2x at slow_hot at rest. The cases at the gating drive move with a few mA of current: at slow_hot peak_y1 at 1x passes at 58.3 mA and fails at 56.7 mA (RF_OUT falls by 328). Worst decay of each corner and node (peak over the amplitude of the last two periods; under 1 the response grew):
 
 | corner | mid node | RF_OUT | Q1 base |
 |---|---|---|---|
-| typical | 1.004, rest 1x back-off, grows | 0.915, rest 1x back-off, rings on | 1.006, gating 2x back-off, grows |
-| slow_hot | 1.046, rest 2x peak_y2, grows | 0.905, gating 1x back-off, grows | 0.961, rest 1x back-off, grows |
-| fast_cold | 1.102, rest 1x back-off, grows | 0.936, rest 1x back-off, grows | 1.038, gating 2x back-off, grows |
+| typical | 1.004, rest 1x back-off, grows | 0.910, rest 1x back-off, grows | 1.010, gating 2x back-off, rings on |
+| slow_hot | 1.050, rest 2x peak_y2, grows | 0.963, gating 2x back-off, grows | 1.056, rest 2x back-off, rings on |
+| fast_cold | 1.222, rest 1x back-off, grows | 0.994, rest 2x peak_y2, grows | 0.970, rest 1x back-off, grows |
 
-Into the back-off load the cell oscillates at every corner, bias point and scale, up to 2.04 V of amplitude at RF_OUT. The one-port view agrees: where the imaginary part of cell plus load at RF_OUT crosses zero its real part reads -0.32 to -10.94 ohm between 23.0 and 27.6 GHz in those twelve cases. At RF_IN it reads down to -57.1 ohm, and at VB1 and VB2 the real part at every crossing is 561 ohm or more.
+Into the back-off load the cell oscillates at every corner, bias point and scale, up to 1.97 V of amplitude at RF_OUT. The one-port view agrees: where the imaginary part of cell plus load at RF_OUT crosses zero its real part reads -0.65 to -11.21 ohm between 24 and 27 GHz in those twelve cases. At RF_IN it reads down to -66.4 ohm, and at VB1 and VB2 the real part at every crossing is 578 ohm or more.
 
 Stand-ins of the bias feeds, from the same run: each is an npn13G2 (Nx = 1) follower fed from a reference node of 2 kT/q over 8 uA (6.46 kohm at typical), carrying its standing current of 2 uA plus the DC current of its pin, coupled to the pin through 1 uF while a 1 H choke from an ideal source holds the pin's DC. Impedance at the pin, choke included:
 
 | corner, point | follower at VB1 | at 1 MHz / 1 GHz / 28 GHz (ohm) | buffer stand-in at VB2 | at 1 MHz / 1 GHz / 28 GHz (ohm) |
 |---|---|---|---|---|
 | typical, rest | 13.3 uA | 1664 + j438 / 5487 - j166 / 2699 - j2697 | 11.6 uA | 1894 + j573 / 6268 - j227 / 2672 - j3048 |
-| typical, gating | 128.3 uA | 360 + j5 / 783 + j31 / 772 - j99 | 48.6 uA | 606 + j36 / 1688 + j15 / 1542 - j461 |
+| typical, gating | 124.1 uA | 365 + j6 / 802 + j31 / 789 - j104 | 44.0 uA | 648 + j43 / 1841 + j12 / 1653 - j541 |
 | slow_hot, rest | 30.6 uA | 1079 + j52 / 3149 + j13 / 2234 - j1394 | 18.0 uA | 1661 + j146 / 5136 - j109 / 2452 - j2507 |
-| slow_hot, gating | 242.8 uA | 343 + j1 / 613 + j89 / 635 - j66 | 220.0 uA | 355 + j1 / 655 + j88 / 671 - j75 |
+| slow_hot, gating | 233.9 uA | 347 + j1 / 629 + j88 / 648 - j69 | 209.9 uA | 361 + j1 / 676 + j88 / 690 - j80 |
 | fast_cold, rest | 5.2 uA | 5003 + j3695 / 9941 - j580 / 2682 - j4359 | 27.9 uA | 638 + j213 / 2039 - j15 / 1832 - j604 |
-| fast_cold, gating | 51.1 uA | 421 + j67 / 1201 + j1 / 1157 - j219 | 141.4 uA | 263 + j10 / 552 + j8 / 548 - j43 |
+| fast_cold, gating | 49.7 uA | 428 + j71 / 1228 + j0 / 1180 - j229 | 141.4 uA | 263 + j10 / 552 + j8 / 548 - j43 |
 
 At microamps the planned feeds are high impedances at RF, so the bypass alone holds the cascode base and the ballast and the follower together leave Q1's base almost open to its feed. A first version fed the pins' DC through the followers themselves; at fast_cold at rest the cell then held two operating points at one reference voltage (11.0 mA on the sweep, 15.5 mA from a fresh operating point, the devices 0.8 K hotter), and the run took whichever it reached first, so the pins' DC is now held by the chokes and the followers only set the RF impedance.
 
-Second method at one point: at slow_hot at rest with the inductances doubled into peak_y1, the kick at RF_OUT rings at 24.79 GHz and decays at 8.63 per ns on the sized cell, while the one-port view's crossing at RF_OUT lies at 25.07 GHz with a real part of 4.81 ohm, where a series loop of its real part over the slope of its reactance, R / (dX/domega), decays at 10.80 per ns. `test_the_kick_rings_as_the_one_port_view_predicts` holds the frequency within 3 % and the rate within a factor of 1.5. On the 64-emitter cell the same point read 22.56 against 22.62 GHz and 1.66 against 2.02 per ns, and two other points there differed in rate by factors of 1.3 and 1.7 (typical, 1x, peak_y2, at the gating drive and at rest), so the series-loop reading is a guide, not a measure.
+Second method at one point: at slow_hot at rest with the inductances doubled into peak_y1, the kick at RF_OUT rings at 24.67 GHz and decays at 7.83 per ns on the sized cell, while the one-port view's crossing at RF_OUT lies at 24.99 GHz with a real part of 4.43 ohm, where a series loop of its real part over the slope of its reactance, R / (dX/domega), decays at 9.82 per ns. `test_the_kick_rings_as_the_one_port_view_predicts` holds the frequency within 3 % and the rate within a factor of 1.5. On the 64-emitter cell the same point read 22.56 against 22.62 GHz and 1.66 against 2.02 per ns, and two other points there differed in rate by factors of 1.3 and 1.7 (typical, 1x, peak_y2, at the gating drive and at rest), so the series-loop reading is a guide, not a measure.
 
 ## Stability with inductance
 
@@ -155,8 +156,9 @@ No candidate holds every row. Gain binds, 5.1 dB short at the worst sample, and 
 
 ## Checks of the benches themselves
 
-These checks ran on the first cut.
+These checks ran on the first cut, except the settle of the cascode feed, which ran on the sized cell.
 
+- **Settle of the cascode feed.** With the load-pull's feed of 20 nH in parallel with 500 ohm, the feed and the 2.29 pF bypass ring at 1 / (2 pi sqrt(20 nH x 2.29 pF)) = 0.74 GHz and decay at 1 / (2 x 500 ohm x 2.29 pF) + 6.6 ohm / (2 x 20 nH) = 6.0e8 per s, a time constant of 1.7 ns. At slow_hot, load-pulls of the extracted cell with settles of 1, 3 and 6 ns read 39.96, 39.95 and 39.95 % peak efficiency, 15.85, 15.84 and 15.84 dBm OP1dB, 22.42, 22.44 and 22.50 % back-off efficiency, and 6.51, 6.47 and 6.45 degrees of AM-PM. The content between the harmonics of f0, which holds the ring's sidebands, read -62.9 dBc after 1 ns and -68.6 and -68.4 dBc after 3 and 6 ns. The bench holds each step for 3 ns (scratch runs of the bench deck through `anole.spice.bench`, not kept).
 - **Settling.** At slow_hot with the ideal VB2 source, a five times longer settle (5 ns against 1 ns) moved OP1dB by 0.011 dB, peak efficiency by 0.04 points, back-off efficiency by 0.002 points and AM-PM by 0.10 degrees. The run took 3 min 11 s against about 1 min. After a jump from small signal to about 11 dBm, output power was within 0.1 dB of its final value 0.5 ns later. The thermal tail (rth cth = 5.4 ns) moved it 0.1 dB more over 40 ns.
 - **Transient against AC.** At typical on the extracted cell with the ideal VB2 source, the load-pull's lowest step read a gain of 12.66 dB against 12.68 dB from the AC run of the smallsignal bench.
 - **Gain prediction.** The tool's two-port prediction, with the match's available gain, reads 12.473 dB against 12.474 dB from a direct AC run. This comparison is a pytest case (0.05 dB).
@@ -194,7 +196,8 @@ We keep the bench at T/50 and reltol 1e-5. There the next finer step moves every
 |---|---|
 | one load-pull transient (18 steps, peak_y1, typical, ngspice alone, median of 3), first runs | 18.7 s extracted, 17.7 s schematic |
 | loadpull bench, three corners side by side on 8 cores, first runs | 67 s |
-| loadpull bench at slow_hot, one run on one pinned core, reltol 1e-5 and 19, 19 and 29 steps | 130 s |
+| loadpull bench at slow_hot, one run on one pinned core, reltol 1e-5 and 19, 19 and 29 steps of 1 ns, first cut | 130 s |
+| loadpull bench at slow_hot and fast_cold, one run each pinned to one core of a busy machine, steps of 3 ns, sized cell | 632 s and 869 s |
 | `anole benches pa_unit` (two-port run and sizing) | about 3 s |
 | stability check, 45 runs, 2 jobs, first cut | 18 s |
 | `python -m anole.thermal`, 12 cases, 4 jobs, 64-emitter core | 14 s |
@@ -205,7 +208,7 @@ We keep the bench at T/50 and reltol 1e-5. There the next finer step moves every
 | `python -m anole.map`, 24 points, 6 jobs pinned to six cores | 42 min 49 s |
 | `python -m anole.wiring --loadpull`, two load-pull runs at typical, 2 jobs | about 5 min |
 
-The load-pull transients were timed with `farm-bench` on this 8-core machine.
+The first runs' transient was timed as a whole process over repeated runs on this 8-core machine, and the median is given. The other rows are single runs.
 
 ## Not run
 
