@@ -216,6 +216,7 @@ The first runs' transient was timed as a whole process over repeated runs on thi
 - The schematic columns of the 64-emitter core, and the attempt at 1.5 V with mismatch samples or the stability check.
 - The mutual-inductance estimate of the bypass on the 64-emitter core.
 - `make characterise` as a whole (only `python -m anole.characterise` and `python -m anole.vcb` on its folders were run), and the long form with mismatch samples or with the connection inductances.
+- The long form, the map and the convergence study with the load-pull's cascode feed of 500 ohm and steps of 3 ns.
 - The terminated check with mismatch samples, with the bias network itself (not built), with the partner cell through the combiner, and along the trajectory; the loop-gain benches of the bias loops from 1 kHz.
 
 - The load-pull transient with the inductances inserted.
