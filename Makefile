@@ -29,9 +29,9 @@ theory: $(BIN)/anole
 	$(BIN)/anole theory --plots build/theory > build/theory/theory.txt
 	cat build/theory/theory.txt
 
-# Every step runs even when one before it fails, so a run always shows the sign-off verdict. One sign-off run took
-# 397 s pinned to two cores.
-SIGNOFF_MINUTES := about 7 minutes
+# Every step runs even when one before it fails, so a run always shows the sign-off verdict. The spec checks of one
+# sign-off run took 1545 s in .ci/run pinned to two cores.
+SIGNOFF_MINUTES := about 27 minutes
 test: views theory
 	status=0; \
 	$(BIN)/python -m pytest -q || status=1; \

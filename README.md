@@ -9,7 +9,7 @@ The sizing rests on the current-mode Chireix theory of the outphasing PA dissert
 | command | what it does |
 |---|---|
 | `make` | creates `.venv` and installs the `anole` package (pip's output goes to `.venv/pip.log`), builds every view of every cell into `build/` with a summary of each, extracts the cell and sizes its bench networks, then runs `make theory` |
-| `make test` | runs pytest, the stability check, the bypass loop check, `signoff run signoff/pa_unit.toml`, the current-density check, the electrothermal check, the terminated stability check and the collector-base check, and fails when any of them fails. It prints a line before sign-off, which then runs for about seven minutes on two cores without output. A sign-off verdict of SIGNOFF OPEN exits 0 (see below). |
+| `make test` | runs pytest, the stability check, the bypass loop check, `signoff run signoff/pa_unit.toml`, the current-density check, the electrothermal check, the terminated stability check and the collector-base check, and fails when any of them fails. It prints a line before sign-off, which then runs for about 27 minutes on two cores without output. A sign-off verdict of SIGNOFF OPEN exits 0 (see below). |
 | `make theory` | prints the Chireix and SILC figures at the design's B_CH R_L into `build/theory/theory.txt` and draws the theory plots there |
 | `make stability` | the stability check alone |
 | `make loop` | the bypass loop check alone |

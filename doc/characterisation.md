@@ -1,6 +1,6 @@
 # Characterisation of the pa_unit core
 
-pa_unit as built is seven npn13G2 (Nx = 8) in each of Q1 and Q2, 56 emitters per device, with Q1 at 9 mA and the cascode base at 1.5 V, the choice of the sizing rule over the map of the extracted cell. It has the 39 um bypass MIM behind a 3 ohm rsil, the 30 um DC block and the 200 ohm rppd ballast. We measured it with the smallsignal and loadpull benches on the extracted netlist at the three RF corners, and with the project's own checks. Every figure below comes from those benches and the runs named with it, made on 2026-12-20 from this repository. The two earlier cuts, the 64-emitter core and the first cut of 48 emitters, are described at the end under their own heading.
+pa_unit as built is seven npn13G2 (Nx = 8) in each of Q1 and Q2, 56 emitters per device, with Q1 at 9 mA and the cascode base at 1.5 V, the choice of the sizing rule over the map of the extracted cell. It has the 39 um bypass MIM behind a 3 ohm rsil, the 30 um DC block and the 200 ohm rppd ballast. We measured it with the smallsignal and loadpull benches on the extracted netlist at the three RF corners, and with the project's own checks. Every figure below comes from those benches and the runs named with it, made on 2026-12-20 and 2026-12-21 from this repository. The two earlier cuts, the 64-emitter core and the first cut of 48 emitters, are described at the end under their own heading.
 
 ## Conditions
 
@@ -158,7 +158,15 @@ No candidate holds every row. Gain binds, 5.1 dB short at the worst sample, and 
 
 These checks ran on the first cut, except the settle of the cascode feed, which ran on the sized cell.
 
-- **Settle of the cascode feed.** With the load-pull's feed of 20 nH in parallel with 500 ohm, the feed and the 2.29 pF bypass ring at 1 / (2 pi sqrt(20 nH x 2.29 pF)) = 0.74 GHz and decay at 1 / (2 x 500 ohm x 2.29 pF) + 6.6 ohm / (2 x 20 nH) = 6.0e8 per s, a time constant of 1.7 ns. At slow_hot, load-pulls of the extracted cell with settles of 1, 3 and 6 ns read 39.96, 39.95 and 39.95 % peak efficiency, 15.85, 15.84 and 15.84 dBm OP1dB, 22.42, 22.44 and 22.50 % back-off efficiency, and 6.51, 6.47 and 6.45 degrees of AM-PM. The content between the harmonics of f0, which holds the ring's sidebands, read -62.9 dBc after 1 ns and -68.6 and -68.4 dBc after 3 and 6 ns. The bench holds each step for 3 ns (scratch runs of the bench deck through `anole.spice.bench`, not kept).
+- **Settle of the cascode feed.** With the load-pull's feed of 20 nH in parallel with 500 ohm, the feed and the 2.29 pF bypass ring at 1 / (2 pi sqrt(20 nH x 2.29 pF)) = 0.74 GHz and decay at 1 / (2 x 500 ohm x 2.29 pF) + 6.6 ohm / (2 x 20 nH) = 6.0e8 per s, a time constant of 1.7 ns. Load-pulls of the extracted cell with other settles, against the bench's 3 ns (scratch runs of the bench deck through `anole.spice.bench` on 2026-12-21, not kept):
+
+  | corner | settle | peak efficiency (%) | OP1dB (dBm) | back-off efficiency (%) | V_CB (V) | content between the harmonics (dBc) |
+  |---|---|---|---|---|---|---|
+  | slow_hot | 1 / 2 / 3 / 6 ns | 39.96 / 39.96 / 39.95 / 39.95 | 15.85 / 15.84 / 15.84 / 15.84 | 22.42 / 22.41 / 22.44 / 22.50 | 2.883 / 2.885 / 2.884 / 2.884 | -62.9 / -68.4 / -68.6 / -68.4 |
+  | typical | 2 / 3 / 6 ns | 43.00 / 42.98 / 42.98 | 17.45 / 17.45 / 17.45 | 26.29 / 26.37 / 26.48 | 3.304 / 3.304 / 3.304 | -67.2 / -67.8 / -68.0 |
+  | fast_cold | 2 / 3 / 6 ns | 44.08 / 44.06 / 44.05 | 18.69 / 18.69 / 18.69 | 35.42 / 35.50 / 35.58 | 3.718 / 3.718 / 3.719 | -67.4 / -67.4 / -66.6 |
+
+  After 1 ns the ring's sidebands stand 5.5 dB above the floor that the longer settles reach. From 3 to 6 ns peak efficiency, OP1dB and V_CB move by at most 0.01 points, 0.004 dB and 1 mV, while back-off efficiency still rises by 0.06 to 0.11 points, more slowly than the feed's ring decays; the thermal time constant of about 5 ns may account for it, which was not checked.
 - **Settling.** At slow_hot with the ideal VB2 source, a five times longer settle (5 ns against 1 ns) moved OP1dB by 0.011 dB, peak efficiency by 0.04 points, back-off efficiency by 0.002 points and AM-PM by 0.10 degrees. The run took 3 min 11 s against about 1 min. After a jump from small signal to about 11 dBm, output power was within 0.1 dB of its final value 0.5 ns later. The thermal tail (rth cth = 5.4 ns) moved it 0.1 dB more over 40 ns.
 - **Transient against AC.** At typical on the extracted cell with the ideal VB2 source, the load-pull's lowest step read a gain of 12.66 dB against 12.68 dB from the AC run of the smallsignal bench.
 - **Gain prediction.** The tool's two-port prediction, with the match's available gain, reads 12.473 dB against 12.474 dB from a direct AC run. This comparison is a pytest case (0.05 dB).
@@ -207,6 +215,7 @@ We keep the bench at T/50 and reltol 1e-5. There the next finer step moves every
 | `python -m anole.characterise`, 108 transients, 3 jobs on three cores, sized cell | about 17 min |
 | `python -m anole.map`, 24 points, 6 jobs pinned to six cores | 42 min 49 s |
 | `python -m anole.wiring --loadpull`, two load-pull runs at typical, 2 jobs | about 5 min |
+| `.ci/run` on a clean clone pinned to two cores, sized cell with steps of 3 ns (the spec checks of sign-off 1545 s of it) | 2443 s |
 
 The first runs' transient was timed as a whole process over repeated runs on this 8-core machine, and the median is given. The other rows are single runs.
 

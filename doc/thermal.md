@@ -1,6 +1,6 @@
 # Electrothermal loop gain of the pa_unit core
 
-On the cell as built, seven npn13G2 (Nx = 8) in each of Q1 and Q2 with the mid node split per row, `python -m anole.thermal` reads a largest loop gain of 0.446, for Q1 at fast_cold at the gating drive (run of 2026-12-20). The study below was made on the 64-emitter core with one shared mid node, and it led to the split.
+On the cell as built, seven npn13G2 (Nx = 8) in each of Q1 and Q2 with the mid node split per row, `python -m anole.thermal` reads a largest loop gain of 0.439, for Q1 at fast_cold at the gating drive (run of 2026-12-21). The study below was made on the 64-emitter core with one shared mid node, and it led to the split.
 
 On that core Q1 and Q2 were eight npn13G2 (Nx = 8) each. The Q1 bases share node B1, fed from VB1 through one 200 ohm rppd (XRBAL) and from RF_IN through one MIM (XCBLK), and the Q1 emitters go straight to ground. The Q2 bases share the bypassed VB2 bus and the Q2 emitters share the mid node. A device that runs warmer than its neighbours draws more current and warms further. Its loop gain is
 
